@@ -1,0 +1,36 @@
+* Kealin top cell
+
+* LUMPED COIL
+* Bond wires and off-core coils, Q = 10 at 1950 MHz, so R = 2 pi f L / 10.
+.subckt kealin_coil a b l=1n
+L1 a x {l}
+R1 x b {2*3.14159265*1.95e9*l/10}
+.ends kealin_coil
+
+* CORE
+* gate is the interstage side of the output gate node, m1_gate and comp the
+* two device gates. Only kealin joins them, so a bench can probe each gate.
+.subckt kealin_core rfin rfout vdd vdd_out vss iref en trim3 trim2 trim1 trim0 gate m1_gate comp
+
+xbias iref en trim3 trim2 trim1 trim0 gate vbias_pre vcas vcas_pre vpc vdd vss kealin_bias
+
+xlg rfin pre_in kealin_coil l=8n
+xpre pre_in pre_gate pre_drain pre_source vbias_pre vcas_pre vdd vss kealin_pre
+xls pre_source vss kealin_coil l=0.5n
+xld vdd pre_drain kealin_coil l=8n
+
+xint pre_drain gate vss kealin_interstage
+
+xout m1_gate comp out_drain out_source vcas vpc vss kealin_out
+xlso out_source vss kealin_coil l=0.2n
+xlload vdd_out out_drain kealin_coil l=20n
+
+* output match into 50 ohm
+xcs out_drain rfout cap_cmim w=80e-6 l=80e-6 m=1
+xcsh rfout vss cap_cmim w=10e-6 l=10e-6 m=1
+
+.ends kealin_core
+
+.subckt kealin rfin rfout vdd vdd_out vss iref en trim3 trim2 trim1 trim0
+xcore rfin rfout vdd vdd_out vss iref en trim3 trim2 trim1 trim0 gate gate gate kealin_core
+.ends kealin

@@ -1,0 +1,47 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=gate}
+C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=comp}
+C {devices/iopin.sym} -300 80 0 0 {name=p3 lab=drain}
+C {devices/iopin.sym} -300 120 0 0 {name=p4 lab=source}
+C {devices/iopin.sym} -300 160 0 0 {name=p5 lab=vcas}
+C {devices/iopin.sym} -300 200 0 0 {name=p6 lab=vpc}
+C {devices/iopin.sym} -300 240 0 0 {name=p7 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=0.45u w=320u ng=64 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=source}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
+T {64 x 5 um, 6 mA idle near threshold, 60 mA peak at 2 V Vgs} 40 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 0 0 0 {name=M2 l=0.45u w=800u ng=160 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 -30 0 1 {name=l5 sig_type=std_logic lab=drain}
+C {devices/lab_pin.sym} 400 0 0 0 {name=l6 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 440 30 0 1 {name=l7 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 440 0 0 1 {name=l8 sig_type=std_logic lab=vss}
+T {2.5 times M1, keeps M1 out of triode at the current peak} 460 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 0 0 0 {name=M3 l=0.45u w=160u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 -30 0 1 {name=l9 sig_type=std_logic lab=vpc}
+C {devices/lab_pin.sym} 820 0 0 0 {name=l10 sig_type=std_logic lab=comp}
+C {devices/lab_pin.sym} 860 30 0 1 {name=l11 sig_type=std_logic lab=vpc}
+C {devices/lab_pin.sym} 860 0 0 1 {name=l12 sig_type=std_logic lab=vpc}
+T {compensation, its inversion edge sits at the M1 idle bias} 880 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 0 0 0 {name=CCAS model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 -30 0 1 {name=l13 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 1260 30 0 1 {name=l14 sig_type=std_logic lab=vss}
+T {cascode gate decoupling, 9.6 pF, keeps the M2 gate an RF ground} 1300 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 260 0 0 {name=CPC model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 230 0 1 {name=l15 sig_type=std_logic lab=vpc}
+C {devices/lab_pin.sym} 0 290 0 1 {name=l16 sig_type=std_logic lab=vss}
+T {vpc decoupling, 9.6 pF} 40 305 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 420 260 0 0 {name=CW1 model=cparasitic C=40f spiceprefix=X}
+C {devices/lab_pin.sym} 420 230 0 1 {name=l17 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 420 290 0 1 {name=l18 sig_type=std_logic lab=vss}
+T {wire load, gate strap} 460 305 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 840 260 0 0 {name=CW2 model=cparasitic C=60f spiceprefix=X}
+C {devices/lab_pin.sym} 840 230 0 1 {name=l19 sig_type=std_logic lab=drain}
+C {devices/lab_pin.sym} 840 290 0 1 {name=l20 sig_type=std_logic lab=vss}
+T {wire load, drain to the output pad} 880 305 0 0 0.2 0.2 {}
