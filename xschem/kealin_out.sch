@@ -11,24 +11,24 @@ C {devices/iopin.sym} -300 120 0 0 {name=p4 lab=source}
 C {devices/iopin.sym} -300 160 0 0 {name=p5 lab=vcas}
 C {devices/iopin.sym} -300 200 0 0 {name=p6 lab=vpc}
 C {devices/iopin.sym} -300 240 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=0.45u w=320u ng=64 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=0.45u w=480u ng=96 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=source}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {64 x 5 um, 6 mA idle near threshold, 60 mA peak at 2 V Vgs} 40 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 0 0 0 {name=M2 l=0.45u w=800u ng=160 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {96 x 5 um, 6 mA idle puts the IM3 dip near 6 dBm, 14 dBm P1dB} 40 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 0 0 0 {name=M2 l=0.45u w=1280u ng=256 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 -30 0 1 {name=l5 sig_type=std_logic lab=drain}
 C {devices/lab_pin.sym} 400 0 0 0 {name=l6 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 440 30 0 1 {name=l7 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 440 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {2.5 times M1, keeps M1 out of triode at the current peak} 460 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 0 0 0 {name=M3 l=0.45u w=160u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {2.67 times M1, keeps M1 out of triode at the current peak} 460 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 0 0 0 {name=M3 l=0.45u w=700u ng=140 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 860 -30 0 1 {name=l9 sig_type=std_logic lab=vpc}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l10 sig_type=std_logic lab=comp}
 C {devices/lab_pin.sym} 860 30 0 1 {name=l11 sig_type=std_logic lab=vpc}
 C {devices/lab_pin.sym} 860 0 0 1 {name=l12 sig_type=std_logic lab=vpc}
-T {compensation, its inversion edge sits at the M1 idle bias} 880 45 0 0 0.2 0.2 {}
+T {compensation, inverts on the low half of the swing as M1 Cgs falls} 880 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1260 0 0 0 {name=CCAS model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 -30 0 1 {name=l13 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 1260 30 0 1 {name=l14 sig_type=std_logic lab=vss}

@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was broken by reviewers who had only the specification and the plan. The first review found R1 to R10. A later change moved the output stage onto a supply pin of its own (vdd_out) and made every bench trim at 27 C and 3.3 V before measuring at the corner. That change was reviewed again in the same way and gave C1 to C4. S1 and S2 came from a second reading of the plan. Every case below held for the plan it was found in. The last column names the bench row or run that covers it, and says where that run has not been made yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 25 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - ss_cold at P1dB drive. With vcas at vdd - 1.1 V and the cascode's Vth raised 0.2 V by body effect, M2 Vds reaches 3.6 to 3.7 V while M1 enters triode at the current peak.
+     - Blocks stress_vds, risks p1db
+     - vcas = vdd - 0.75 V from a resistor fed by a mirrored reference current. M2 is 2.67 times M1. The load line is 50 ohm.
+     - drive bench rows stress_vgs, stress_vgd, stress_vds and p1db at every corner. The crossing runs (ss at 3.6 V, ff at 3.0 V) are not made yet and stand on the pending list.
+   * - R2
+     - ff_hot at P1dB drive. An un-cascoded M0 must swing its drain 1.2 V or more above a 2.5 V level, so Vds0 reaches 3.8 to 3.9 V.
+     - Blocks stress_vds
+     - M0 is cascoded by M0c on vcas_pre.
+     - drive bench stress rows, which include M0 and M0c.
+   * - R3
+     - tt small signal. Miller multiplication of Cgd0 by the gain of an un-cascoded M0 wrecks the input match (S11 near -0.6 dB), and the inductive drain makes K fall below 1 below the band.
+     - Blocks input_return_loss and stability
+     - The same cascode. R_T is set by an rppd across Ld. The input Q is about 2, with a cap_cmim across gate and source.
+     - sparam rows input_return_loss and stability at every corner. The recorded K sweep with Ld and Cc at plus and minus 15% is not made yet and stands on the pending list.
+   * - R4
+     - 6 dBm two-tone output. At 250 ohm a 10 fF change of gate capacitance turns the phase by 1.75 degrees, and -33 dBc allows about 5 degrees at the 9 dBm peak, so the 25% capacitance row is far looser than what IM3 needs.
+     - Blocks im3_3dbm and im3_6dbm
+     - Lower R_T, the compensation tuned for a flat capacitance up to 9 dBm, and AM-PM printed.
+     - im3 rows; gatecap prints Ceff against drive; drive prints ampm_9dbm_deg.
+   * - R5
+     - ff_hot and ss_cold. A fixed vpc leaves M3's inversion edge about 0.26 V away from M1's bias, so the gate capacitance falls about 22% toward P1dB at ff_hot.
+     - Erodes gate_capacitance and, through R4, the IM3 rows
+     - vpc is the replica gate voltage plus the Vgs of a PMOS follower, so it tracks M1's bias and the PMOS threshold.
+     - gatecap row gate_capacitance at every corner.
+   * - R6
+     - Every corner. A log sweep of 100 points a decade samples only 1949.8 MHz inside the band, so a detuned band edge is never seen.
+     - Hides a miss of gain or input_return_loss
+     - Linear sweep of 13 points from 1920 to 1980 MHz, edges included.
+     - sparam bench.
+   * - R7
+     - ff_hot trim. A diode replica at 0.7 V Vds against M1 at 1.6 V gives an untrimmed Iq 1.25 to 1.5 times the target, the search lands on code 0 and the model asks for code -1. Iq also drifts 30% a volt after a trim at one supply.
+     - Erodes iq_trim, can void model_agreement
+     - The replica M1R is cascoded by M2R on vcas, so it runs at M1's Vds. The DAC step is 5.9% of the code-8 current. The model's code choice is not built yet.
+     - trim rows at every corner and in the mismatch run; trim prints iq_held_30dv_ma to iq_held_36dv_ma. The model test at codes 0 and 15 stands on the pending list with the model.
+   * - R8
+     - en low with the reference on the pin. A PMOS reference diode either keeps drawing 100 uA or lets the 2 pF pin slew far below ground.
+     - Minor
+     - The reference lands on a stacked NMOS diode, defined with en high or low.
+     - function bench, which starts with en low and prints idd_off_ua.
+   * - R9
+     - CI time. The model bench alone would take 15 to 20 minutes a corner and the whole run 65 to 75 minutes.
+     - Erodes the CI budget
+     - Steps of 10 ps, settles of 30 ns, only measured nodes saved, and the trim search run with the RF sources silenced.
+     - The wall time of each bench in the CI log. The model bench is not built yet.
+   * - R10
+     - tt. With the pre-amplifier's full gain the total is 25 to 30 dB, so -15 dBm available lands near compression.
+     - Erodes function
+     - Gain near 20 dB set by R_T, and the function bench drives -25 dBm available.
+     - function rows function_tt and function.
+   * - C1
+     - The mismatch sample could change between the 27 C search and the corner measurement, because ngspice draws again at every reset when no seed is set.
+     - Would void the Iq and IM3 rows of the mismatch run
+     - None needed in the benches. signoff's header carries .option seed, and with it one draw survives alterparam, reset and a temperature change.
+     - Own test tests/test_mismatch_seed.py: equal drain current across reset with one seed, and a different one with another seed.
+   * - C2
+     - The trim budget of half a step plus DNL had no term for the code held from 27 C and 3.3 V. A stand-in with an uncascoded DAC drifted up to 5.4% in the mismatch run at ff_hot, leaving about 0.1 LSB for DNL.
+     - Leaves iq_trim with no margin
+     - The reference mirror legs are cascoded and the DAC units are 1 um long PMOS devices behind their switches. The held-code error is what the trim rows judge.
+     - trim rows iq_trim and iq_trim_mismatch, which judge Iq at the corner with the held code.
+   * - C3
+     - After the split, reading vdd alone for total power or for the off current would miss the output stage.
+     - A false pass of dc_power
+     - pdc_6dbm_mw and idd_off_ua sum vdd and vdd_out (and the reference for power). Drain efficiency uses vdd_out alone.
+     - drive row dc_power; function prints idd_off_ua.
+   * - C4
+     - vcas follows vdd while M2's drain sits on vdd_out. With vdd at 3.0 V and vdd_out at 3.6 V, M2's Vds peak rises by the difference and passes 3.6 V.
+     - Erodes stress_vds and p1db
+     - Both pins are fed from one rail in every bench. The datasheet must state that they share one supply.
+     - Every bench feeds both pins from the corner's supply. The datasheet is not written yet and stands on the pending list.
+   * - S1
+     - A bench that trims again at its own temperature and supply hides the drift after a production trim at 27 C and 3.3 V.
+     - Hides an Iq miss at the corners
+     - Every bench searches at 27 C and 3.3 V, holds the code, then returns to the corner.
+     - trim prints iq_trim_27c_ma and iq_ma with the held code; all benches share benches/trim.inc.
+   * - S2
+     - With one supply pin production sees only the total current, so a pre-amplifier 3 mA high would be trimmed into the output stage (36% low in the worked case).
+     - Blocks iq_trim in production
+     - Lload is fed from a pin of its own, vdd_out, and Iq is read there in every bench.
+     - trim rows, which read i(vddo) at vdd_out.

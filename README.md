@@ -1,0 +1,67 @@
+# Kealin
+
+Kealin is a 1.95 GHz class-AB driver amplifier for the WCDMA uplink band (1920 to 1980 MHz) on IHP SG13G2. It is built from sg13_hv devices and runs from 3.0 to 3.6 V over -40 to 85 C. A cascoded class-A pre-amplifier gives the 50 ohm input match and most of the gain. A cap_cmim interstage couples it to a cascoded class-AB output stage, whose gate carries an sg13_hv_pmos compensation device (M3) with the opposite C-V slope, so the gate capacitance seen by the pre-amplifier's tank stays nearly flat with drive. A replica bias, set by a 4-bit binary-weighted PMOS current DAC from a 100 uA reference, holds the output-stage quiescent current at 6 mA after trim, which places the class-AB IM3 dip.
+
+```
+            Lg          kealin_pre              kealin_interstage     kealin_out                     output match
+rfin --(L)--[Cin]--> M0 (CS, class A) + M0c --Ld--> Cc (cap_cmim) --+--> gate  M1 CS --+-- M2 cascode --+--(Lload to vdd_out)
+                     |  Ls                                          |    comp  M3 PMOS |                +--[Cs]--+--> rfout
+                    vss                                 vbias_out --+          Ls_out                           [Csh]
+kealin_bias: iref -> NMOS diode -> PMOS DAC (trim[3:0], en) -> replica M1R/M2R -> vbias_out, vbias_pre, vcas, vcas_pre, vpc
+```
+
+The top cell `kealin` (spice/kealin.spice) is hand-written SPICE. It joins the four xschem leaves and holds every lumped inductor as an ideal L with a series R for Q = 10 at 1950 MHz, since the kit has no inductor model. The output stage has a supply pin of its own, vdd_out, which feeds Lload alone, so the quiescent current Iq is read there in every bench and in production. Both supply pins must be fed from one rail.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| rfin | in | RF input, 50 ohm, DC blocked inside |
+| rfout | out | RF output into 50 ohm, DC blocked |
+| vdd | supply | pre-amplifier, bias and pin logic, 3.0 to 3.6 V |
+| vdd_out | supply | output stage through Lload, same rail as vdd |
+| vss | ground | |
+| iref | in | 100 uA sourced into an NMOS diode |
+| en | in | enable, CMOS level referred to vdd |
+| trim3 to trim0 | in | bias trim code, trim3 the MSB, CMOS levels |
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up
+
+Kealin needs the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice 45 with the kit's OSDI models, xschem, GNU make, Python 3.11 with numpy and pytest, and `signoff`, the project's sign-off tool. `.ci/run` installs the Python packages and checks that the tools are there.
+
+| Command | What it does |
+|---|---|
+| `make` | netlists the leaves into build/ and runs the main job, the function bench at the typical corner, printing its figures |
+| `make test` | netlists the leaves and runs the measurement tests (`python3 -m pytest -q tests`) |
+
+## Sign-off
+
+`signoff run signoff/kealin.toml` runs every bench at the typical, slow-cold and fast-hot corners, and the trim bench with 20 fixed-seed mismatch samples, then holds each figure to the specification's limits in signoff/kealin.limits.toml. That file is an exact copy of the locked limits and is never edited. Only SIGNOFF PASS is signed off. Every row or part that is not met or not built yet stands in signoff/pending with its figure and reason, and the run then ends SIGNOFF OPEN. `.ci/run` runs the whole sign-off and prints that list.
+
+| Bench | Deck | What it does |
+|---|---|---|
+| trim | benches/trim.sp | Iq at the corner with the code chosen at 27 C and 3.3 V held, Iq over 3.0 to 3.6 V, and the untrimmed Iq at code 8 |
+| function | benches/function.sp | whole circuit in one transient: en low, then en and the code raised on the pins, then 1950 MHz at -25 dBm available |
+| sparam | benches/sparam.sp | 13-point linear sweep over the band, log sweep from 100 MHz to 10 GHz for K and mu |
+| drive | benches/drive.sp | stepped single tone, P1dB, device stress at P1dB, DC power, drain efficiency and AM-PM at 9 dBm |
+| gatecap | benches/gatecap.sp | the core with 0 V probes on the M1 and M3 gates, Ceff from the fundamental of the gate current at each drive |
+| im3 | benches/im3.sp | two tones at 1945 and 1955 MHz, each target output run twice with the drive corrected, 200 ns coherent records |
+| noise | benches/noise.sp | .noise at 2140 MHz on the schematic |
+
+Every bench sources the reference through 1 Mohm and 2 pF, drives en and trim through 1 kohm with 1 ns edges, and runs the trim search of benches/trim.inc first. The search runs at 27 C and 3.3 V, as production does, then holds the code and returns to the corner's own temperature and supply. The measurements (IM3, P1dB, AM-PM and the effective gate capacitance) are Python in kealin/, with their tests in tests/.
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| xschem/ | leaf schematics and symbols |
+| spice/kealin.spice | top cell |
+| benches/ | ngspice decks and their post scripts |
+| kealin/ | measurement code |
+| tests/ | measurement tests, inputs in tests/cases/ |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | design review table and design failures |
