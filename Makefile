@@ -7,7 +7,7 @@ LEAVES := kealin_pre kealin_interstage kealin_out kealin_bias
 NETLISTS := $(LEAVES:%=build/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists function test clean
+.PHONY: all netlists function test crossings clean
 
 all: function
 
@@ -28,6 +28,23 @@ function: netlists
 
 test: netlists
 	$(PYTHON) -m pytest -q tests
+
+# Crossings outside CI: slow and cold at the top of the supply range, fast and
+# hot at the bottom. The printed figures are kept in runs/crossings.txt.
+CROSSINGS := ss_cold:3.6 ff_hot:3.0
+CROSSING_BENCHES := trim sparam drive
+
+crossings: netlists
+	@mkdir -p build/crossings runs
+	@for point in $(CROSSINGS); do \
+		corner=$${point%:*}; supply=$${point#*:}; \
+		for bench in $(CROSSING_BENCHES); do \
+			signoff sim signoff/kealin.toml $$bench --corner $$corner --at vdd=$$supply --samples 0 \
+				> build/crossings/$$bench.$$corner.$$supply.txt 2>&1 & \
+		done; wait; \
+	done
+	cat build/crossings/*.txt | grep -v '^Not a sign-off' > runs/crossings.txt
+	cat runs/crossings.txt
 
 clean:
 	rm -rf build

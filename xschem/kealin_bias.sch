@@ -333,13 +333,13 @@ C {devices/lab_pin.sym} 1440 3170 0 1 {name=l223 sig_type=std_logic lab=dac_b3}
 C {devices/lab_pin.sym} 1440 3200 0 1 {name=l224 sig_type=std_logic lab=vdd}
 T {8 units, one 2u finger per unit} 1380 3260 0 0 0.2 0.2 {}
 T {REPLICA LOOP} 0 3460 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 60 3580 0 0 {name=M1R l=0.45u w=15u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 60 3580 0 0 {name=M1R l=0.45u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 3550 0 1 {name=l225 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 40 3580 0 0 {name=l226 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 80 3610 0 1 {name=l227 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 80 3580 0 1 {name=l228 sig_type=std_logic lab=vss}
 T {1/32 of M1} 20 3640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 3580 0 0 {name=M2R l=0.45u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 3580 0 0 {name=M2R l=0.45u w=50u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 3550 0 1 {name=l229 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 380 3580 0 0 {name=l230 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 420 3610 0 1 {name=l231 sig_type=std_logic lab=y}
@@ -385,7 +385,7 @@ C {devices/lab_pin.sym} 420 3810 0 1 {name=l253 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 420 3840 0 1 {name=l254 sig_type=std_logic lab=vdd}
 T {8 units, 88 uA. M1R can reach 1.3
 times the code 15 current at start-up.} 360 3900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 740 3840 0 0 {name=MGATE l=0.45u w=3.75u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 740 3840 0 0 {name=MGATE l=0.45u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 760 3810 0 1 {name=l255 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 720 3840 0 0 {name=l256 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 760 3870 0 1 {name=l257 sig_type=std_logic lab=vss}
@@ -447,6 +447,14 @@ C {sg13g2_pr/cap_cpara.sym} 1080 4600 0 0 {name=CW_VPC model=cparasitic C=50f sp
 C {devices/lab_pin.sym} 1080 4570 0 1 {name=l285 sig_type=std_logic lab=vpc}
 C {devices/lab_pin.sym} 1080 4630 0 1 {name=l286 sig_type=std_logic lab=vss}
 T {route to M3} 1040 4660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 4600 0 0 {name=MVPC_SINK l=5.55u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 4570 0 1 {name=l900 sig_type=std_logic lab=gv}
+C {devices/lab_pin.sym} 1380 4600 0 0 {name=l901 sig_type=std_logic lab=ref_mid}
+C {devices/lab_pin.sym} 1420 4630 0 1 {name=l902 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1420 4600 0 1 {name=l903 sig_type=std_logic lab=vss}
+T {0.5 uA from the reference through RVPC drops
+the follower gate 20 mV, which moves the M3 edge
+to where the gate capacitance stays flat to 9 dBm} 1360 4660 0 0 0.2 0.2 {}
 T {PRE-AMPLIFIER GATE} 0 4860 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 60 4980 0 0 {name=MPRE_SRC l=1u w=48u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 5010 0 1 {name=l287 sig_type=std_logic lab=bp}

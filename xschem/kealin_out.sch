@@ -11,19 +11,19 @@ C {devices/iopin.sym} -300 120 0 0 {name=p4 lab=source}
 C {devices/iopin.sym} -300 160 0 0 {name=p5 lab=vcas}
 C {devices/iopin.sym} -300 200 0 0 {name=p6 lab=vpc}
 C {devices/iopin.sym} -300 240 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=0.45u w=480u ng=96 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=0.45u w=640u ng=128 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=source}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {96 x 5 um, 6 mA idle puts the IM3 dip near 6 dBm, 14 dBm P1dB} 40 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 0 0 0 {name=M2 l=0.45u w=1280u ng=256 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {128 x 5 um, 6 mA idle sits low in density so the stage expands before it compresses, 12 dBm P1dB at 3.0 V} 40 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 0 0 0 {name=M2 l=0.45u w=1600u ng=320 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 -30 0 1 {name=l5 sig_type=std_logic lab=drain}
 C {devices/lab_pin.sym} 400 0 0 0 {name=l6 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 440 30 0 1 {name=l7 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 440 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {2.67 times M1, keeps M1 out of triode at the current peak} 460 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 0 0 0 {name=M3 l=0.45u w=700u ng=140 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {2.5 times M1, keeps M1 out of triode at the current peak} 460 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 0 0 0 {name=M3 l=0.45u w=930u ng=186 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 860 -30 0 1 {name=l9 sig_type=std_logic lab=vpc}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l10 sig_type=std_logic lab=comp}
 C {devices/lab_pin.sym} 860 30 0 1 {name=l11 sig_type=std_logic lab=vpc}
