@@ -16,7 +16,7 @@ The plan was broken by reviewers who had only the specification and the plan. Th
      - ss_cold at P1dB drive. With vcas at vdd - 1.1 V and the cascode's Vth raised 0.2 V by body effect, M2 Vds reaches 3.6 to 3.7 V while M1 enters triode at the current peak.
      - Blocks stress_vds, risks p1db
      - vcas = vdd - 0.75 V from a resistor fed by a mirrored reference current. M2 is 2.67 times M1. The load line is 50 ohm.
-     - drive bench rows stress_vgs, stress_vgd, stress_vds and p1db at every corner. The crossing runs (ss at 3.6 V, ff at 3.0 V) are not made yet and stand on the pending list.
+     - drive bench rows stress_vgs, stress_vgd, stress_vds and p1db at every corner, and the crossing runs of `make crossings` (ss_cold at 3.6 V, ff_hot at 3.0 V) recorded in runs/crossings.txt. Stress holds at both crossings (3.36 V worst Vds), but P1dB at ff_hot and 3.0 V is 11.87 dBm, which stands on the pending list.
    * - R2
      - ff_hot at P1dB drive. An un-cascoded M0 must swing its drain 1.2 V or more above a 2.5 V level, so Vds0 reaches 3.8 to 3.9 V.
      - Blocks stress_vds
@@ -26,7 +26,7 @@ The plan was broken by reviewers who had only the specification and the plan. Th
      - tt small signal. Miller multiplication of Cgd0 by the gain of an un-cascoded M0 wrecks the input match (S11 near -0.6 dB), and the inductive drain makes K fall below 1 below the band.
      - Blocks input_return_loss and stability
      - The same cascode. R_T is set by an rppd across Ld. The input Q is about 2, with a cap_cmim across gate and source.
-     - sparam rows input_return_loss and stability at every corner. The recorded K sweep with Ld and Cc at plus and minus 15% is not made yet and stands on the pending list.
+     - sparam rows input_return_loss and stability at every corner, and the K sweep with Ld and Cc at plus and minus 15% in runs/k_sweep.txt (K at least 165, mu at least 1.037).
    * - R4
      - 6 dBm two-tone output. At 250 ohm a 10 fF change of gate capacitance turns the phase by 1.75 degrees, and -33 dBc allows about 5 degrees at the 9 dBm peak, so the 25% capacitance row is far looser than what IM3 needs.
      - Blocks im3_3dbm and im3_6dbm
@@ -35,7 +35,7 @@ The plan was broken by reviewers who had only the specification and the plan. Th
    * - R5
      - ff_hot and ss_cold. A fixed vpc leaves M3's inversion edge about 0.26 V away from M1's bias, so the gate capacitance falls about 22% toward P1dB at ff_hot.
      - Erodes gate_capacitance and, through R4, the IM3 rows
-     - vpc is the replica gate voltage plus the Vgs of a PMOS follower, so it tracks M1's bias and the PMOS threshold.
+     - vpc is the replica gate voltage plus the Vgs of a PMOS follower, less a fixed 20 mV, so it tracks M1's bias and the PMOS threshold.
      - gatecap row gate_capacitance at every corner.
    * - R6
      - Every corner. A log sweep of 100 points a decade samples only 1949.8 MHz inside the band, so a detuned band edge is never seen.

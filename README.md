@@ -27,7 +27,33 @@ The top cell `kealin` (spice/kealin.spice) is hand-written SPICE. It joins the f
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the full `signoff run signoff/kealin.toml` made on 2026-12-22 on this revision (build/signoff/kealin/spec/values.csv). Every figure comes from the schematic netlists, since no cell is drawn or extracted yet. The run ended SIGNOFF OPEN, with model_agreement the one open binding row because the model is not built. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives) and ff_hot (3.6 V, 85 C, bcs passives). Every bench trims at 27 C and 3.3 V and measures at the corner with the code held.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| function | at least 15 dB | 17.01 | 17.91 | 15.82 |
+| gain | at least 15 dB | 16.89 | 17.80 | 15.68 |
+| input_return_loss | at most -10 dB | -20.43 | -24.21 | -16.94 |
+| stability | at least 1 | 194.40 | 168.47 | 238.19 |
+| p1db | at least 12 dBm | 14.20 | 12.41 | 14.94 |
+| im3_0dbm | at most -33 dBc | -39.88 | -38.96 | -40.35 |
+| im3_3dbm | at most -33 dBc | -36.63 | -36.49 | -36.38 |
+| im3_6dbm | at most -33 dBc | -34.08 | -35.70 | -33.20 |
+| gate_capacitance | at most 25 % | 6.32 | 3.34 | 8.16 |
+| gate_capacitance_uncompensated (stretch) | reported % | 12.02 | 10.91 | 12.51 |
+| stress_vgs | at most 3.6 V | 1.98 | 1.77 | 2.16 |
+| stress_vgd | at most 3.6 V | 2.33 | 1.83 | 3.13 |
+| stress_vds | at most 3.6 V | 3.15 | 2.91 | 3.25 |
+| drain_substrate (stretch) | reported V | 4.76 | 4.06 | 5.33 |
+| dc_power | at most 180 mW | 87.69 | tt only | tt only |
+| drain_efficiency (stretch) | at least 10 % | 18.55 | 20.56 | 16.84 |
+| iq_trim | at most 10 % | 1.04 | 1.82 | 0.50 |
+| iq_untrimmed_corners (stretch) | reported % | -1.04 | -1.82 | -0.50 |
+| output_noise (stretch) | at most -150 dBm/Hz | -154.62 | -154.94 | -154.80 |
+| iq_trim_mismatch, 20 samples at tt | at most 10 % | worst 2.70 | | |
+| iq_untrimmed, 20 samples at tt (stretch) | reported % | -6.91 to 7.69 | | |
+
+The thinnest margins are im3_6dbm at ff_hot (0.2 dB), p1db at ss_cold (0.4 dB) and gain at ff_hot (0.7 dB). They pull against each other through the strength of the M3 compensation (doc/failures.md). The stress rows read the five RF-path devices (M0, M0c, M1, M2 and M3). The trim transients start with en low, where several bias nodes have no DC path, and ngspice sometimes needs its transient fallback for that operating point, which the sign-off notes. The figures are read 1.2 us after en rises.
 
 ## Set-up
 

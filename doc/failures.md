@@ -4,8 +4,26 @@ Each entry is a failure met while building Kealin, with its cause and fix. Figur
 
 ## Output stage and compensation
 
-- **P1dB 11.6 dBm and IM3 at 6 dBm of -30.9 dBc at tt** (schematic, `signoff sim ... gatecap` and `im3` at tt, first cut with M1 320 um, M2 800 um, M3 160 um). The gain compressed from the lowest drive on, and the gate capacitance of M1 alone fell 13% from quiescent to P1dB. The M3 well sat about 1 V above the gate bias in the first bias stand-in, so M3 was already inverted at rest and its capacitance fell with drive as well. The AM-PM at 9 dBm was about 11 degrees, which alone gives close to -27 dBc. Fix: vpc is now the replica gate voltage plus one PMOS Vgs (about 0.56 V at tt), M1 was widened to 480 um so 6 mA sits lower in current density and the stage expands before it compresses, M2 went to 1280 um, M3 to 440 um, Ld to 6.5 nH and Lload to 10 nH. The scratch sweeps behind the choice were M1 at 320, 480 and 640 um, M3 at 160 to 480 um and the well offset at 0.3 to 1.2 V.
-- **IM3 at 6 dBm still -32.1 dBc at tt after that fix** (schematic, `signoff sim ... im3` at tt, M3 440 um). The drive bench gave AM-PM of 4.95 degrees at 9 dBm. The scratch runs had predicted about 34 dBc because their well offset was a fixed number, and the real follower's offset is a little larger. See the attempts listed under the IM3 row below.
+- **First cut missed P1dB and IM3 at tt.** With M1 at 320 um, M2 at 800 um and M3 at 160 um, `signoff sim ... gatecap` gave P1dB of 11.6 dBm and `im3` gave -30.9 dBc at 6 dBm (schematic, tt). The gain compressed from the lowest drive on, and the gate capacitance of M1 alone fell 13% from quiescent to P1dB. The first bias stand-in put the M3 well about 1 V above the gate bias, so M3 was inverted at rest and its capacitance fell with drive too. The AM-PM at 9 dBm was about 11 degrees, which alone gives close to -27 dBc. Fix: vpc is the replica gate voltage plus one PMOS Vgs, and the output stage was resized as the attempts below record.
+- **P1dB at ss_cold against IM3 at ff_hot.** The compensation that flattens the gate capacitance for IM3 also pulls the gain down near P1dB, and the slow-cold corner, at 3.0 V and with the 12 ohm DC drop of Lload's Q = 10 model, has the least headroom. Each attempt below names its run. The scratch runs used copies of the committed netlists with the real bias cell, changed only as stated.
+
+| Attempt | Change | p1db at ss_cold | im3_6dbm | Other | Run |
+|---|---|---|---|---|---|
+| 1 | M1 320 um, M2 800 um, M3 160 um | 11.6 dBm at tt | -30.9 dBc at tt | | signoff sim at tt |
+| 2 | M1 480 um, M2 1280 um, M3 440 um, Ld 6.5 nH, Lload 10 nH | | -32.1 dBc at tt | P1dB 14.3 dBm at tt | signoff sim at tt |
+| 3 | M3 520, 600 and 700 um | | -32.9, -33.5, -34.1 dBc at tt | | scratch, tt |
+| 4 | M3 700 um | 11.82 dBm | worst -33.9 dBc (ff_hot) | every other row met | full signoff run |
+| 5 | 1, 1.5 and 2 pF from drain to ground, Lload 4, 3.1 and 2.5 nH | 12.12, 12.06, 11.97 dBm | | gain down 1 dB, AM-PM up 0.8 degree | scratch |
+| 6 | series 1 pF and 1.67 nH trap at 3.9 GHz on the drain, Lload 3.3 nH | 12.15 dBm | -32.2 dBc at ff_hot | | scratch |
+| 7 | M1 640 um, M2 1600 um, M3 930 um | 12.88 dBm | -32.2 dBc at ff_hot | gain 15.4 dB at ff_hot | scratch |
+| 8 | as 4, 1.5 uA sink on the follower gate (vpc 60 mV lower) | 8.1 dBm | -38.2 dBc at ff_hot | over-compensated, AM-PM -2.8 degrees at ss_cold | scratch |
+| 9 | as 7, 1.0 uA sink, M3 800 um | 11.98 dBm | -33.6 dBc at ff_hot | | scratch |
+| 9b | as 7, 1.5 uA sink | 9.9 dBm | -35.9 dBc at ff_hot | over-compensated | scratch |
+| 9c | as 7, M3 1100 um, no sink | 12.71 dBm | -32.7 dBc at ff_hot | | scratch |
+| 9d | as 4, M3 600 um, 0.75 uA sink | 11.32 dBm | -34.8 dBc at ff_hot | | scratch |
+| 10 | as 7, 0.5 uA sink (vpc 20 mV lower) | 12.41 dBm | -33.2 dBc at ff_hot | adopted, every row met | full signoff run |
+
+- **Margins left thin.** Attempt 10 meets every row, but with 0.2 dB on im3_6dbm at ff_hot, 0.4 dB on p1db at ss_cold and 0.7 dB on gain at ff_hot. The recorded K sweep shows that Ld at 5.5 nH would add about 0.4 dB of gain at ff_hot. That has not been run through the large-signal benches.
 
 ## Bias
 
@@ -14,6 +32,7 @@ Each entry is a failure met while building Kealin, with its cause and fix. Figur
 - **Idac 7% high with supply dependence.** A plain NMOS mirror leg saw 2.3 V on its drain against 0.93 V on the diode. Fix: stacked-diode cascode mirror, after which Idac spreads by 0.3% over the corners.
 - **Loop overshoot of 11 to 20% on code steps** with 56 to 64 degrees of margin, from lag doublets at the gate node (filter and the vpc follower's gate capacitance). Fix: 20 kohm and 1.45 pF filter, 40 kohm to the follower gate, a doubled gate-node diode fed with 88 uA, and a 2 pF dominant pole.
 - **vpc ramp disturbed Iq at start-up by 6%**, through the follower's gate capacitance and M3. Fix: the follower is driven from the gate node through 40 kohm at 44 uA, which leaves 2.4 to 4.2%.
+- **vpc below the plan's 1.2 V floor at ff_hot.** The bias cell's own bench put vpc at 1.18 V at code 0 and 1.29 V at code 8. The 20 mV shift of attempt 10 lowers it further. The window comes from the plan, not the specification, and the gatecap row (8.2% at ff_hot) is met, so the window is left open.
 - **Symbol pins declared in and out** while the schematic's ports are inout, so xschem stopped with error 10. Fix: every symbol pin is inout.
 
 ## Benches
