@@ -63,10 +63,11 @@ Kealin needs the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice 45
 |---|---|
 | `make` | netlists the leaves into build/ and runs the main job, the function bench at the typical corner, printing its figures |
 | `make test` | netlists the leaves and runs the measurement tests (`python3 -m pytest -q tests`) |
+| `make crossings` | runs trim, sparam and drive at ss_cold with vdd at 3.6 V and at ff_hot with vdd at 3.0 V, outside CI, and keeps the figures in runs/crossings.txt |
 
 ## Sign-off
 
-`signoff run signoff/kealin.toml` runs every bench at the typical, slow-cold and fast-hot corners, and the trim bench with 20 fixed-seed mismatch samples, then holds each figure to the specification's limits in signoff/kealin.limits.toml. That file is an exact copy of the locked limits and is never edited. Only SIGNOFF PASS is signed off. Every row or part that is not met or not built yet stands in signoff/pending with its figure and reason, and the run then ends SIGNOFF OPEN. `.ci/run` runs the whole sign-off and prints that list.
+`signoff run signoff/kealin.toml` runs every bench at the typical, slow-cold and fast-hot corners, and the trim bench with 20 fixed-seed mismatch samples, then holds each figure to the specification's limits in signoff/kealin.limits.toml. That file is an exact copy of the locked limits and is never edited. Only SIGNOFF PASS is signed off. Every row or part that is not met or not built yet stands in signoff/pending with its figure and reason, and the run then ends SIGNOFF OPEN. `.ci/run` runs the whole sign-off and prints that list. The sign-off also plants one fault, tests/faults/replica_one_finger.patch, a replica drawn with one finger instead of four, which the iq_trim row must catch.
 
 | Bench | Deck | What it does |
 |---|---|---|
