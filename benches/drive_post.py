@@ -38,8 +38,8 @@ def measure(path):
         return record(time, waveforms[name], RECORD_START, FREQUENCY, PERIODS)[1]
 
     record_time = record(time, waveforms["output"], RECORD_START, FREQUENCY, PERIODS)[0]
-    step = step_gain(record_time, cut("source"), cut("output"), FREQUENCY)
     node = {name: cut(name) for name in waveforms if name != "time"}
+    step = step_gain(record_time, node["source"], node["output"], FREQUENCY)
 
     stress = {"vgs": 0.0, "vgd": 0.0, "vds": 0.0, "vdsub": 0.0}
     for drain, gate, source in DEVICES.values():
