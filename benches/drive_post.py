@@ -50,6 +50,15 @@ def measure(path):
     return step, node, stress
 
 
+def through_p1db(steps, compression):
+    # every step up to the P1dB drive, and the first one past it
+    upto = [step for step in steps if step[0].input_dbm <= compression.input_dbm]
+    above = [step for step in steps if step[0].input_dbm > compression.input_dbm]
+    if not above:
+        raise MeasurementError("no drive step above the P1dB drive")
+    return upto + above[:1]
+
+
 def interpolate(points, x):
     points = sorted(points)
     xs = [point[0] for point in points]
@@ -74,11 +83,7 @@ def main():
               f"gain {step.gain_db:6.2f} dB  phase {step.phase_deg:8.2f} deg  pdc {pdc * 1e3:7.2f} mW")
 
     compression = p1db([(step.input_dbm, step.output_dbm) for step, *_ in steps])
-    at_p1db = [stress for step, stress, *_ in steps if step.input_dbm <= compression.input_dbm]
-    first_above = next((stress for step, stress, *_ in steps if step.input_dbm > compression.input_dbm), None)
-    if first_above is None:
-        raise MeasurementError("no drive step above the P1dB drive for the stress rows")
-    at_p1db.append(first_above)
+    at_p1db = [stress for _, stress, *_ in through_p1db(steps, compression)]
 
     print(f"op1db_dbm = {compression.output_dbm:.3f}")
     print(f"ip1db_dbm = {compression.input_dbm:.3f}")

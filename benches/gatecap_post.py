@@ -2,9 +2,9 @@ import os
 
 from kealin.compression import p1db, step_gain
 from kealin.gatecap import ceff, spread_pct
-from kealin.waveform import MeasurementError, read_wrdata, record
+from kealin.waveform import read_wrdata, record
 
-from benches.drive_post import FREQUENCY, PERIODS, RECORD_START, step_files
+from benches.drive_post import FREQUENCY, PERIODS, RECORD_START, step_files, through_p1db
 
 
 def main():
@@ -25,11 +25,7 @@ def main():
               f"M1 alone {nmos * 1e15:8.1f} fF")
 
     compression = p1db([(step.input_dbm, step.output_dbm) for step, *_ in steps])
-    upto = [entry for entry in steps if entry[0].input_dbm <= compression.input_dbm]
-    above = [entry for entry in steps if entry[0].input_dbm > compression.input_dbm]
-    if not above:
-        raise MeasurementError("no drive step above the P1dB drive")
-    upto.append(above[0])
+    upto = through_p1db(steps, compression)
 
     print(f"op1db_dbm = {compression.output_dbm:.3f}")
     print(f"ceff_var_pct = {spread_pct([(step.output_dbm, total) for step, total, _ in upto]):.3f}")

@@ -12,8 +12,6 @@
 * vdd_out feeds Lload alone, so its current is the output-stage Iq
 vvdd vdd 0 {vsup}
 vvddo vdd_out 0 {vsup}
-btemp temp_probe 0 v=temper
-rtemp temp_probe 0 1
 
 * REFERENCE
 * 100 uA Norton source with its own 1 Mohm and 2 pF

@@ -3,10 +3,6 @@
 * while the deck returns to the corner's own temperature and supply.
 
 .control
-* corner temperature, kept for the return
-tran 1n 2n
-let corner_temp_vector = v(temp_probe)[0]
-set corner_temp = $&corner_temp_vector
 set iq_goal = 6.0
 
 * walk from code 8 toward the target until Iq crosses it
@@ -74,7 +70,7 @@ if $previous_code ge 0
   end
 end
 
-* hold the code, back to the corner
+* hold the code; reset restores the corner's temperature from .temp
 let bit_vector = floor($trim_code / 8)
 alterparam b3 = $&bit_vector
 let bit_vector = floor($trim_code / 4) - 2 * floor($trim_code / 8)
