@@ -23,6 +23,7 @@ Each entry is a failure met while building Kealin, with its cause and fix. Figur
 | 9d | as 4, M3 600 um, 0.75 uA sink | 11.32 dBm | -34.8 dBc at ff_hot | | scratch |
 | 10 | as 7, 0.5 uA sink (vpc 20 mV lower) | 12.41 dBm | -33.2 dBc at ff_hot | adopted, every row met | full signoff run |
 
+- **P1dB of 11.87 dBm at ff_hot with vdd at 3.0 V** (schematic, `make crossings`, runs/crossings.txt). The fast-hot crossing at the bottom of the supply range has the gain of ff_hot and the headroom of a 3.0 V supply. No fix yet; it stands on the pending list.
 - **Margins left thin.** Attempt 10 meets every row, but with 0.2 dB on im3_6dbm at ff_hot, 0.4 dB on p1db at ss_cold and 0.7 dB on gain at ff_hot. The recorded K sweep shows that Ld at 5.5 nH would add about 0.4 dB of gain at ff_hot. That has not been run through the large-signal benches.
 
 ## Bias
