@@ -7,7 +7,7 @@ Kealin function at 1950 MHz
 
 .param pin_dbm=-25
 .param emf={2*sqrt(2*50*1e-3*pow(10, pin_dbm/10))}
-.param t_rf=1.2u
+.param t_rf=0.5u
 
 xdut rfin rfout vdd vdd_out 0 iref en trim3 trim2 trim1 trim0 kealin
 vsrc src 0 dc 0 sin(0 {rf_on*emf} 1.95g {t_rf})
@@ -20,7 +20,7 @@ rload rfout 0 50
 alterparam cold_start = 1
 reset
 save i(vvdd) i(vvddo) v(src) v(rfout)
-tran 10p 1.3u 0 10p
+tran 10p 0.6u 0 10p
 
 * en low, the reference aside
 meas tran idd_off_average avg i(vvdd) from=60n to=95n
@@ -32,9 +32,9 @@ echo idd_off_ua = $&idd_off_vector
 linearize v(src) v(rfout)
 set full_plot = $curplot
 setplot new
-let time = {$full_plot}.time[125000,130000]
-let source = {$full_plot}.v(src)[125000,130000]
-let output = {$full_plot}.v(rfout)[125000,130000]
+let time = {$full_plot}.time[55000,60000]
+let source = {$full_plot}.v(src)[55000,60000]
+let output = {$full_plot}.v(rfout)[55000,60000]
 setscale time
 set wr_singlescale
 set wr_vecnames

@@ -25,8 +25,8 @@ repeat 16
   reset
   option temp = 27
   save i(vvddo)
-  tran 1n 1.5u 0 5n
-  meas tran iq_average avg i(vvddo) from=1.3u to=1.5u
+  tran 1n 0.7u 0 5n
+  meas tran iq_average avg i(vvddo) from=0.55u to=0.7u
   let iq_vector = -1000 * iq_average
   set iq_now = $&iq_vector
   if $direction = 0

@@ -16,8 +16,8 @@ rload rfout 0 50
 alterparam cold_start = 1
 reset
 save i(vvddo)
-tran 1n 1.5u 0 5n
-meas tran iq_average avg i(vvddo) from=1.3u to=1.5u
+tran 1n 0.7u 0 5n
+meas tran iq_average avg i(vvddo) from=0.55u to=0.7u
 let iq_corner = -1000 * iq_average
 let iq_error = 100 * abs(iq_corner - $iq_goal) / $iq_goal
 echo iq_ma = $&iq_corner
@@ -29,8 +29,8 @@ foreach decivolts 30 33 36
   alterparam vsup = $&supply_vector
   reset
   save i(vvddo)
-  tran 1n 1.5u 0 5n
-  meas tran iq_average avg i(vvddo) from=1.3u to=1.5u
+  tran 1n 0.7u 0 5n
+  meas tran iq_average avg i(vvddo) from=0.55u to=0.7u
   let iq_supply = -1000 * iq_average
   echo iq_held_{$decivolts}dv_ma = $&iq_supply
 end
@@ -43,10 +43,40 @@ alterparam b1 = 0
 alterparam b0 = 0
 reset
 save i(vvddo)
-tran 1n 1.5u 0 5n
-meas tran iq_average avg i(vvddo) from=1.3u to=1.5u
+tran 1n 0.7u 0 5n
+meas tran iq_average avg i(vvddo) from=0.55u to=0.7u
 let iq_middle = -1000 * iq_average
 let iq_untrimmed = 100 * (iq_middle - $iq_goal) / $iq_goal
 echo iq_untrimmed_pct = $&iq_untrimmed
+
+* DAC STEPS
+* Every code from the operating point, so each run needs no start-up.
+alterparam cold_start = 0
+let iq_code = vector(16)
+let code = 0
+repeat 16
+  let bit_vector = floor(code / 8)
+  alterparam b3 = $&bit_vector
+  let bit_vector = floor(code / 4) - 2 * floor(code / 8)
+  alterparam b2 = $&bit_vector
+  let bit_vector = floor(code / 2) - 2 * floor(code / 4)
+  alterparam b1 = $&bit_vector
+  let bit_vector = code - 2 * floor(code / 2)
+  alterparam b0 = $&bit_vector
+  reset
+  save i(vvddo)
+  tran 1n 0.2u 0 5n
+  meas tran iq_average avg i(vvddo) from=0.15u to=0.2u
+  let iq_code[code] = -1000 * iq_average
+  let code = code + 1
+end
+let lsb = (iq_code[15] - iq_code[0]) / 15
+let steps = (iq_code[1,15] - iq_code[0,14]) / lsb
+let step_min = vecmin(steps)
+let step_max = vecmax(steps)
+let lsb_pct = 100 * lsb / $iq_goal
+echo dac_lsb_pct = $&lsb_pct
+echo dac_step_min_lsb = $&step_min
+echo dac_step_max_lsb = $&step_max
 .endc
 .end

@@ -9,10 +9,12 @@ R1 x b {2*3.14159265*1.95e9*l/10}
 
 * CORE
 * gate is the interstage side of the output gate node, m1_gate and comp the
-* two device gates. Only kealin joins them, so a bench can probe each gate.
-.subckt kealin_core rfin rfout vdd vdd_out vss iref en trim3 trim2 trim1 trim0 gate m1_gate comp
+* two device gates. loop_out and loop_in are the two sides of the replica
+* gate. Only kealin joins each group, so a bench can probe the gates or break
+* the replica loop.
+.subckt kealin_core rfin rfout vdd vdd_out vss iref en trim3 trim2 trim1 trim0 gate m1_gate comp loop_out loop_in
 
-xbias iref en trim3 trim2 trim1 trim0 gate vbias_pre vcas vcas_pre vpc vdd vss kealin_bias
+xbias iref en trim3 trim2 trim1 trim0 gate vbias_pre vcas vcas_pre vpc vdd vss loop_out loop_in kealin_bias
 
 xlg rfin pre_in kealin_coil l=8n
 xpre pre_in pre_gate pre_drain pre_source vbias_pre vcas_pre vdd vss kealin_pre
@@ -32,5 +34,5 @@ xcsh rfout vss cap_cmim w=10e-6 l=10e-6 m=1
 .ends kealin_core
 
 .subckt kealin rfin rfout vdd vdd_out vss iref en trim3 trim2 trim1 trim0
-xcore rfin rfout vdd vdd_out vss iref en trim3 trim2 trim1 trim0 gate gate gate kealin_core
+xcore rfin rfout vdd vdd_out vss iref en trim3 trim2 trim1 trim0 gate gate gate replica replica kealin_core
 .ends kealin

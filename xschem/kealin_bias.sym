@@ -49,3 +49,9 @@ T {vdd} -10 -146 0 0 0.2 0.2 {}
 L 4 0 170 0 150 {}
 B 5 -2.5 167.5 2.5 172.5 {name=vss dir=inout sim_pinnumber=13}
 T {vss} -10 134 0 0 0.2 0.2 {}
+L 4 130 120 150 120 {}
+B 5 147.5 117.5 152.5 122.5 {name=loop_out dir=inout sim_pinnumber=14}
+T {loop_out} 125 114 0 1 0.2 0.2 {}
+L 4 -150 140 -130 140 {}
+B 5 -152.5 137.5 -147.5 142.5 {name=loop_in dir=inout sim_pinnumber=15}
+T {loop_in} -125 134 0 0 0.2 0.2 {}
