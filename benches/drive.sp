@@ -1,6 +1,7 @@
 Kealin single-tone drive at 1950 MHz
-* Stepped available power. Each step starts from the operating point, settles
-* for 30 ns and keeps 39 periods (20 ns) for the post script.
+* Stepped available power. Each step starts from the operating point and writes
+* two records of 39 periods (20 ns), at settle_ns and 100 ns later, which the
+* post script compares to prove the step settled.
 
 .include spice/kealin.spice
 .include benches/harness.inc
@@ -15,46 +16,64 @@ rload rfout 0 50
 .include benches/trim.inc
 
 .control
-set drive_dbm = ( -25 -20 -16 -13 -11 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 )
+set settle_ns = 30
+set drive_dbm = ( -25 -12 -8 -6 -4 -3 -2 -1 0 1 2 3 )
+
+* run length and first sample of the early record, 10 ps a sample
+let stop_vector = ($settle_ns + 120) * 1e-9
+set stop = $&stop_vector
+let first_vector = $settle_ns * 100
+set early_first = $&first_vector
+
+set wr_singlescale
+set wr_vecnames
+set numdgt = 12
 set step_index = 0
 foreach level $drive_dbm
   let emf_vector = 2 * sqrt(2 * 50 * 1e-3 * 10^($level / 10))
   alterparam emf = $&emf_vector
   reset
   save v(src) v(rfout) i(vvdd) i(vvddo) v(iref) v(xdut.gate) v(xdut.xcore.pre_gate) v(xdut.xcore.pre_source) v(xdut.xcore.xpre.mid) v(xdut.xcore.pre_drain) v(xdut.xcore.vcas_pre) v(xdut.xcore.xout.mid) v(xdut.xcore.out_source) v(xdut.xcore.out_drain) v(xdut.xcore.vcas) v(xdut.xcore.vpc)
-  tran 10p 50n 0 10p
+  tran 10p $stop 0 10p
   linearize
 
-  * device terminals over the record
-  let source = v(src)[2950,5000]
-  let output = v(rfout)[2950,5000]
-  let idd = -i(vvdd)[2950,5000]
-  let iddo = -i(vvddo)[2950,5000]
-  let vref = v(iref)[2950,5000]
-  let gate = v(xdut.gate)[2950,5000]
-  let pre_gate = v(xdut.xcore.pre_gate)[2950,5000]
-  let pre_source = v(xdut.xcore.pre_source)[2950,5000]
-  let pre_mid = v(xdut.xcore.xpre.mid)[2950,5000]
-  let pre_drain = v(xdut.xcore.pre_drain)[2950,5000]
-  let vcas_pre = v(xdut.xcore.vcas_pre)[2950,5000]
-  let out_mid = v(xdut.xcore.xout.mid)[2950,5000]
-  let out_source = v(xdut.xcore.out_source)[2950,5000]
-  let out_drain = v(xdut.xcore.out_drain)[2950,5000]
-  let vcas = v(xdut.xcore.vcas)[2950,5000]
-  let vpc = v(xdut.xcore.vpc)[2950,5000]
-  let record_time = time[2950,5000]
-
+  * early and late records, 100 ns apart
   set full_plot = $curplot
-  setplot new
-  let time = {$full_plot}.record_time
-  setscale time
-  foreach name source output idd iddo vref gate pre_gate pre_source pre_mid pre_drain vcas_pre out_mid out_source out_drain vcas vpc
-    let $name = {$full_plot}.$name
+  set first = $early_first
+  foreach record early late
+    setplot $full_plot
+    let last_vector = $first + 1999
+    set last = $&last_vector
+
+    * device terminals over the record
+    let source = v(src)[$first,$last]
+    let output = v(rfout)[$first,$last]
+    let idd = -i(vvdd)[$first,$last]
+    let iddo = -i(vvddo)[$first,$last]
+    let vref = v(iref)[$first,$last]
+    let gate = v(xdut.gate)[$first,$last]
+    let pre_gate = v(xdut.xcore.pre_gate)[$first,$last]
+    let pre_source = v(xdut.xcore.pre_source)[$first,$last]
+    let pre_mid = v(xdut.xcore.xpre.mid)[$first,$last]
+    let pre_drain = v(xdut.xcore.pre_drain)[$first,$last]
+    let vcas_pre = v(xdut.xcore.vcas_pre)[$first,$last]
+    let out_mid = v(xdut.xcore.xout.mid)[$first,$last]
+    let out_source = v(xdut.xcore.out_source)[$first,$last]
+    let out_drain = v(xdut.xcore.out_drain)[$first,$last]
+    let vcas = v(xdut.xcore.vcas)[$first,$last]
+    let vpc = v(xdut.xcore.vpc)[$first,$last]
+    let record_time = time[$first,$last]
+
+    setplot new
+    let time = {$full_plot}.record_time
+    setscale time
+    foreach name source output idd iddo vref gate pre_gate pre_source pre_mid pre_drain vcas_pre out_mid out_source out_drain vcas vpc
+      let $name = {$full_plot}.$name
+    end
+    wrdata drive_step_{$step_index}_{$record}.txt source output idd iddo vref gate pre_gate pre_source pre_mid pre_drain vcas_pre out_mid out_source out_drain vcas vpc
+    let first_vector = $first + 10000
+    set first = $&first_vector
   end
-  set wr_singlescale
-  set wr_vecnames
-  set numdgt = 12
-  wrdata drive_step_{$step_index}.txt source output idd iddo vref gate pre_gate pre_source pre_mid pre_drain vcas_pre out_mid out_source out_drain vcas vpc
   echo drive step $step_index at $level dBm written
   let next_index = $step_index + 1
   set step_index = $&next_index

@@ -1,7 +1,8 @@
 Kealin two-tone IM3
 * Tones at 1945 and 1955 MHz. Each target total output is run twice: once at a
-* first guess of the drive and once corrected by the measured shortfall. The
-* 200 ns record after 30 ns of settling holds 389 and 391 periods of the tones.
+* first guess of the drive and once corrected by the measured shortfall. Each
+* run writes two 200 ns records, at settle_ns and 100 ns later, which hold 389
+* and 391 periods of the tones and overlap by 100 ns.
 
 .include spice/kealin.spice
 .include benches/harness.inc
@@ -17,7 +18,18 @@ rload rfout 0 50
 .include benches/trim.inc
 
 .control
+set settle_ns = 50
 set targets = ( 0 3 6 )
+
+* run length and first sample of the early record, 10 ps a sample
+let stop_vector = ($settle_ns + 300) * 1e-9
+set stop = $&stop_vector
+let first_vector = $settle_ns * 100
+set early_first = $&first_vector
+
+set wr_singlescale
+set wr_vecnames
+set numdgt = 12
 set run_index = 0
 foreach target $targets
   * first guess from a 20 dB gain, 3 dB of it for the two tones
@@ -28,12 +40,30 @@ foreach target $targets
     alterparam emf = $&emf_vector
     reset
     save v(rfout)
-    tran 10p 230n 0 10p
+    tran 10p $stop 0 10p
     linearize
-    let output = v(rfout)[3000,22999]
-    let record_time = time[3000,22999]
 
-    * tone powers from a single-bin DFT, for the drive correction only
+    * early and late records, 100 ns apart
+    set full_plot = $curplot
+    set first = $early_first
+    foreach record early late
+      setplot $full_plot
+      let last_vector = $first + 19999
+      set last = $&last_vector
+      let output = v(rfout)[$first,$last]
+      let record_time = time[$first,$last]
+
+      setplot new
+      let time = {$full_plot}.record_time
+      setscale time
+      let output = {$full_plot}.output
+      wrdata im3_run_{$run_index}_target_{$target}_{$record}.txt output
+      let first_vector = $first + 10000
+      set first = $&first_vector
+    end
+
+    * tone powers of the late record from a single-bin DFT, for the drive correction only
+    setplot $full_plot
     let lower_real = mean(output * cos(2 * pi * 1.945e9 * record_time))
     let lower_imag = mean(output * sin(2 * pi * 1.945e9 * record_time))
     let upper_real = mean(output * cos(2 * pi * 1.955e9 * record_time))
@@ -43,15 +73,6 @@ foreach target $targets
     let level_vector = $level + $target - total_dbm
     set level = $&level_vector
 
-    set full_plot = $curplot
-    setplot new
-    let time = {$full_plot}.record_time
-    setscale time
-    let output = {$full_plot}.output
-    set wr_singlescale
-    set wr_vecnames
-    set numdgt = 12
-    wrdata im3_run_{$run_index}_target_{$target}.txt output
     let next_index = $run_index + 1
     set run_index = $&next_index
   end

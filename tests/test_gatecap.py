@@ -58,9 +58,23 @@ def test_garbled_waveforms():
 
 # SPREAD
 
-def test_spread_takes_largest_excursion():
-    levels = [("quiescent", 1.0e-12), (6.0, 1.1e-12), (12.0, 0.85e-12), (13.0, 0.9e-12)]
-    assert spread_pct(levels) == pytest.approx(15.0)
+@pytest.mark.parametrize("driven, expected", [
+    ([(6.0, 1.1e-12), (12.0, 0.85e-12), (13.0, 0.9e-12)], 15.0),  # largest downward
+    ([(6.0, 0.95e-12), (12.0, 1.12e-12), (13.0, 1.05e-12)], 12.0),  # largest upward
+    ([(6.0, 1.04e-12), (12.0, 1.08e-12), (13.0, 1.02e-12)], 8.0),  # upward alone
+    ([(6.0, 0.97e-12), (12.0, 0.93e-12), (13.0, 0.99e-12)], 7.0),  # downward alone
+])
+@pytest.mark.parametrize("order", ["as driven", "reversed"])
+def test_spread_takes_largest_excursion(driven, expected, order):
+    if order == "reversed":
+        driven = driven[::-1]
+    assert spread_pct([("quiescent", 1.0e-12)] + driven) == pytest.approx(expected)
+
+
+def test_spread_referred_to_quiescent():
+    levels = [("quiescent", 1.0e-12), (6.0, 1.1e-12), (12.0, 0.9e-12)]
+    assert spread_pct(levels) == pytest.approx(10.0)
+    assert spread_pct(levels[::-1]) == pytest.approx(2 / 0.9 * 10)
 
 
 @pytest.mark.parametrize("levels, message", [
