@@ -1,5 +1,6 @@
 import os
 import re
+from typing import NamedTuple
 
 import numpy as np
 
@@ -11,17 +12,93 @@ FREQUENCY = 1.95e9
 PERIODS = 39
 REFERENCE_CURRENT = 100e-6
 STRESS = ("vgs", "vgd", "vds", "vdsub")
+GROUND = "ground"  # vss and the substrate, read as 0 V and never recorded
 
-# terminals (drain, gate, source) of each RF-path sg13_hv device
+# TERMINALS
+# (drain, gate, source) record columns of every sg13_hv device of the leaves.
+# Every PMOS sits in an n-well tied to vdd or vpc over the grounded substrate,
+# so its drain to substrate is read as its drain voltage, as for an NMOS.
 DEVICES = {
+    # pre-amplifier
     "M0": ("pre_mid", "pre_gate", "pre_source"),
-    "M0c": ("pre_drain", "vcas_pre", "pre_mid"),
+    "M0C": ("pre_drain", "vcas_pre", "pre_mid"),
+
+    # output stage
     "M1": ("out_mid", "gate", "out_source"),
     "M2": ("out_drain", "vcas", "out_mid"),
     "M3": ("vpc", "gate", "vpc"),
+
+    # enable and trim inverters
+    "MN_EN1": ("bias_en_n", "enable", GROUND),
+    "MP_EN1": ("bias_en_n", "enable", "supply"),
+    "MN_EN2": ("bias_en_p", "bias_en_n", GROUND),
+    "MP_EN2": ("bias_en_p", "bias_en_n", "supply"),
+    "MN_TRIM3": ("bias_trim3_n", "trim_bit3", GROUND),
+    "MP_TRIM3": ("bias_trim3_n", "trim_bit3", "supply"),
+    "MN_TRIM2": ("bias_trim2_n", "trim_bit2", GROUND),
+    "MP_TRIM2": ("bias_trim2_n", "trim_bit2", "supply"),
+    "MN_TRIM1": ("bias_trim1_n", "trim_bit1", GROUND),
+    "MP_TRIM1": ("bias_trim1_n", "trim_bit1", "supply"),
+    "MN_TRIM0": ("bias_trim0_n", "trim_bit0", GROUND),
+    "MP_TRIM0": ("bias_trim0_n", "trim_bit0", "supply"),
+
+    # reference mirror and its cascoded legs
+    "MREF_CAS": ("vref", "vref", "bias_ref_mid"),
+    "MREF": ("bias_ref_mid", "bias_ref_mid", GROUND),
+    "MFEED": ("bias_feed_low", "bias_ref_mid", GROUND),
+    "MFEED_CAS": ("bias_feed_sw", "vref", "bias_feed_low"),
+    "MFEED_EN": ("bias_pgate", "bias_en_p_filtered", "bias_feed_sw"),
+    "MCAS": ("bias_cas_low", "bias_ref_mid", GROUND),
+    "MCAS_CAS": ("bias_cas_sw", "vref", "bias_cas_low"),
+    "MCAS_EN": ("vcas", "bias_en_p_filtered", "bias_cas_sw"),
+    "MCASPRE": ("bias_caspre_low", "bias_ref_mid", GROUND),
+    "MCASPRE_CAS": ("bias_caspre_sw", "vref", "bias_caspre_low"),
+    "MCASPRE_EN": ("vcas_pre", "bias_en_p_filtered", "bias_caspre_sw"),
+
+    # PMOS diode and current DAC
+    "MPDIODE": ("bias_pgate", "bias_pgate", "supply"),
+    "MPGATE_OFF": ("bias_pgate", "bias_en_p_filtered", "supply"),
+    "MDAC_BASE": ("bias_dac_base", "bias_pgate", "supply"),
+    "MSW_BASE": ("bias_x", "bias_en_n_filtered", "bias_dac_base"),
+    "MDAC_B0": ("bias_dac_b0", "bias_pgate", "supply"),
+    "MSW_B0": ("bias_x", "bias_trim0_n", "bias_dac_b0"),
+    "MDAC_B1": ("bias_dac_b1", "bias_pgate", "supply"),
+    "MSW_B1": ("bias_x", "bias_trim1_n", "bias_dac_b1"),
+    "MDAC_B2": ("bias_dac_b2", "bias_pgate", "supply"),
+    "MSW_B2": ("bias_x", "bias_trim2_n", "bias_dac_b2"),
+    "MDAC_B3": ("bias_dac_b3", "bias_pgate", "supply"),
+    "MSW_B3": ("bias_x", "bias_trim3_n", "bias_dac_b3"),
+
+    # replica and loop amplifier
+    "M1R": ("bias_y", "replica", GROUND),
+    "M2R": ("bias_x", "vcas", "bias_y"),
+    "MAMP": ("bias_n", "bias_x", "supply"),
+    "MX_OFF": ("bias_x", "bias_en_p_filtered", "supply"),
+    "MLOAD": ("bias_n", "bias_n", GROUND),
+    "MSINK": ("replica", "bias_n", GROUND),
+    "MFIX": ("replica", "bias_pgate", "supply"),
+    "MGATE": ("replica", "replica", GROUND),
+    "MG_OFF": ("replica", "bias_en_n_filtered", GROUND),
+
+    # vpc follower
+    "MVPC_SRC": ("vpc", "bias_pgate", "supply"),
+    "MVPC": (GROUND, "bias_gv", "vpc"),
+    "MVPC_SINK": ("bias_gv", "bias_ref_mid", GROUND),
+
+    # pre-amplifier gate diode
+    "MPRE_SRC": ("vbias_pre", "bias_pgate", "supply"),
+    "M0R": ("vbias_pre", "vbias_pre", GROUND),
+    "MBP_OFF": ("vbias_pre", "bias_en_n_filtered", GROUND),
 }
-NODES = ("source", "output", "idd", "iddo", "vref",
-         *sorted({node for terminals in DEVICES.values() for node in terminals}))
+MEASURED = ("source", "output", "idd", "iddo", "vref")
+NODES = (*MEASURED,
+         *sorted({node for terminals in DEVICES.values() for node in terminals} - {GROUND, *MEASURED}))
+
+
+class Peak(NamedTuple):
+    volts: float
+    device: str
+    step: str = ""
 
 
 def step_files(folder, bench="drive"):
@@ -39,25 +116,45 @@ def step_files(folder, bench="drive"):
 
 
 def device_stress(node, devices=DEVICES):
-    def peak(plus, minus):
-        return float(np.max(np.abs(node[plus] - node[minus])))
+    def voltage(device, name):
+        if name == GROUND:
+            return 0.0
+        if name not in node:
+            raise MeasurementError(f"{device}: the record has no column {name}")
+        values = np.asarray(node[name], dtype=float)
+        if not values.size or not np.all(np.isfinite(values)):
+            raise MeasurementError(f"{device}: column {name} is empty or not finite")
+        return values
 
-    terminals = list(devices.values())
-    return {
-        "vgs": max(peak(gate, source) for drain, gate, source in terminals),
-        "vgd": max(peak(gate, drain) for drain, gate, source in terminals),
-        "vds": max(peak(drain, source) for drain, gate, source in terminals),
-        "vdsub": max(float(np.max(node[drain])) for drain, gate, source in terminals),
-    }
+    if not devices:
+        raise MeasurementError("no device to read the stress from")
+    worst = {}
+    for device, terminals in devices.items():
+        drain, gate, source = (voltage(device, name) for name in terminals)
+        stress = {
+            "vgs": np.max(np.abs(gate - source)),
+            "vgd": np.max(np.abs(gate - drain)),
+            "vds": np.max(np.abs(drain - source)),
+            "vdsub": np.max(drain),
+        }
+        for name in STRESS:
+            if name not in worst or stress[name] > worst[name].volts:
+                worst[name] = Peak(float(stress[name]), device)
+    return worst
 
 
 def stress_maximum(stresses):
-    table = np.array([[stress[name] for name in STRESS] for stress in stresses], dtype=float)
-    if not table.size:
+    # stresses holds (step, device_stress result) pairs
+    worst = {}
+    for step, stress in stresses:
+        for name in STRESS:
+            if name not in stress or not np.isfinite(stress[name].volts):
+                raise MeasurementError(f"{step}: non-finite or missing device stress {name}")
+            if name not in worst or stress[name].volts > worst[name].volts:
+                worst[name] = stress[name]._replace(step=step)
+    if not worst:
         raise MeasurementError("no drive step to read the stress from")
-    if not np.all(np.isfinite(table)):
-        raise MeasurementError("non-finite device stress")
-    return dict(zip(STRESS, table.max(axis=0).tolist()))
+    return worst
 
 
 def measure(early_path, late_path):
@@ -102,7 +199,8 @@ def main():
         step, node, stress, settling = measure(early_path, late_path)
         pdc = supply * (np.mean(node["idd"]) + np.mean(node["iddo"])) + np.mean(node["vref"]) * REFERENCE_CURRENT
         output_stage = supply * np.mean(node["iddo"])
-        steps.append((step, stress, pdc, output_stage, settling))
+        run = f"{late_path.stem.removesuffix('_late')} at {step.input_dbm:.2f} dBm"
+        steps.append((step, (run, stress), pdc, output_stage, settling))
         print(f"# step {late_path.stem}: in {step.input_dbm:7.2f} dBm  out {step.output_dbm:7.2f} dBm  "
               f"gain {step.gain_db:6.2f} dB  phase {step.phase_deg:8.2f} deg  pdc {pdc * 1e3:7.2f} mW  "
               f"settle {settling:.4f} dB")
@@ -118,7 +216,8 @@ def main():
     print(f"op1db_dbm = {compression.output_dbm:.3f}")
     print(f"ip1db_dbm = {compression.input_dbm:.3f}")
     for name in STRESS:
-        print(f"{name}_max_v = {stress[name]:.4f}")
+        print(f"# {name}_max_v set by {stress[name].device} in {stress[name].step}")
+        print(f"{name}_max_v = {stress[name].volts:.4f}")
     print(f"settle_tone_db = {largest:.4f}")
 
     power = [(step.output_dbm, pdc * 1e3) for step, _, pdc, *_ in steps]

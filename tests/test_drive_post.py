@@ -1,17 +1,19 @@
 import itertools
 import math
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from benches import gatecap_post
-from benches.drive_post import (NODES, device_stress, interpolate, measure, step_files, stress_maximum,
-                                through_p1db)
+from benches.drive_post import (DEVICES, GROUND, NODES, STRESS, Peak, device_stress, interpolate, measure, step_files,
+                                stress_maximum, through_p1db)
 from kealin.compression import Compression, Step
 from kealin.waveform import MeasurementError, dbm
 
-BENCHES = Path(__file__).resolve().parents[1] / "benches"
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
 FREQUENCY = 1.95e9
 STEP = 10e-12
 COUNT = 2000  # 39 periods
@@ -25,23 +27,78 @@ def terminals(drain, gate, source):
     return {"d": np.array(drain), "g": np.array(gate), "s": np.array(source)}
 
 
+def volts(stress):
+    return {name: peak.volts for name, peak in stress.items()}
+
+
 def test_stress_from_each_terminal_pair():
     node = terminals(drain=[2.0, 3.1, 2.5], gate=[1.0, 0.4, 1.6], source=[0.2, 0.1, 0.3])
     stress = device_stress(node, {"M": ("d", "g", "s")})
-    assert stress == pytest.approx({"vgs": 1.3, "vgd": 2.7, "vds": 3.0, "vdsub": 3.1})
+    assert volts(stress) == pytest.approx({"vgs": 1.3, "vgd": 2.7, "vds": 3.0, "vdsub": 3.1})
+    assert {peak.device for peak in stress.values()} == {"M"}
 
 
 def test_swapped_drain_and_source_read_otherwise():
     node = terminals(drain=[2.0, 3.1, 2.5], gate=[1.0, 0.4, 1.6], source=[0.2, 0.1, 0.3])
     stress = device_stress(node, {"M": ("s", "g", "d")})
-    assert stress["vgs"] == pytest.approx(2.7)
-    assert stress["vgd"] == pytest.approx(1.3)
-    assert stress["vdsub"] == pytest.approx(0.3)
+    assert stress["vgs"].volts == pytest.approx(2.7)
+    assert stress["vgd"].volts == pytest.approx(1.3)
+    assert stress["vdsub"].volts == pytest.approx(0.3)
 
 
 def test_stress_negative_swing_counts():
     node = terminals(drain=[0.5, 0.5], gate=[-1.8, 0.2], source=[0.0, 0.0])
-    assert device_stress(node, {"M": ("d", "g", "s")})["vgs"] == pytest.approx(1.8)
+    assert device_stress(node, {"M": ("d", "g", "s")})["vgs"].volts == pytest.approx(1.8)
+
+
+def test_stress_pmos_reads_positive():
+    # MP_EN1 pulling its output high, then low
+    node = {"bias_en_n": np.array([3.3, 0.2]), "enable": np.array([0.0, 3.3]), "supply": np.array([3.3, 3.3])}
+    stress = device_stress(node, {"MP_EN1": DEVICES["MP_EN1"]})
+    assert volts(stress) == pytest.approx({"vgs": 3.3, "vgd": 3.3, "vds": 3.1, "vdsub": 3.3})
+
+
+def test_stress_pmos_below_its_well():
+    node = {"vpc": np.array([1.4, 1.6]), "bias_gv": np.array([0.8, 0.5])}
+    stress = device_stress(node, {"MVPC": DEVICES["MVPC"]})
+    assert volts(stress) == pytest.approx({"vgs": 1.1, "vgd": 0.8, "vds": 1.6, "vdsub": 0.0})
+
+
+def test_stress_ground_terminal():
+    node = {"bias_en_n": np.array([0.1, 3.2]), "enable": np.array([3.3, 0.0])}
+    stress = device_stress(node, {"MN_EN1": DEVICES["MN_EN1"]})
+    assert volts(stress) == pytest.approx({"vgs": 3.3, "vgd": 3.2, "vds": 3.2, "vdsub": 3.2})
+
+
+@pytest.mark.parametrize("missing", ["d", "g", "s"])
+def test_stress_missing_column(missing):
+    node = terminals(drain=[2.0], gate=[1.0], source=[0.2])
+    del node[missing]
+    devices = {"M0": ("d", "g", "s"), "MLATE": ("d", "g", "s")}
+    with pytest.raises(MeasurementError, match=f"M0: the record has no column {missing}"):
+        device_stress(node, devices)
+
+
+def test_stress_every_table_column_needed():
+    node = {name: np.zeros(2) for name in NODES}
+    del node["bias_gv"]
+    with pytest.raises(MeasurementError, match="MVPC: the record has no column bias_gv"):
+        device_stress(node)
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf])
+def test_stress_non_finite_column(value):
+    node = terminals(drain=[2.0, 2.1], gate=[1.0, value], source=[0.2, 0.2])
+    with pytest.raises(MeasurementError, match="M: column g is empty or not finite"):
+        device_stress(node, {"M": ("d", "g", "s")})
+
+
+def test_stress_empty():
+    node = terminals(drain=[], gate=[], source=[])
+    with pytest.raises(MeasurementError, match="empty or not finite"):
+        device_stress(node, {"M": ("d", "g", "s")})
+    with pytest.raises(MeasurementError, match="no device"):
+        device_stress(node, {})
 
 
 @pytest.mark.parametrize("order", list(itertools.permutations(["hot_gate", "hot_drain", "quiet"])))
@@ -56,24 +113,52 @@ def test_stress_largest_over_devices(order):
         "quiet": ("f", "h", "c"),
     }
     stress = device_stress(node, {name: devices[name] for name in order})
-    assert stress == pytest.approx({"vgs": 2.5, "vgd": 2.8, "vds": 3.0, "vdsub": 3.0})
+    assert stress == {"vgs": Peak(pytest.approx(2.5), "hot_gate"), "vgd": Peak(pytest.approx(2.8), "hot_drain"),
+                      "vds": Peak(pytest.approx(3.0), "hot_drain"), "vdsub": Peak(pytest.approx(3.0), "hot_drain")}
+
+
+HOT_TERMINAL = {  # terminal raised, its waveform, and the stress it gives
+    "vgs": (1, [0.6, 3.0], 3.0),
+    "vgd": (1, [-2.9, 0.5], 3.9),
+    "vds": (2, [-2.5, 0.0], 3.5),
+    "vdsub": (0, [1.0, 3.4], 3.4),
+}
+
+
+@pytest.mark.parametrize("position", [0, 1, len(DEVICES) // 2, len(DEVICES) - 1])
+@pytest.mark.parametrize("kind", STRESS)
+def test_stress_worst_anywhere_in_table(position, kind):
+    # as many devices as the table, each on its own columns, quiet at 1.2 V at most
+    devices = {f"D{index}": (f"d{index}", f"g{index}", f"s{index}") for index in range(len(DEVICES))}
+    node = {}
+    for drain, gate, source in devices.values():
+        node.update({drain: np.array([1.0, 1.2]), gate: np.array([0.6, 0.5]), source: np.array([0.1, 0.0])})
+    terminal, waveform, expected = HOT_TERMINAL[kind]
+    node[devices[f"D{position}"][terminal]] = np.array(waveform)
+    assert device_stress(node, devices)[kind] == Peak(pytest.approx(expected), f"D{position}")
 
 
 def stress(vgs, vgd, vds, vdsub):
-    return {"vgs": vgs, "vgd": vgd, "vds": vds, "vdsub": vdsub}
+    return {"vgs": Peak(vgs, "MA"), "vgd": Peak(vgd, "MB"), "vds": Peak(vds, "MC"), "vdsub": Peak(vdsub, "MD")}
 
 
 @pytest.mark.parametrize("order", list(itertools.permutations(range(3))))
 def test_stress_largest_over_steps(order):
     steps = [stress(1.0, 2.9, 2.0, 3.0), stress(2.2, 1.0, 2.5, 3.4), stress(1.5, 2.0, 3.3, 3.2)]
-    assert stress_maximum(steps[index] for index in order) == pytest.approx(stress(2.2, 2.9, 3.3, 3.4))
+    worst = stress_maximum((f"step {index}", steps[index]) for index in order)
+    assert worst == {"vgs": Peak(2.2, "MA", "step 1"), "vgd": Peak(2.9, "MB", "step 0"),
+                     "vds": Peak(3.3, "MC", "step 2"), "vdsub": Peak(3.4, "MD", "step 1")}
 
 
 def test_stress_garbled():
     with pytest.raises(MeasurementError, match="no drive step"):
         stress_maximum([])
-    with pytest.raises(MeasurementError, match="non-finite"):
-        stress_maximum([stress(1.0, 2.0, 3.0, 3.0), stress(math.nan, 2.0, 3.0, 3.0)])
+    with pytest.raises(MeasurementError, match="step 1: non-finite or missing device stress vgs"):
+        stress_maximum([("step 0", stress(1.0, 2.0, 3.0, 3.0)), ("step 1", stress(math.nan, 2.0, 3.0, 3.0))])
+    partial = stress(1.0, 2.0, 3.0, 3.0)
+    del partial["vds"]
+    with pytest.raises(MeasurementError, match="step 0: non-finite or missing device stress vds"):
+        stress_maximum([("step 0", partial)])
 
 
 # STEPS THROUGH P1DB
@@ -149,7 +234,22 @@ def test_step_read_from_late_record(tmp_path, write_wrdata):
     assert step.gain_db == pytest.approx(dbm(late_amplitude) - dbm(0.1), abs=1e-6)
     assert settling == pytest.approx(0.03, abs=1e-6)
     assert node["time"][0] == pytest.approx(SETTLE + GAP)
-    assert stress["vdsub"] == pytest.approx(3.0 + late_amplitude, abs=0.01)
+    assert stress["vdsub"].volts == pytest.approx(3.0 + late_amplitude, abs=0.01)
+    assert stress["vdsub"].device == "M2"
+
+
+@pytest.mark.parametrize("column", ["bias_x", "supply", "replica"])
+def test_step_record_without_a_device_column(tmp_path, write_wrdata, column):
+    early, late = write_step(tmp_path, write_wrdata, 0, 1.0, 1.0)
+    for path in (early, late):
+        header, *rows = path.read_text().splitlines()
+        names = header.split()
+        keep = [index for index, name in enumerate(names) if name != column]
+        lines = [" ".join(names[index] for index in keep)]
+        lines += [" ".join(row.split()[index] for index in keep) for row in rows]
+        path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError, match=f"no vector {column}"):
+        measure(early, late)
 
 
 @pytest.mark.parametrize("shift_db", [0.06, -0.06, 0.2])
@@ -214,3 +314,104 @@ def written_vectors(deck):
 def test_deck_writes_what_the_post_reads():
     assert sorted(written_vectors("drive.sp")) == sorted(NODES)
     assert sorted(written_vectors("gatecap.sp")) == sorted(gatecap_post.NODES)
+
+
+RECORD_LET = re.compile(r"let (\w+) = -?(\w\([\w.]+\))\[\$first,\$last\]")
+
+
+def recorded_vectors(deck):
+    return dict(RECORD_LET.findall((BENCHES / deck).read_text()))
+
+
+def test_deck_saves_exactly_what_it_records():
+    lines = [line.split() for line in (BENCHES / "drive.sp").read_text().splitlines()]
+    saved = [word for line in lines if line[:1] == ["save"] for word in line[1:]]
+    recorded = recorded_vectors("drive.sp")
+    assert len(saved) == len(set(saved))
+    assert set(saved) == set(recorded.values())
+    assert set(recorded) == set(NODES)
+
+
+# TABLE AGAINST THE NETLISTS
+
+LEAVES = {
+    "kealin_pre": ("xdut", "xcore", "xpre"),
+    "kealin_out": ("xdut", "xcore", "xout"),
+    "kealin_bias": ("xdut", "xcore", "xbias"),
+}
+
+
+def spice_lines(path):
+    assert path.is_file(), f"{path} is missing, run make netlists"
+    lines = []
+    control = False
+    for line in path.read_text().lower().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".control":
+            control = True
+        elif words[0] == ".endc":
+            control = False
+        elif control:
+            continue
+        elif words[0].startswith("+"):
+            lines[-1] += [words[0][1:], *words[1:]] if words[0] != "+" else words[1:]
+        else:
+            lines.append(words)
+    return lines
+
+
+def circuits(paths):
+    # ports and instances of every subcircuit, the deck's own instances under ""
+    cells = {"": ([], {})}
+    owner = ""
+    for path in paths:
+        for words in spice_lines(path):
+            if words[0] == ".subckt":
+                owner = words[1]
+                cells[owner] = (words[2:], {})
+            elif words[0] == ".ends":
+                owner = ""
+            elif words[0].startswith("x"):
+                nets = [word for word in words[1:] if "=" not in word]
+                cells[owner][1][words[0]] = (nets[:-1], nets[-1])
+    return cells
+
+
+def deck_node(cells, path, net):
+    # walk a leaf net up the instance path to its name as the deck sees it
+    chain = []
+    owner = ""
+    for instance in path:
+        nets, cell = cells[owner][1][instance]
+        chain.append((nets, cells[cell][0]))
+        owner = cell
+    for depth in reversed(range(len(path))):
+        nets, ports = chain[depth]
+        if net not in ports:
+            return ".".join([*path[:depth + 1], net])
+        net = nets[ports.index(net)]
+    return net
+
+
+def test_table_holds_every_hv_device_of_the_leaves():
+    paths = [ROOT / "build" / f"{leaf}.spice" for leaf in LEAVES]
+    cells = circuits([*paths, ROOT / "spice" / "kealin.spice", BENCHES / "drive.sp"])
+    netlist = {}
+    for leaf, path in LEAVES.items():
+        assert cells[""][1]["xdut"][1] == "kealin"
+        for instance, (nets, cell) in cells[leaf][1].items():
+            if cell.startswith("sg13_hv_"):
+                assert instance[1:] not in netlist, f"{instance} in two leaves"
+                netlist[instance[1:]] = tuple(deck_node(cells, path, net) for net in nets[:3])
+    assert len(netlist) > 50
+
+    # deck vectors of each table entry, in the same terms
+    recorded = {column: vector[2:-1] for column, vector in recorded_vectors("drive.sp").items()
+                if vector.startswith("v(")}
+    recorded[GROUND] = "0"
+    table = {device.lower(): tuple(recorded[column] for column in terminals)
+             for device, terminals in DEVICES.items()}
+    assert len(table) == len(DEVICES)
+    assert table == netlist
