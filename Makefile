@@ -29,21 +29,24 @@ function: netlists
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
-# Crossings outside CI: slow and cold at the top of the supply range, fast and
-# hot at the bottom. The printed figures are kept in runs/crossings.txt.
-CROSSINGS := ss_cold:3.6 ff_hot:3.0
-CROSSING_BENCHES := trim sparam drive
+# Crossings outside CI: slow process at the top of the supply range and fast
+# process at the bottom, each at both temperature ends, then slow transistors
+# with fast passives and fast transistors with slow passives. The printed
+# figures are kept in runs/crossings.txt.
+CROSSING_CONFIG := benches/crossings.toml
+CROSSING_BENCHES := trim sparam drive im3
+CROSSING_JOBS ?= 4
 
 crossings: netlists
-	@mkdir -p build/crossings runs
-	@for point in $(CROSSINGS); do \
-		corner=$${point%:*}; supply=$${point#*:}; \
-		for bench in $(CROSSING_BENCHES); do \
-			signoff sim signoff/kealin.toml $$bench --corner $$corner --at vdd=$$supply --samples 0 \
-				> build/crossings/$$bench.$$corner.$$supply.txt 2>&1 & \
-		done; wait; \
-	done
-	cat build/crossings/*.txt | grep -v '^Not a sign-off' > runs/crossings.txt
+	@rm -rf build/crossings; mkdir -p build/crossings runs
+	signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner ss_cold,ss_hot --at vdd=3.6 --samples 0 \
+		-j $(CROSSING_JOBS) --out build/crossings/ss_3v6 > build/crossings/ss_3v6.txt 2>&1
+	signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner ff_cold,ff_hot --at vdd=3.0 --samples 0 \
+		-j $(CROSSING_JOBS) --out build/crossings/ff_3v0 > build/crossings/ff_3v0.txt 2>&1
+	signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner ss_cold_bcs,ss_hot_bcs,ff_cold_wcs,ff_hot_wcs \
+		--samples 0 -j $(CROSSING_JOBS) --out build/crossings/passives > build/crossings/passives.txt 2>&1
+	cat build/crossings/ss_3v6.txt build/crossings/ff_3v0.txt build/crossings/passives.txt \
+		| grep -v '^Not a sign-off' > runs/crossings.txt
 	cat runs/crossings.txt
 
 clean:
