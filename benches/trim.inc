@@ -3,7 +3,7 @@
 * while the deck returns to the corner's own temperature and supply.
 
 .control
-set iq_goal = 6.0
+set iq_goal = 7.0
 
 * walk from code 8 toward the target until Iq crosses it
 set code = 8

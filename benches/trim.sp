@@ -50,33 +50,45 @@ let iq_untrimmed = 100 * (iq_middle - $iq_goal) / $iq_goal
 echo iq_untrimmed_pct = $&iq_untrimmed
 
 * DAC STEPS
-* Every code from the operating point, so each run needs no start-up.
+* Every code from the operating point, so each run needs no start-up. Values
+* are carried in variables, because each tran starts a plot of its own.
 alterparam cold_start = 0
-let iq_code = vector(16)
-let code = 0
-repeat 16
-  let bit_vector = floor(code / 8)
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let bit_vector = floor($code / 8)
   alterparam b3 = $&bit_vector
-  let bit_vector = floor(code / 4) - 2 * floor(code / 8)
+  let bit_vector = floor($code / 4) - 2 * floor($code / 8)
   alterparam b2 = $&bit_vector
-  let bit_vector = floor(code / 2) - 2 * floor(code / 4)
+  let bit_vector = floor($code / 2) - 2 * floor($code / 4)
   alterparam b1 = $&bit_vector
-  let bit_vector = code - 2 * floor(code / 2)
+  let bit_vector = $code - 2 * floor($code / 2)
   alterparam b0 = $&bit_vector
   reset
   save i(vvddo)
   tran 1n 0.2u 0 5n
   meas tran iq_average avg i(vvddo) from=0.15u to=0.2u
-  let iq_code[code] = -1000 * iq_average
-  let code = code + 1
+  let iq_vector = -1000 * iq_average
+  set iq_now = $&iq_vector
+  if $code = 0
+    set iq_code0 = $iq_now
+    set step_min = 1e9
+    set step_max = -1e9
+  else
+    let step_vector = $iq_now - $iq_previous
+    if step_vector < $step_min
+      set step_min = $&step_vector
+    end
+    if step_vector > $step_max
+      set step_max = $&step_vector
+    end
+  end
+  set iq_previous = $iq_now
 end
-let lsb = (iq_code[15] - iq_code[0]) / 15
-let steps = (iq_code[1,15] - iq_code[0,14]) / lsb
-let step_min = vecmin(steps)
-let step_max = vecmax(steps)
+let lsb = ($iq_previous - $iq_code0) / 15
 let lsb_pct = 100 * lsb / $iq_goal
+let step_min_lsb = $step_min / lsb
+let step_max_lsb = $step_max / lsb
 echo dac_lsb_pct = $&lsb_pct
-echo dac_step_min_lsb = $&step_min
-echo dac_step_max_lsb = $&step_max
+echo dac_step_min_lsb = $&step_min_lsb
+echo dac_step_max_lsb = $&step_max_lsb
 .endc
 .end

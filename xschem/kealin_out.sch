@@ -45,3 +45,7 @@ C {sg13g2_pr/cap_cpara.sym} 840 260 0 0 {name=CW2 model=cparasitic C=60f spicepr
 C {devices/lab_pin.sym} 840 230 0 1 {name=l19 sig_type=std_logic lab=drain}
 C {devices/lab_pin.sym} 840 290 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {wire load, drain to the output pad} 880 305 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1260 260 0 0 {name=CW3 model=cparasitic C=40f spiceprefix=X}
+C {devices/lab_pin.sym} 1260 230 0 1 {name=l40 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 1260 290 0 1 {name=l41 sig_type=std_logic lab=vss}
+T {wire load, cascode mid node} 1300 305 0 0 0.2 0.2 {}
