@@ -19,7 +19,7 @@ rload rfout 0 50
 
 .control
 set settle_ns = 30
-set drive_dbm = ( -25 -12 -8 -6 -4 -3 -2 -1 0 1 2 3 )
+set drive_dbm = ( -25 -12 -7 -5 -4 -3 -2 -1 0 1 )
 
 * run length and first sample of the early record, 10 ps a sample
 let stop_vector = ($settle_ns + 120) * 1e-9

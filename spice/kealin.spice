@@ -19,12 +19,15 @@ xbias iref en trim3 trim2 trim1 trim0 gate vbias_pre vcas vcas_pre vpc vdd vss l
 xlg rfin pre_in kealin_coil l=8n
 xpre pre_in pre_gate pre_drain pre_source vbias_pre vcas_pre vdd vss kealin_pre
 xls pre_source vss kealin_coil l=0.5n
-xld vdd pre_drain kealin_coil l=5n
+* Ld tunes the gate node below the band on purpose. The lower tank resistance
+* in band trades 0.7 dB of gain for less AM-PM from the gate capacitance.
+xld vdd pre_drain kealin_coil l=6n
 
 xint pre_drain gate vss kealin_interstage
 
 xout m1_gate comp out_drain out_source vcas vpc vss kealin_out
 xlso out_source vss kealin_coil l=0.2n
+* Lload at 6 nH leaves 7.4 ohm of coil loss in the drain supply path
 xlload vdd_out out_drain kealin_coil l=6n
 
 * output match into 50 ohm

@@ -96,300 +96,326 @@ C {devices/lab_pin.sym} 740 670 0 1 {name=l54 sig_type=std_logic lab=en_n_f}
 C {sg13g2_pr/cap_cmim.sym} 1080 640 0 0 {name=CENN model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 610 0 1 {name=l55 sig_type=std_logic lab=en_n_f}
 C {devices/lab_pin.sym} 1080 670 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {REFERENCE MIRROR} 0 1100 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 60 1220 0 0 {name=MREF_CAS l=0.45u w=18u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 80 1190 0 1 {name=l57 sig_type=std_logic lab=iref}
-C {devices/lab_pin.sym} 40 1220 0 0 {name=l58 sig_type=std_logic lab=iref}
-C {devices/lab_pin.sym} 80 1250 0 1 {name=l59 sig_type=std_logic lab=ref_mid}
-C {devices/lab_pin.sym} 80 1220 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {stacked diode, gives every leg its cascode bias} 20 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1220 0 0 {name=MREF l=1u w=18u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 1190 0 1 {name=l61 sig_type=std_logic lab=ref_mid}
-C {devices/lab_pin.sym} 380 1220 0 0 {name=l62 sig_type=std_logic lab=ref_mid}
-C {devices/lab_pin.sym} 420 1250 0 1 {name=l63 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 420 1220 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {9 fingers of 2u, 11 uA each, L=1u for matching} 360 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 740 1220 0 0 {name=MFEED l=1u w=14u ng=7 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 760 1190 0 1 {name=l65 sig_type=std_logic lab=feed_low}
-C {devices/lab_pin.sym} 720 1220 0 0 {name=l66 sig_type=std_logic lab=ref_mid}
-C {devices/lab_pin.sym} 760 1250 0 1 {name=l67 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 760 1220 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {7 fingers, 78 uA into the PMOS diode} 700 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 1220 0 0 {name=MFEED_CAS l=0.45u w=14u ng=7 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1100 1190 0 1 {name=l69 sig_type=std_logic lab=feed_sw}
-C {devices/lab_pin.sym} 1060 1220 0 0 {name=l70 sig_type=std_logic lab=iref}
-C {devices/lab_pin.sym} 1100 1250 0 1 {name=l71 sig_type=std_logic lab=feed_low}
-C {devices/lab_pin.sym} 1100 1220 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {fingers as MREF_CAS} 1040 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1420 1220 0 0 {name=MFEED_EN l=0.45u w=14u ng=7 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1440 1190 0 1 {name=l73 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 1400 1220 0 0 {name=l74 sig_type=std_logic lab=en_p_f}
-C {devices/lab_pin.sym} 1440 1250 0 1 {name=l75 sig_type=std_logic lab=feed_sw}
-C {devices/lab_pin.sym} 1440 1220 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {opens the leg with en low} 1380 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1760 1220 0 0 {name=MCAS l=1u w=90u ng=45 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1780 1190 0 1 {name=l77 sig_type=std_logic lab=cas_low}
-C {devices/lab_pin.sym} 1740 1220 0 0 {name=l78 sig_type=std_logic lab=ref_mid}
-C {devices/lab_pin.sym} 1780 1250 0 1 {name=l79 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1780 1220 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {45 fingers, 500 uA into RCAS} 1720 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 60 1480 0 0 {name=MCAS_CAS l=0.45u w=90u ng=45 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 80 1450 0 1 {name=l81 sig_type=std_logic lab=cas_sw}
-C {devices/lab_pin.sym} 40 1480 0 0 {name=l82 sig_type=std_logic lab=iref}
-C {devices/lab_pin.sym} 80 1510 0 1 {name=l83 sig_type=std_logic lab=cas_low}
-C {devices/lab_pin.sym} 80 1480 0 1 {name=l84 sig_type=std_logic lab=vss}
-T {fingers as MREF_CAS} 20 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1480 0 0 {name=MCAS_EN l=0.45u w=90u ng=45 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 1450 0 1 {name=l85 sig_type=std_logic lab=vcas}
-C {devices/lab_pin.sym} 380 1480 0 0 {name=l86 sig_type=std_logic lab=en_p_f}
-C {devices/lab_pin.sym} 420 1510 0 1 {name=l87 sig_type=std_logic lab=cas_sw}
-C {devices/lab_pin.sym} 420 1480 0 1 {name=l88 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 740 1480 0 0 {name=MCASPRE l=1u w=54u ng=27 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 760 1450 0 1 {name=l89 sig_type=std_logic lab=caspre_low}
-C {devices/lab_pin.sym} 720 1480 0 0 {name=l90 sig_type=std_logic lab=ref_mid}
-C {devices/lab_pin.sym} 760 1510 0 1 {name=l91 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 760 1480 0 1 {name=l92 sig_type=std_logic lab=vss}
-T {27 fingers, 300 uA into RCASPRE} 700 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 1480 0 0 {name=MCASPRE_CAS l=0.45u w=54u ng=27 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1100 1450 0 1 {name=l93 sig_type=std_logic lab=caspre_sw}
-C {devices/lab_pin.sym} 1060 1480 0 0 {name=l94 sig_type=std_logic lab=iref}
-C {devices/lab_pin.sym} 1100 1510 0 1 {name=l95 sig_type=std_logic lab=caspre_low}
-C {devices/lab_pin.sym} 1100 1480 0 1 {name=l96 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 1420 640 0 0 {name=RTRIM3 w=1e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1420 610 0 1 {name=l57 sig_type=std_logic lab=trim3_n}
+C {devices/lab_pin.sym} 1420 670 0 1 {name=l58 sig_type=std_logic lab=trim3_f}
+T {keeps RF on x off the inverter} 1380 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1760 640 0 0 {name=CTRIM3 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1760 610 0 1 {name=l59 sig_type=std_logic lab=trim3_f}
+C {devices/lab_pin.sym} 1760 670 0 1 {name=l60 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 60 900 0 0 {name=RTRIM2 w=1e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 60 870 0 1 {name=l61 sig_type=std_logic lab=trim2_n}
+C {devices/lab_pin.sym} 60 930 0 1 {name=l62 sig_type=std_logic lab=trim2_f}
+C {sg13g2_pr/cap_cmim.sym} 400 900 0 0 {name=CTRIM2 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 870 0 1 {name=l63 sig_type=std_logic lab=trim2_f}
+C {devices/lab_pin.sym} 400 930 0 1 {name=l64 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 740 900 0 0 {name=RTRIM1 w=1e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 740 870 0 1 {name=l65 sig_type=std_logic lab=trim1_n}
+C {devices/lab_pin.sym} 740 930 0 1 {name=l66 sig_type=std_logic lab=trim1_f}
+C {sg13g2_pr/cap_cmim.sym} 1080 900 0 0 {name=CTRIM1 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 870 0 1 {name=l67 sig_type=std_logic lab=trim1_f}
+C {devices/lab_pin.sym} 1080 930 0 1 {name=l68 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 1420 900 0 0 {name=RTRIM0 w=1e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1420 870 0 1 {name=l69 sig_type=std_logic lab=trim0_n}
+C {devices/lab_pin.sym} 1420 930 0 1 {name=l70 sig_type=std_logic lab=trim0_f}
+C {sg13g2_pr/cap_cmim.sym} 1760 900 0 0 {name=CTRIM0 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1760 870 0 1 {name=l71 sig_type=std_logic lab=trim0_f}
+C {devices/lab_pin.sym} 1760 930 0 1 {name=l72 sig_type=std_logic lab=vss}
+T {REFERENCE MIRROR} 0 1360 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 60 1480 0 0 {name=MREF_CAS l=0.45u w=18u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 80 1450 0 1 {name=l73 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 40 1480 0 0 {name=l74 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 80 1510 0 1 {name=l75 sig_type=std_logic lab=ref_mid}
+C {devices/lab_pin.sym} 80 1480 0 1 {name=l76 sig_type=std_logic lab=vss}
+T {stacked diode, gives every leg its cascode bias} 20 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1480 0 0 {name=MREF l=1u w=18u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 1450 0 1 {name=l77 sig_type=std_logic lab=ref_mid}
+C {devices/lab_pin.sym} 380 1480 0 0 {name=l78 sig_type=std_logic lab=ref_mid}
+C {devices/lab_pin.sym} 420 1510 0 1 {name=l79 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 1480 0 1 {name=l80 sig_type=std_logic lab=vss}
+T {9 fingers of 2u, 11 uA each, L=1u for matching} 360 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 740 1480 0 0 {name=MFEED l=1u w=14u ng=7 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 760 1450 0 1 {name=l81 sig_type=std_logic lab=feed_low}
+C {devices/lab_pin.sym} 720 1480 0 0 {name=l82 sig_type=std_logic lab=ref_mid}
+C {devices/lab_pin.sym} 760 1510 0 1 {name=l83 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 760 1480 0 1 {name=l84 sig_type=std_logic lab=vss}
+T {7 fingers, 78 uA into the PMOS diode} 700 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 1480 0 0 {name=MFEED_CAS l=0.45u w=14u ng=7 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1100 1450 0 1 {name=l85 sig_type=std_logic lab=feed_sw}
+C {devices/lab_pin.sym} 1060 1480 0 0 {name=l86 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 1100 1510 0 1 {name=l87 sig_type=std_logic lab=feed_low}
+C {devices/lab_pin.sym} 1100 1480 0 1 {name=l88 sig_type=std_logic lab=vss}
 T {fingers as MREF_CAS} 1040 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1420 1480 0 0 {name=MCASPRE_EN l=0.45u w=54u ng=27 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1440 1450 0 1 {name=l97 sig_type=std_logic lab=vcas_pre}
-C {devices/lab_pin.sym} 1400 1480 0 0 {name=l98 sig_type=std_logic lab=en_p_f}
-C {devices/lab_pin.sym} 1440 1510 0 1 {name=l99 sig_type=std_logic lab=caspre_sw}
-C {devices/lab_pin.sym} 1440 1480 0 1 {name=l100 sig_type=std_logic lab=vss}
-T {CASCODE GATES} 0 1940 0 0 0.5 0.5 {}
-C {sg13g2_pr/rppd.sym} 60 2060 0 0 {name=RCAS w=2e-6 l=7.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 60 2030 0 1 {name=l101 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 60 2090 0 1 {name=l102 sig_type=std_logic lab=vcas}
-T {1 kohm, 0.5 V at 500 uA, 10 ns into CCAS} 20 2120 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 2060 0 0 {name=RCASPRE w=1e-6 l=4.43e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 400 2030 0 1 {name=l103 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 400 2090 0 1 {name=l104 sig_type=std_logic lab=vcas_pre}
-T {1.2 kohm, 0.35 V at 300 uA, M0 keeps its Vds at ss_hot} 360 2120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 740 2060 0 0 {name=CW_VCAS model=cparasitic C=50f spiceprefix=X}
-C {devices/lab_pin.sym} 740 2030 0 1 {name=l105 sig_type=std_logic lab=vcas}
-C {devices/lab_pin.sym} 740 2090 0 1 {name=l106 sig_type=std_logic lab=vss}
-T {route to the output cell} 700 2120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1080 2060 0 0 {name=CW_VCASPRE model=cparasitic C=30f spiceprefix=X}
-C {devices/lab_pin.sym} 1080 2030 0 1 {name=l107 sig_type=std_logic lab=vcas_pre}
-C {devices/lab_pin.sym} 1080 2090 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {route to the pre-amplifier} 1040 2120 0 0 0.2 0.2 {}
-T {PMOS MIRROR} 0 2520 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 60 2640 0 0 {name=MPDIODE l=1u w=32u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 80 2610 0 1 {name=l109 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 40 2640 0 0 {name=l110 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 80 2670 0 1 {name=l111 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 80 2640 0 1 {name=l112 sig_type=std_logic lab=vdd}
-T {8 DAC units, 9.7 uA each} 20 2700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 2640 0 0 {name=MPGATE_OFF l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 2610 0 1 {name=l113 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 380 2640 0 0 {name=l114 sig_type=std_logic lab=en_p_f}
-C {devices/lab_pin.sym} 420 2670 0 1 {name=l115 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 420 2640 0 1 {name=l116 sig_type=std_logic lab=vdd}
-T {mirror off with en low} 360 2700 0 0 0.2 0.2 {}
-T {CURRENT DAC} 0 3100 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 60 3220 0 0 {name=MDAC_BASE l=1u w=36u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 80 3190 0 1 {name=l117 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 40 3220 0 0 {name=l118 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 80 3250 0 1 {name=l119 sig_type=std_logic lab=dac_base}
-C {devices/lab_pin.sym} 80 3220 0 1 {name=l120 sig_type=std_logic lab=vdd}
-T {9 units of 4u, 87 uA, L=1u for matching} 20 3280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 3220 0 0 {name=MSW_BASE l=0.45u w=18u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 3190 0 1 {name=l121 sig_type=std_logic lab=dac_base}
-C {devices/lab_pin.sym} 380 3220 0 0 {name=l122 sig_type=std_logic lab=en_n_f}
-C {devices/lab_pin.sym} 420 3250 0 1 {name=l123 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 420 3220 0 1 {name=l124 sig_type=std_logic lab=vdd}
-T {opens with en low, one 2u finger per unit} 360 3280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 740 3220 0 0 {name=MDAC_B0 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 760 3190 0 1 {name=l125 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 720 3220 0 0 {name=l126 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 760 3250 0 1 {name=l127 sig_type=std_logic lab=dac_b0}
-C {devices/lab_pin.sym} 760 3220 0 1 {name=l128 sig_type=std_logic lab=vdd}
-T {1 unit, 10 uA} 700 3280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 3220 0 0 {name=MSW_B0 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1100 3190 0 1 {name=l129 sig_type=std_logic lab=dac_b0}
-C {devices/lab_pin.sym} 1060 3220 0 0 {name=l130 sig_type=std_logic lab=trim0_n}
-C {devices/lab_pin.sym} 1100 3250 0 1 {name=l131 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 1100 3220 0 1 {name=l132 sig_type=std_logic lab=vdd}
-T {one 2u finger per unit} 1040 3280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1420 3220 0 0 {name=MDAC_B1 l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1440 3190 0 1 {name=l133 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1400 3220 0 0 {name=l134 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 1440 3250 0 1 {name=l135 sig_type=std_logic lab=dac_b1}
-C {devices/lab_pin.sym} 1440 3220 0 1 {name=l136 sig_type=std_logic lab=vdd}
-T {2 units, 19 uA} 1380 3280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1760 3220 0 0 {name=MSW_B1 l=0.45u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1780 3190 0 1 {name=l137 sig_type=std_logic lab=dac_b1}
-C {devices/lab_pin.sym} 1740 3220 0 0 {name=l138 sig_type=std_logic lab=trim1_n}
-C {devices/lab_pin.sym} 1780 3250 0 1 {name=l139 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 1780 3220 0 1 {name=l140 sig_type=std_logic lab=vdd}
-T {one 2u finger per unit} 1720 3280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 60 3480 0 0 {name=MDAC_B2 l=1u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 80 3450 0 1 {name=l141 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 40 3480 0 0 {name=l142 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 80 3510 0 1 {name=l143 sig_type=std_logic lab=dac_b2}
-C {devices/lab_pin.sym} 80 3480 0 1 {name=l144 sig_type=std_logic lab=vdd}
-T {4 units, 39 uA} 20 3540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 3480 0 0 {name=MSW_B2 l=0.45u w=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 3450 0 1 {name=l145 sig_type=std_logic lab=dac_b2}
-C {devices/lab_pin.sym} 380 3480 0 0 {name=l146 sig_type=std_logic lab=trim2_n}
-C {devices/lab_pin.sym} 420 3510 0 1 {name=l147 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 420 3480 0 1 {name=l148 sig_type=std_logic lab=vdd}
-T {one 2u finger per unit} 360 3540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 740 3480 0 0 {name=MDAC_B3 l=1u w=32u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 760 3450 0 1 {name=l149 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 720 3480 0 0 {name=l150 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 760 3510 0 1 {name=l151 sig_type=std_logic lab=dac_b3}
-C {devices/lab_pin.sym} 760 3480 0 1 {name=l152 sig_type=std_logic lab=vdd}
-T {8 units, 78 uA} 700 3540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 3480 0 0 {name=MSW_B3 l=0.45u w=16u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1100 3450 0 1 {name=l153 sig_type=std_logic lab=dac_b3}
-C {devices/lab_pin.sym} 1060 3480 0 0 {name=l154 sig_type=std_logic lab=trim3_n}
-C {devices/lab_pin.sym} 1100 3510 0 1 {name=l155 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 1100 3480 0 1 {name=l156 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1420 1480 0 0 {name=MFEED_EN l=0.45u w=14u ng=7 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1440 1450 0 1 {name=l89 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 1400 1480 0 0 {name=l90 sig_type=std_logic lab=en_p_f}
+C {devices/lab_pin.sym} 1440 1510 0 1 {name=l91 sig_type=std_logic lab=feed_sw}
+C {devices/lab_pin.sym} 1440 1480 0 1 {name=l92 sig_type=std_logic lab=vss}
+T {opens the leg with en low} 1380 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 1480 0 0 {name=MCAS l=1u w=90u ng=45 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1780 1450 0 1 {name=l93 sig_type=std_logic lab=cas_low}
+C {devices/lab_pin.sym} 1740 1480 0 0 {name=l94 sig_type=std_logic lab=ref_mid}
+C {devices/lab_pin.sym} 1780 1510 0 1 {name=l95 sig_type=std_logic lab=cas_sw}
+C {devices/lab_pin.sym} 1780 1480 0 1 {name=l96 sig_type=std_logic lab=vss}
+T {45 fingers, 500 uA into RCAS} 1720 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 60 1740 0 0 {name=MCAS_CAS l=0.45u w=90u ng=45 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 80 1710 0 1 {name=l97 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 40 1740 0 0 {name=l98 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 80 1770 0 1 {name=l99 sig_type=std_logic lab=cas_low}
+C {devices/lab_pin.sym} 80 1740 0 1 {name=l100 sig_type=std_logic lab=vss}
+T {fingers as MREF_CAS, shields the switch from RF on vcas} 20 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1740 0 0 {name=MCAS_EN l=0.45u w=90u ng=45 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 1710 0 1 {name=l101 sig_type=std_logic lab=cas_sw}
+C {devices/lab_pin.sym} 380 1740 0 0 {name=l102 sig_type=std_logic lab=en_p_f}
+C {devices/lab_pin.sym} 420 1770 0 1 {name=l103 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 1740 0 1 {name=l104 sig_type=std_logic lab=vss}
+T {at the foot of the leg, about 7 mV} 360 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 740 1740 0 0 {name=MCASPRE l=1u w=54u ng=27 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 760 1710 0 1 {name=l105 sig_type=std_logic lab=caspre_low}
+C {devices/lab_pin.sym} 720 1740 0 0 {name=l106 sig_type=std_logic lab=ref_mid}
+C {devices/lab_pin.sym} 760 1770 0 1 {name=l107 sig_type=std_logic lab=caspre_sw}
+C {devices/lab_pin.sym} 760 1740 0 1 {name=l108 sig_type=std_logic lab=vss}
+T {27 fingers, 300 uA into RCASPRE} 700 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 1740 0 0 {name=MCASPRE_CAS l=0.45u w=54u ng=27 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1100 1710 0 1 {name=l109 sig_type=std_logic lab=vcas_pre}
+C {devices/lab_pin.sym} 1060 1740 0 0 {name=l110 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 1100 1770 0 1 {name=l111 sig_type=std_logic lab=caspre_low}
+C {devices/lab_pin.sym} 1100 1740 0 1 {name=l112 sig_type=std_logic lab=vss}
+T {fingers as MREF_CAS} 1040 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1420 1740 0 0 {name=MCASPRE_EN l=0.45u w=54u ng=27 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1440 1710 0 1 {name=l113 sig_type=std_logic lab=caspre_sw}
+C {devices/lab_pin.sym} 1400 1740 0 0 {name=l114 sig_type=std_logic lab=en_p_f}
+C {devices/lab_pin.sym} 1440 1770 0 1 {name=l115 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1440 1740 0 1 {name=l116 sig_type=std_logic lab=vss}
+T {CASCODE GATES} 0 2200 0 0 0.5 0.5 {}
+C {sg13g2_pr/rppd.sym} 60 2320 0 0 {name=RCAS w=2e-6 l=7.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 60 2290 0 1 {name=l117 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 60 2350 0 1 {name=l118 sig_type=std_logic lab=vcas}
+T {1 kohm, 0.5 V at 500 uA, 10 ns into CCAS} 20 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 2320 0 0 {name=RCASPRE w=1e-6 l=4.43e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 400 2290 0 1 {name=l119 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 400 2350 0 1 {name=l120 sig_type=std_logic lab=vcas_pre}
+T {1.2 kohm, 0.35 V at 300 uA, M0 keeps its Vds at ss_hot} 360 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 740 2320 0 0 {name=CW_VCAS model=cparasitic C=50f spiceprefix=X}
+C {devices/lab_pin.sym} 740 2290 0 1 {name=l121 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 740 2350 0 1 {name=l122 sig_type=std_logic lab=vss}
+T {route to the output cell} 700 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1080 2320 0 0 {name=CW_VCASPRE model=cparasitic C=30f spiceprefix=X}
+C {devices/lab_pin.sym} 1080 2290 0 1 {name=l123 sig_type=std_logic lab=vcas_pre}
+C {devices/lab_pin.sym} 1080 2350 0 1 {name=l124 sig_type=std_logic lab=vss}
+T {route to the pre-amplifier} 1040 2380 0 0 0.2 0.2 {}
+T {PMOS MIRROR} 0 2780 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 60 2900 0 0 {name=MPDIODE l=1u w=32u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 80 2870 0 1 {name=l125 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 40 2900 0 0 {name=l126 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 80 2930 0 1 {name=l127 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 80 2900 0 1 {name=l128 sig_type=std_logic lab=vdd}
+T {8 DAC units, 9.7 uA each} 20 2960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 2900 0 0 {name=MPGATE_OFF l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 2870 0 1 {name=l129 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 380 2900 0 0 {name=l130 sig_type=std_logic lab=en_p_f}
+C {devices/lab_pin.sym} 420 2930 0 1 {name=l131 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 420 2900 0 1 {name=l132 sig_type=std_logic lab=vdd}
+T {mirror off with en low} 360 2960 0 0 0.2 0.2 {}
+T {CURRENT DAC} 0 3360 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 60 3480 0 0 {name=MDAC_BASE l=1u w=36u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 80 3450 0 1 {name=l133 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 40 3480 0 0 {name=l134 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 80 3510 0 1 {name=l135 sig_type=std_logic lab=dac_base}
+C {devices/lab_pin.sym} 80 3480 0 1 {name=l136 sig_type=std_logic lab=vdd}
+T {9 units of 4u, 87 uA, L=1u for matching} 20 3540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 3480 0 0 {name=MSW_BASE l=0.45u w=18u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 3450 0 1 {name=l137 sig_type=std_logic lab=dac_base}
+C {devices/lab_pin.sym} 380 3480 0 0 {name=l138 sig_type=std_logic lab=en_n_f}
+C {devices/lab_pin.sym} 420 3510 0 1 {name=l139 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 420 3480 0 1 {name=l140 sig_type=std_logic lab=vdd}
+T {opens with en low, one 2u finger per unit} 360 3540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 740 3480 0 0 {name=MDAC_B0 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 760 3450 0 1 {name=l141 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 720 3480 0 0 {name=l142 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 760 3510 0 1 {name=l143 sig_type=std_logic lab=dac_b0}
+C {devices/lab_pin.sym} 760 3480 0 1 {name=l144 sig_type=std_logic lab=vdd}
+T {1 unit, 10 uA} 700 3540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 3480 0 0 {name=MSW_B0 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1100 3450 0 1 {name=l145 sig_type=std_logic lab=dac_b0}
+C {devices/lab_pin.sym} 1060 3480 0 0 {name=l146 sig_type=std_logic lab=trim0_f}
+C {devices/lab_pin.sym} 1100 3510 0 1 {name=l147 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 1100 3480 0 1 {name=l148 sig_type=std_logic lab=vdd}
 T {one 2u finger per unit} 1040 3540 0 0 0.2 0.2 {}
-T {REPLICA LOOP} 0 3940 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 60 4060 0 0 {name=M1R l=0.45u w=15u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 80 4030 0 1 {name=l157 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 40 4060 0 0 {name=l158 sig_type=std_logic lab=loop_in}
-C {devices/lab_pin.sym} 80 4090 0 1 {name=l159 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 80 4060 0 1 {name=l160 sig_type=std_logic lab=vss}
-T {3 fingers of M1, 1/42.7 of it, Iq 7 mA at code 8} 20 4120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 4060 0 0 {name=M2R l=0.45u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 4030 0 1 {name=l161 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 380 4060 0 0 {name=l162 sig_type=std_logic lab=vcas}
-C {devices/lab_pin.sym} 420 4090 0 1 {name=l163 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 420 4060 0 1 {name=l164 sig_type=std_logic lab=vss}
-T {8 fingers of M2, holds M1R at the Vds of M1} 360 4120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 740 4060 0 0 {name=CW_X model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 740 4030 0 1 {name=l165 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 740 4090 0 1 {name=l166 sig_type=std_logic lab=vss}
-T {wire load, DAC to replica} 700 4120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1080 4060 0 0 {name=CW_Y model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 1080 4030 0 1 {name=l167 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 1080 4090 0 1 {name=l168 sig_type=std_logic lab=vss}
-T {wire load, replica mid node} 1040 4120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1420 4060 0 0 {name=MAMP l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1440 4030 0 1 {name=l169 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1400 4060 0 0 {name=l170 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 1440 4090 0 1 {name=l171 sig_type=std_logic lab=n}
-C {devices/lab_pin.sym} 1440 4060 0 1 {name=l172 sig_type=std_logic lab=vdd}
-T {holds x one PMOS Vgs below vdd} 1380 4120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1760 4060 0 0 {name=MX_OFF l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1780 4030 0 1 {name=l173 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1740 4060 0 0 {name=l174 sig_type=std_logic lab=en_p_f}
-C {devices/lab_pin.sym} 1780 4090 0 1 {name=l175 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 1780 4060 0 1 {name=l176 sig_type=std_logic lab=vdd}
-T {MAMP off with en low} 1720 4120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 60 4320 0 0 {name=CX model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 60 4290 0 1 {name=l177 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 60 4350 0 1 {name=l178 sig_type=std_logic lab=x}
-T {dominant pole} 20 4380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 4320 0 0 {name=MLOAD l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 4290 0 1 {name=l179 sig_type=std_logic lab=n}
-C {devices/lab_pin.sym} 380 4320 0 0 {name=l180 sig_type=std_logic lab=n}
-C {devices/lab_pin.sym} 420 4350 0 1 {name=l181 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 420 4320 0 1 {name=l182 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 740 4320 0 0 {name=MSINK l=1u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 760 4290 0 1 {name=l183 sig_type=std_logic lab=loop_out}
-C {devices/lab_pin.sym} 720 4320 0 0 {name=l184 sig_type=std_logic lab=n}
-C {devices/lab_pin.sym} 760 4350 0 1 {name=l185 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 760 4320 0 1 {name=l186 sig_type=std_logic lab=vss}
-T {4 fingers of MLOAD, 1:4 into loop_out} 700 4380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 4320 0 0 {name=MFIX l=1u w=64u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1100 4290 0 1 {name=l187 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1060 4320 0 0 {name=l188 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 1100 4350 0 1 {name=l189 sig_type=std_logic lab=loop_out}
-C {devices/lab_pin.sym} 1100 4320 0 1 {name=l190 sig_type=std_logic lab=vdd}
-T {16 units, 155 uA, covers MGATE at code 15} 1040 4380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1420 4320 0 0 {name=MGATE l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1440 4290 0 1 {name=l191 sig_type=std_logic lab=loop_out}
-C {devices/lab_pin.sym} 1400 4320 0 0 {name=l192 sig_type=std_logic lab=loop_out}
-C {devices/lab_pin.sym} 1440 4350 0 1 {name=l193 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1440 4320 0 1 {name=l194 sig_type=std_logic lab=vss}
-T {half of M1R, low impedance at loop_out} 1380 4380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1760 4320 0 0 {name=MG_OFF l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1780 4290 0 1 {name=l195 sig_type=std_logic lab=loop_out}
-C {devices/lab_pin.sym} 1740 4320 0 0 {name=l196 sig_type=std_logic lab=en_n_f}
-C {devices/lab_pin.sym} 1780 4350 0 1 {name=l197 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1780 4320 0 1 {name=l198 sig_type=std_logic lab=vss}
-T {pulls the gate feed low with en low} 1720 4380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 60 4580 0 0 {name=CG model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 60 4550 0 1 {name=l199 sig_type=std_logic lab=loop_out}
-C {devices/lab_pin.sym} 60 4610 0 1 {name=l200 sig_type=std_logic lab=vss}
-T {RF ground behind RFEED} 20 4640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 4580 0 0 {name=CW_G model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 400 4550 0 1 {name=l201 sig_type=std_logic lab=loop_out}
-C {devices/lab_pin.sym} 400 4610 0 1 {name=l202 sig_type=std_logic lab=vss}
-T {wire load, gate feed} 360 4640 0 0 0.2 0.2 {}
-T {OUTPUT STAGE GATE} 0 5040 0 0 0.5 0.5 {}
-C {sg13g2_pr/rppd.sym} 60 5160 0 0 {name=RFEED w=1e-6 l=5.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 60 5130 0 1 {name=l203 sig_type=std_logic lab=loop_out}
-C {devices/lab_pin.sym} 60 5190 0 1 {name=l204 sig_type=std_logic lab=vbias_out}
-T {1.5 kohm, 10 ns into the 7 pF gate node} 20 5220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 5160 0 0 {name=CW_VBIAS model=cparasitic C=50f spiceprefix=X}
-C {devices/lab_pin.sym} 400 5130 0 1 {name=l205 sig_type=std_logic lab=vbias_out}
-C {devices/lab_pin.sym} 400 5190 0 1 {name=l206 sig_type=std_logic lab=vss}
-T {route to the M1 gate} 360 5220 0 0 0.2 0.2 {}
-T {COMPENSATION WELL} 0 5620 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 60 5740 0 0 {name=MVPC_SRC l=1u w=36u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 80 5710 0 1 {name=l207 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 40 5740 0 0 {name=l208 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 80 5770 0 1 {name=l209 sig_type=std_logic lab=vpc}
-C {devices/lab_pin.sym} 80 5740 0 1 {name=l210 sig_type=std_logic lab=vdd}
-T {9 units, 87 uA} 20 5800 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 5740 0 0 {name=RVPC w=1e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 400 5710 0 1 {name=l211 sig_type=std_logic lab=loop_out}
-C {devices/lab_pin.sym} 400 5770 0 1 {name=l212 sig_type=std_logic lab=gv}
-T {10 kohm, drops the follower gate below the M1 bias} 360 5800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 740 5740 0 0 {name=MVPC l=0.45u w=880u ng=176 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 760 5710 0 1 {name=l213 sig_type=std_logic lab=vpc}
-C {devices/lab_pin.sym} 720 5740 0 0 {name=l214 sig_type=std_logic lab=gv}
-C {devices/lab_pin.sym} 760 5770 0 1 {name=l215 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 760 5740 0 1 {name=l216 sig_type=std_logic lab=vpc}
-T {fingers of M3, near its inversion edge} 700 5800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 5740 0 0 {name=MVPC_SINK l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1100 5710 0 1 {name=l217 sig_type=std_logic lab=gv}
-C {devices/lab_pin.sym} 1060 5740 0 0 {name=l218 sig_type=std_logic lab=ref_mid}
-C {devices/lab_pin.sym} 1100 5770 0 1 {name=l219 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1100 5740 0 1 {name=l220 sig_type=std_logic lab=vss}
-T {few uA through RVPC} 1040 5800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1420 5740 0 0 {name=CW_GV model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 1420 5710 0 1 {name=l221 sig_type=std_logic lab=gv}
-C {devices/lab_pin.sym} 1420 5770 0 1 {name=l222 sig_type=std_logic lab=vss}
-T {wire load, follower gate} 1380 5800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1760 5740 0 0 {name=CW_VPC model=cparasitic C=50f spiceprefix=X}
-C {devices/lab_pin.sym} 1760 5710 0 1 {name=l223 sig_type=std_logic lab=vpc}
-C {devices/lab_pin.sym} 1760 5770 0 1 {name=l224 sig_type=std_logic lab=vss}
-T {route to M3} 1720 5800 0 0 0.2 0.2 {}
-T {PRE-AMPLIFIER GATE} 0 6200 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 60 6320 0 0 {name=MPRE_SRC l=1u w=112u ng=28 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 80 6290 0 1 {name=l225 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 40 6320 0 0 {name=l226 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 80 6350 0 1 {name=l227 sig_type=std_logic lab=vbias_pre}
-C {devices/lab_pin.sym} 80 6320 0 1 {name=l228 sig_type=std_logic lab=vdd}
-T {28 units, 272 uA, 22 mA in M0 for gain at ss_hot} 20 6380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 6320 0 0 {name=M0R l=0.45u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 6290 0 1 {name=l229 sig_type=std_logic lab=vbias_pre}
-C {devices/lab_pin.sym} 380 6320 0 0 {name=l230 sig_type=std_logic lab=vbias_pre}
-C {devices/lab_pin.sym} 420 6350 0 1 {name=l231 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 420 6320 0 1 {name=l232 sig_type=std_logic lab=vss}
-T {one finger of M0, 1/80 of it} 360 6380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 740 6320 0 0 {name=CPRE model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 740 6290 0 1 {name=l233 sig_type=std_logic lab=vbias_pre}
-C {devices/lab_pin.sym} 740 6350 0 1 {name=l234 sig_type=std_logic lab=vss}
-T {2 pF, RF ground at the diode} 700 6380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 6320 0 0 {name=MBP_OFF l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1100 6290 0 1 {name=l235 sig_type=std_logic lab=vbias_pre}
-C {devices/lab_pin.sym} 1060 6320 0 0 {name=l236 sig_type=std_logic lab=en_n_f}
-C {devices/lab_pin.sym} 1100 6350 0 1 {name=l237 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1100 6320 0 1 {name=l238 sig_type=std_logic lab=vss}
-T {pulls vbias_pre low} 1040 6380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1420 6320 0 0 {name=CW_VBIASPRE model=cparasitic C=30f spiceprefix=X}
-C {devices/lab_pin.sym} 1420 6290 0 1 {name=l239 sig_type=std_logic lab=vbias_pre}
-C {devices/lab_pin.sym} 1420 6350 0 1 {name=l240 sig_type=std_logic lab=vss}
-T {route to the M0 gate} 1380 6380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1420 3480 0 0 {name=MDAC_B1 l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1440 3450 0 1 {name=l149 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1400 3480 0 0 {name=l150 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 1440 3510 0 1 {name=l151 sig_type=std_logic lab=dac_b1}
+C {devices/lab_pin.sym} 1440 3480 0 1 {name=l152 sig_type=std_logic lab=vdd}
+T {2 units, 19 uA} 1380 3540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1760 3480 0 0 {name=MSW_B1 l=0.45u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1780 3450 0 1 {name=l153 sig_type=std_logic lab=dac_b1}
+C {devices/lab_pin.sym} 1740 3480 0 0 {name=l154 sig_type=std_logic lab=trim1_f}
+C {devices/lab_pin.sym} 1780 3510 0 1 {name=l155 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 1780 3480 0 1 {name=l156 sig_type=std_logic lab=vdd}
+T {one 2u finger per unit} 1720 3540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 60 3740 0 0 {name=MDAC_B2 l=1u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 80 3710 0 1 {name=l157 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 40 3740 0 0 {name=l158 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 80 3770 0 1 {name=l159 sig_type=std_logic lab=dac_b2}
+C {devices/lab_pin.sym} 80 3740 0 1 {name=l160 sig_type=std_logic lab=vdd}
+T {4 units, 39 uA} 20 3800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 3740 0 0 {name=MSW_B2 l=0.45u w=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 3710 0 1 {name=l161 sig_type=std_logic lab=dac_b2}
+C {devices/lab_pin.sym} 380 3740 0 0 {name=l162 sig_type=std_logic lab=trim2_f}
+C {devices/lab_pin.sym} 420 3770 0 1 {name=l163 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 420 3740 0 1 {name=l164 sig_type=std_logic lab=vdd}
+T {one 2u finger per unit} 360 3800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 740 3740 0 0 {name=MDAC_B3 l=1u w=32u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 760 3710 0 1 {name=l165 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 720 3740 0 0 {name=l166 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 760 3770 0 1 {name=l167 sig_type=std_logic lab=dac_b3}
+C {devices/lab_pin.sym} 760 3740 0 1 {name=l168 sig_type=std_logic lab=vdd}
+T {8 units, 78 uA} 700 3800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 3740 0 0 {name=MSW_B3 l=0.45u w=16u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1100 3710 0 1 {name=l169 sig_type=std_logic lab=dac_b3}
+C {devices/lab_pin.sym} 1060 3740 0 0 {name=l170 sig_type=std_logic lab=trim3_f}
+C {devices/lab_pin.sym} 1100 3770 0 1 {name=l171 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 1100 3740 0 1 {name=l172 sig_type=std_logic lab=vdd}
+T {one 2u finger per unit} 1040 3800 0 0 0.2 0.2 {}
+T {REPLICA LOOP} 0 4200 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 60 4320 0 0 {name=M1R l=0.45u w=15u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 80 4290 0 1 {name=l173 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 40 4320 0 0 {name=l174 sig_type=std_logic lab=loop_in}
+C {devices/lab_pin.sym} 80 4350 0 1 {name=l175 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 80 4320 0 1 {name=l176 sig_type=std_logic lab=vss}
+T {3 fingers of M1, 1/42.7 of it, Iq 7 mA at code 8} 20 4380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 4320 0 0 {name=M2R l=0.45u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 4290 0 1 {name=l177 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 380 4320 0 0 {name=l178 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 420 4350 0 1 {name=l179 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 420 4320 0 1 {name=l180 sig_type=std_logic lab=vss}
+T {8 fingers of M2, holds M1R at the Vds of M1} 360 4380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 740 4320 0 0 {name=CW_X model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 740 4290 0 1 {name=l181 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 740 4350 0 1 {name=l182 sig_type=std_logic lab=vss}
+T {wire load, DAC to replica} 700 4380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1080 4320 0 0 {name=CW_Y model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 1080 4290 0 1 {name=l183 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 1080 4350 0 1 {name=l184 sig_type=std_logic lab=vss}
+T {wire load, replica mid node} 1040 4380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1420 4320 0 0 {name=MAMP l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1440 4290 0 1 {name=l185 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1400 4320 0 0 {name=l186 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 1440 4350 0 1 {name=l187 sig_type=std_logic lab=n}
+C {devices/lab_pin.sym} 1440 4320 0 1 {name=l188 sig_type=std_logic lab=vdd}
+T {holds x one PMOS Vgs below vdd} 1380 4380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1760 4320 0 0 {name=MX_OFF l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1780 4290 0 1 {name=l189 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1740 4320 0 0 {name=l190 sig_type=std_logic lab=en_p_f}
+C {devices/lab_pin.sym} 1780 4350 0 1 {name=l191 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 1780 4320 0 1 {name=l192 sig_type=std_logic lab=vdd}
+T {MAMP off with en low} 1720 4380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 60 4580 0 0 {name=CX model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 60 4550 0 1 {name=l193 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 60 4610 0 1 {name=l194 sig_type=std_logic lab=x}
+T {dominant pole} 20 4640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 4580 0 0 {name=MLOAD l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 4550 0 1 {name=l195 sig_type=std_logic lab=n}
+C {devices/lab_pin.sym} 380 4580 0 0 {name=l196 sig_type=std_logic lab=n}
+C {devices/lab_pin.sym} 420 4610 0 1 {name=l197 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 4580 0 1 {name=l198 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 740 4580 0 0 {name=MSINK l=1u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 760 4550 0 1 {name=l199 sig_type=std_logic lab=loop_out}
+C {devices/lab_pin.sym} 720 4580 0 0 {name=l200 sig_type=std_logic lab=n}
+C {devices/lab_pin.sym} 760 4610 0 1 {name=l201 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 760 4580 0 1 {name=l202 sig_type=std_logic lab=vss}
+T {4 fingers of MLOAD, 1:4 into loop_out} 700 4640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 4580 0 0 {name=MFIX l=1u w=64u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1100 4550 0 1 {name=l203 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1060 4580 0 0 {name=l204 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 1100 4610 0 1 {name=l205 sig_type=std_logic lab=loop_out}
+C {devices/lab_pin.sym} 1100 4580 0 1 {name=l206 sig_type=std_logic lab=vdd}
+T {16 units, 155 uA, covers MGATE at code 15} 1040 4640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1420 4580 0 0 {name=MGATE l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1440 4550 0 1 {name=l207 sig_type=std_logic lab=loop_out}
+C {devices/lab_pin.sym} 1400 4580 0 0 {name=l208 sig_type=std_logic lab=loop_out}
+C {devices/lab_pin.sym} 1440 4610 0 1 {name=l209 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1440 4580 0 1 {name=l210 sig_type=std_logic lab=vss}
+T {half of M1R, low impedance at loop_out} 1380 4640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 4580 0 0 {name=MG_OFF l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1780 4550 0 1 {name=l211 sig_type=std_logic lab=loop_out}
+C {devices/lab_pin.sym} 1740 4580 0 0 {name=l212 sig_type=std_logic lab=en_n_f}
+C {devices/lab_pin.sym} 1780 4610 0 1 {name=l213 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1780 4580 0 1 {name=l214 sig_type=std_logic lab=vss}
+T {pulls the gate feed low with en low} 1720 4640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 60 4840 0 0 {name=CG model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 60 4810 0 1 {name=l215 sig_type=std_logic lab=loop_out}
+C {devices/lab_pin.sym} 60 4870 0 1 {name=l216 sig_type=std_logic lab=vss}
+T {RF ground behind RFEED} 20 4900 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 400 4840 0 0 {name=CW_G model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 400 4810 0 1 {name=l217 sig_type=std_logic lab=loop_out}
+C {devices/lab_pin.sym} 400 4870 0 1 {name=l218 sig_type=std_logic lab=vss}
+T {wire load, gate feed} 360 4900 0 0 0.2 0.2 {}
+T {OUTPUT STAGE GATE} 0 5300 0 0 0.5 0.5 {}
+C {sg13g2_pr/rppd.sym} 60 5420 0 0 {name=RFEED w=1e-6 l=5.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 60 5390 0 1 {name=l219 sig_type=std_logic lab=loop_out}
+C {devices/lab_pin.sym} 60 5450 0 1 {name=l220 sig_type=std_logic lab=vbias_out}
+T {1.5 kohm, 10 ns into the 7 pF gate node} 20 5480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 400 5420 0 0 {name=CW_VBIAS model=cparasitic C=50f spiceprefix=X}
+C {devices/lab_pin.sym} 400 5390 0 1 {name=l221 sig_type=std_logic lab=vbias_out}
+C {devices/lab_pin.sym} 400 5450 0 1 {name=l222 sig_type=std_logic lab=vss}
+T {route to the M1 gate} 360 5480 0 0 0.2 0.2 {}
+T {COMPENSATION WELL} 0 5880 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 60 6000 0 0 {name=MVPC_SRC l=1u w=36u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 80 5970 0 1 {name=l223 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 40 6000 0 0 {name=l224 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 80 6030 0 1 {name=l225 sig_type=std_logic lab=vpc}
+C {devices/lab_pin.sym} 80 6000 0 1 {name=l226 sig_type=std_logic lab=vdd}
+T {9 units, 87 uA} 20 6060 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 6000 0 0 {name=RVPC w=1e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 400 5970 0 1 {name=l227 sig_type=std_logic lab=loop_out}
+C {devices/lab_pin.sym} 400 6030 0 1 {name=l228 sig_type=std_logic lab=gv}
+T {10 kohm, drops the follower gate below the M1 bias} 360 6060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 740 6000 0 0 {name=MVPC l=0.45u w=880u ng=176 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 760 5970 0 1 {name=l229 sig_type=std_logic lab=vpc}
+C {devices/lab_pin.sym} 720 6000 0 0 {name=l230 sig_type=std_logic lab=gv}
+C {devices/lab_pin.sym} 760 6030 0 1 {name=l231 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 760 6000 0 1 {name=l232 sig_type=std_logic lab=vpc}
+T {fingers of M3, near its inversion edge} 700 6060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 6000 0 0 {name=MVPC_SINK l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1100 5970 0 1 {name=l233 sig_type=std_logic lab=gv}
+C {devices/lab_pin.sym} 1060 6000 0 0 {name=l234 sig_type=std_logic lab=ref_mid}
+C {devices/lab_pin.sym} 1100 6030 0 1 {name=l235 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1100 6000 0 1 {name=l236 sig_type=std_logic lab=vss}
+T {few uA through RVPC} 1040 6060 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1420 6000 0 0 {name=CW_GV model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 1420 5970 0 1 {name=l237 sig_type=std_logic lab=gv}
+C {devices/lab_pin.sym} 1420 6030 0 1 {name=l238 sig_type=std_logic lab=vss}
+T {wire load, follower gate} 1380 6060 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1760 6000 0 0 {name=CW_VPC model=cparasitic C=50f spiceprefix=X}
+C {devices/lab_pin.sym} 1760 5970 0 1 {name=l239 sig_type=std_logic lab=vpc}
+C {devices/lab_pin.sym} 1760 6030 0 1 {name=l240 sig_type=std_logic lab=vss}
+T {route to M3} 1720 6060 0 0 0.2 0.2 {}
+T {PRE-AMPLIFIER GATE} 0 6460 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 60 6580 0 0 {name=MPRE_SRC l=1u w=112u ng=28 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 80 6550 0 1 {name=l241 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 40 6580 0 0 {name=l242 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 80 6610 0 1 {name=l243 sig_type=std_logic lab=vbias_pre}
+C {devices/lab_pin.sym} 80 6580 0 1 {name=l244 sig_type=std_logic lab=vdd}
+T {28 units, 272 uA, 22 mA in M0 for gain at ss_hot} 20 6640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 6580 0 0 {name=M0R l=0.45u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 6550 0 1 {name=l245 sig_type=std_logic lab=vbias_pre}
+C {devices/lab_pin.sym} 380 6580 0 0 {name=l246 sig_type=std_logic lab=vbias_pre}
+C {devices/lab_pin.sym} 420 6610 0 1 {name=l247 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 6580 0 1 {name=l248 sig_type=std_logic lab=vss}
+T {one finger of M0, 1/80 of it} 360 6640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 740 6580 0 0 {name=CPRE model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 740 6550 0 1 {name=l249 sig_type=std_logic lab=vbias_pre}
+C {devices/lab_pin.sym} 740 6610 0 1 {name=l250 sig_type=std_logic lab=vss}
+T {2 pF, RF ground at the diode} 700 6640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 6580 0 0 {name=MBP_OFF l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1100 6550 0 1 {name=l251 sig_type=std_logic lab=vbias_pre}
+C {devices/lab_pin.sym} 1060 6580 0 0 {name=l252 sig_type=std_logic lab=en_n_f}
+C {devices/lab_pin.sym} 1100 6610 0 1 {name=l253 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1100 6580 0 1 {name=l254 sig_type=std_logic lab=vss}
+T {pulls vbias_pre low} 1040 6640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1420 6580 0 0 {name=CW_VBIASPRE model=cparasitic C=30f spiceprefix=X}
+C {devices/lab_pin.sym} 1420 6550 0 1 {name=l255 sig_type=std_logic lab=vbias_pre}
+C {devices/lab_pin.sym} 1420 6610 0 1 {name=l256 sig_type=std_logic lab=vss}
+T {route to the M0 gate} 1380 6640 0 0 0.2 0.2 {}

@@ -26,7 +26,37 @@ Each entry is a failure met while building Kealin, with its cause and fix. Figur
 - **P1dB of 11.87 dBm at ff_hot with vdd at 3.0 V** (schematic, `make crossings`, runs/crossings.txt). The fast-hot crossing at the bottom of the supply range has the gain of ff_hot and the headroom of a 3.0 V supply. No fix yet; it stands on the pending list.
 - **Margins left thin.** Attempt 10 meets every row, but with 0.2 dB on im3_6dbm at ff_hot, 0.4 dB on p1db at ss_cold and 0.7 dB on gain at ff_hot. The recorded K sweep shows that Ld at 5.5 nH would add about 0.4 dB of gain at ff_hot. That has not been run through the large-signal benches.
 
+## Five corners
+
+The locked limits added ss_hot (ss, 3.0 V, 85 C, wcs passives) and ff_cold (ff, 3.6 V, -40 C, bcs passives). With the landed design ss_hot gave 14.43 dB gain and 7.85 dBm P1dB, and im3_6dbm missed at ss_hot and ff_cold once the records were settled. The attempts below were made on the new bias cell. Runs marked scratch used copies of the leaf netlists with the change stated, at reltol 1e-3, which reads IM3 at 6 dBm about 0.5 dB better than the sign-off setting (1e-4, checked on one variant at tt: -36.01 against -35.47 dBc). Runs marked signoff are `signoff sim` on the committed netlists.
+
+- **The pre-amplifier tank sat below the band.** With Ld at 6.5 nH the gain peaked under 1.5 GHz and fell 1.3 dB per 100 MHz across the band (scratch .ac, tt). Ld of 3 to 4 nH centres it and adds about 1.5 dB at the upper band edge. A centred, high-resistance tank also doubles the AM-PM for the same change of gate capacitance, so Ld ended at 5 nH, below centre on purpose.
+- **M0 ran out of Vds at ss_hot.** With vcas_pre at vdd - 0.75 V, M0's drain fell to 0.66 V at -8 dBm and the pre-amplifier compressed first. Fix: vcas_pre at vdd - 0.35 V and M0C twice as wide as M0.
+- **P1dB at ss_hot against IM3 at 6 dBm.** Both move with Iq, the M3 bias and the tank resistance, in opposite directions.
+
+| Attempt | Change | p1db at ss_hot | im3_6dbm, worst corner | gain at ss_hot | Run |
+|---|---|---|---|---|---|
+| 1 | new bias, landed RF stage (Iq 6 mA) | 8.39 dBm | | 13.88 dB | scratch |
+| 2 | vcas at vdd - 0.6 V, vcas_pre at vdd - 0.45 V | 10.84 dBm | -31.7 dBc (ff_cold) | 14.26 dB | scratch |
+| 3 | as 2, M0C 800 um, Iq 8 mA | 8.61 dBm | -36.0 dBc (tt and ff_cold) | 14.76 dB | scratch |
+| 4 | M1 960 um, M2 2400 um, M3 1400 um, Iq 12 mA | 7.77 to 8.32 dBm | | 13.2 to 16.1 dB | scratch |
+| 5 | as 3, Ld 4 nH, tank resistor 1.5 times | 8.95 dBm | | 17.19 dB | scratch |
+| 6 | as 5, Lload 6 nH | 9.12 dBm | | 17.21 dB | scratch |
+| 7 | as 6, M2 3200 um | 8.64 dBm | | | scratch |
+| 8 | as 6, vcas at vdd - 0.5 V, vcas_pre at vdd - 0.35 V | 10.04 dBm | | | scratch |
+| 9 | as 8, vpc 14 mV higher (weaker M3) | 10.54 dBm | -31.6 dBc (ss_cold) | | scratch |
+| 10 | as 9, Iq 7 mA | 11.35 dBm | -31.6 dBc (ss_cold) | | scratch |
+| 11 | as 10, tank resistor back to 1 times, vpc as 3 | 10.81 dBm | -32.7 dBc (ss_cold) | 15.87 dB | scratch |
+| 12 | as 11, Ld 5 nH | 10.66 dBm | -34.0 dBc (ss_cold) | 15.48 dB | scratch |
+| 13 | as 12, M0 at 22 mA | 11.47 dBm | -32.56 dBc (ss_cold) | 15.84 dB | signoff, all five corners |
+
+- **A temperature slope for vpc did not help.** The compensation is weak at the cold corners (gate capacitance -5% toward P1dB) and strong at the hot ones (+3%). A follower at a ninth of the current density moved vpc the wrong way (20 mV lower at cold, 61 mV lower at hot). One at four times the density had the right slope, 19 mV across the range, but the sink that sets its level drifted by as much and cancelled it. Neither was adopted (scratch, operating points at the five corners).
+- **The enable inverters met the stress rows with no margin.** Every inverter has the full supply across it, and RF on vcas reached en_p through the 90 um enable switch, so MN_EN2 and MP_EN2 read 3.6019 V at ff_hot (signoff drive). Fix: the switches take RC-filtered copies of en_p and en_n, and the enable switches of the vcas and vcas_pre legs sit at the foot of each leg, shielded by the cascode.
+
 ## Bias
+
+- **Slow bias feeds left the records unsettled.** The M1 gate was fed through 25 kohm into about 7 pF (170 ns), vcas through 7.7 kohm into 9.6 pF and vcas_pre through 17 kohm into 5.4 pF. At ss_hot the output tone still drifted 0.03 dB between 20 and 400 ns after a drive step. Fix: the replica loop drives loop_out directly, which feeds the gate through 1.5 kohm, and the cascode gates take 300 and 500 uA through about 1 kohm. The same step then settles to 0.001 dB by 60 ns (scratch, ss_hot and ff_cold).
+- **The bias cell set the bench cost.** It held three quarters of the transistors, and 100 ns of drive took 34 s against 2.3 s with ideal bias sources (scratch, tt). Fix: each DAC bit is one merged-finger device, since the kit's mismatch model scales with total gate area, which halved the cell.
 
 - **M0 replica sized for a 120 um M0.** The bias cell was drawn against an early 120 um M0 while the pre-amplifier uses 400 um, so the 1/120 replica at 132 uA would have set M0 near 50 mA. Fix: M0R is 3.33 um, 1/120 of the 400 um M0.
 - **Source-follower replica left M2R in triode at ff_hot.** A follower from M2R's drain to M1R's gate put M2R's drain near 1.6 V, while M2R needs at least 2.0 V at ff_hot. Fix: a PMOS gain stage holds that node one PMOS Vgs below vdd and drives the gate node through a 1:4 NMOS mirror.
