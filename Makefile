@@ -7,7 +7,7 @@ LEAVES := kealin_pre kealin_interstage kealin_out kealin_bias
 NETLISTS := $(LEAVES:%=build/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists function test crossings clean
+.PHONY: all netlists function test crossings envelope clean
 
 all: function
 
@@ -48,6 +48,13 @@ crossings: netlists
 	cat build/crossings/ss_3v6.txt build/crossings/ff_3v0.txt build/crossings/passives.txt \
 		| grep -v '^Not a sign-off' > runs/crossings.txt
 	cat runs/crossings.txt
+
+# Output gate bias at envelope frequencies, outside CI, kept in runs/envelope.txt
+envelope: netlists
+	@mkdir -p runs
+	signoff sim $(CROSSING_CONFIG) envelope --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 \
+		-j $(CROSSING_JOBS) --out build/envelope | grep -v '^Not a sign-off' > runs/envelope.txt
+	cat runs/envelope.txt
 
 clean:
 	rm -rf build

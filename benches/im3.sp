@@ -18,7 +18,7 @@ rload rfout 0 50
 .include benches/trim.inc
 
 .control
-set settle_ns = 50
+set settle_ns = 100
 set targets = ( 0 3 6 )
 
 * run length and first sample of the early record, 10 ps a sample

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was broken by reviewers who had only the specification and the plan. The first review found R1 to R10. A later change moved the output stage onto a supply pin of its own (vdd_out) and made every bench trim at 27 C and 3.3 V before measuring at the corner. That change was reviewed again in the same way and gave C1 to C4. S1 and S2 came from a second reading of the plan. Every case below held for the plan it was found in. The last column names the bench row or run that covers it, and says where that run has not been made yet.
+The plan was broken by reviewers who had only the specification and the plan. The first review found R1 to R10. A later change moved the output stage onto a supply pin of its own (vdd_out) and made every bench trim at 27 C and 3.3 V before measuring at the corner. That change was reviewed again in the same way and gave C1 to C4. S1 and S2 came from a second reading of the plan. V1 to V12 came from measurements on the first build at the two new corners and with settled records. The rebuilt bias cell and operating point were then reviewed by a fresh reviewer with only the specification and the changed plan, which gave D1 to D4. Every case below held for the plan it was found in. The last column names the bench row or run that covers it, and says where that run has not been made yet.
 
 .. list-table::
    :header-rows: 1
@@ -55,7 +55,7 @@ The plan was broken by reviewers who had only the specification and the plan. Th
    * - R9
      - CI time. The model bench alone would take 15 to 20 minutes a corner and the whole run 65 to 75 minutes.
      - Erodes the CI budget
-     - Steps of 10 ps, settles of 30 ns, only measured nodes saved, and the trim search run with the RF sources silenced.
+     - Steps of 10 ps, settles of 30 ns (drive, gatecap) and 50 ns (im3), only measured nodes saved, the trim search run with the RF sources silenced, and a bias cell of half the former device count.
      - The wall time of each bench in the CI log. The model bench is not built yet.
    * - R10
      - tt. With the pre-amplifier's full gain the total is 25 to 30 dB, so -15 dBm available lands near compression.
@@ -92,3 +92,88 @@ The plan was broken by reviewers who had only the specification and the plan. Th
      - Blocks iq_trim in production
      - Lload is fed from a pin of its own, vdd_out, and Iq is read there in every bench.
      - trim rows, which read i(vddo) at vdd_out.
+   * - V1
+     - ff_hot, 6 dBm two-tone. The 200 ns record began 30 ns into the run, and a record 200 ns later read -32.4 dBc against -33.2 dBc, because the bias was still moving.
+     - Voids im3_6dbm
+     - Every large-signal run writes a second record 100 ns after the first and fails when a tone moves by more than 0.05 dB or an IM3 side by more than 0.3 dB.
+     - drive, gatecap and im3 print settle_tone_db (and settle_im3_db); kealin/settle.py with tests/test_settle.py.
+   * - V2
+     - Every corner. The M1 gate was fed through 25 kohm into about 7 pF, so Iq took 0.9 to 1.1 us to settle and the bias had memory at the 10 MHz tone spacing.
+     - Erodes iq_trim and the IM3 rows
+     - The replica loop drives loop_out directly, which feeds the gate through 1.5 kohm. The cascode gates take 300 and 500 uA through about 1 kohm.
+     - make envelope (runs/envelope.txt): impedance at the gate at 10 and 20 MHz and the gate bias after a drive step, per corner. Iq settles to 0.1% 350 ns after en rises.
+   * - V3
+     - ss_hot and ff_cold, the two corners added to the limits. The first build gave 14.43 dB gain and 7.85 dBm P1dB at ss_hot.
+     - Blocks gain and p1db
+     - Tanks centred, Iq 7 mA, cascode gates raised, M0 at 22 mA (doc/failures.md, attempts 1 to 13).
+     - Every row at five corners. P1dB at ss_hot is still 11.47 dBm and stands in signoff/pending.
+   * - V4
+     - tt two-tone. The IM3 dip sat near 10 dBm, so the 6 dBm row sat on the hump before it.
+     - Erodes im3_6dbm
+     - Iq of 7 mA and the detuned pre-amplifier tank.
+     - im3 rows at five corners.
+   * - V5
+     - Old corners. Margins of 0.2 dB (im3_6dbm), 0.4 dB (p1db) and 0.7 dB (gain) before extraction.
+     - Erodes every row after extraction
+     - No full fix. Gain and IM3 trade against each other through the tank resistance (doc/failures.md).
+     - README results table, which gives every margin.
+   * - V6
+     - Loaded 8-core machine. drive and gatecap reached 550 s and two hit their 10 minute time-out.
+     - Fails CI
+     - Ten drive steps, a lean bias cell, time-outs of 25 minutes for drive and gatecap and 15 for im3.
+     - The wall times printed by .ci/run.
+   * - V7
+     - MPDIODE fingers of 3.95 um against the 4 um DAC unit, MVPC fingers of 10 um against M3's 5 um, and M0R one 3.33 um finger against M0's 5 um fingers.
+     - Blocks a matched array
+     - MPDIODE is 8 DAC units, MVPC 176 fingers of 5 um and M0R one 5 um finger of M0.
+     - The bias schematic (build/kealin_bias.spice).
+   * - V8
+     - tests/test_gatecap.py had no case whose largest excursion was upward, so a spread that counted only downward excursions passed.
+     - Hides a gate_capacitance miss
+     - Cases with the largest excursion upward and downward, each in both orders.
+     - tests/test_gatecap.py.
+   * - V9
+     - The post scripts' own logic had no tests (IM3 at the target, its 0.5 dB reach, the stress maximum, the P1dB step selection, interpolation).
+     - Hides a measurement fault
+     - Tests of each.
+     - tests/test_im3_post.py and tests/test_drive_post.py.
+   * - V10
+     - The stress rows read five RF devices only.
+     - Hides a stress miss in the bias cell
+     - Every sg13_hv device of the three leaf cells is read, and the one that binds is printed. The table is checked against the netlists.
+     - drive rows stress_vgs, stress_vgd and stress_vds; tests/test_drive_post.py.
+   * - V11
+     - No wire loads on the bias nodes x, g, gf and gv or on the two cascode mid nodes.
+     - Optimistic schematic figures
+     - Wire loads on x, y, loop_out, gv and both mid nodes.
+     - The leaf schematics.
+   * - V12
+     - gate_capacitance passes with M3 removed, because M1 alone varies by 9.8 to 12.8%.
+     - Hides the loss of the compensation
+     - None yet. A figure that moves when M3 is lost comes with the model and its planted fault.
+     - Open, on the pending list under fault_model.
+   * - V13
+     - ff corners at P1dB drive. The enable and trim inverters sit across the full 3.6 V supply, and RF coupled from vcas into en_p and the trim lines read 3.6019 V.
+     - Blocks the stress rows
+     - RC filters between the inverters and the switch gates, and the vcas and vcas_pre enable switches at the foot of their legs.
+     - drive rows stress_vgs, stress_vgd and stress_vds at ff_cold and ff_hot.
+   * - D1
+     - ss_hot at P1dB drive. The reviewer estimated that 12 dBm needs a pre-amplifier drain swing of 1.16 to 1.27 V, which vcas_pre at vdd - 0.35 V leaves little room for, and proposed vdd - 0.65 V.
+     - Blocks p1db
+     - Not taken as proposed. Simulation showed the opposite trend: raising vcas_pre together with vcas raised P1dB at ss_hot from 8.39 to 10.84 dBm (attempt 2 of doc/failures.md) and from 9.12 to 10.04 dBm (attempt 8), because M0 entered triode first. The row stays open.
+     - drive row p1db at ss_hot; signoff/pending.
+   * - D2
+     - Every corner. Ld of 5 nH cannot centre the drain node, which holds about 2.2 pF, so the tank sits near 1.5 GHz.
+     - Erodes p1db and gain flatness
+     - Accepted as a trade. The tank is held below the band on purpose (Ld now 6 nH), because the lower tank resistance in band halves the AM-PM. Centring it (Ld 4 nH) gained about 1.5 dB but cost 1.5 to 3 dB of IM3 at 6 dBm.
+     - sparam rows gain and input_return_loss; doc/failures.md attempts 5 and 12.
+   * - D3
+     - Two-tone records. The second record overlaps the first by 100 ns, so a slow drift shows at about half its size.
+     - Weakens the settling proof
+     - None. The records are 200 ns, coherent for both tones, and the rule allows the overlap. A drift of 0.3 dB between the records bounds the true drift.
+     - tests/test_settle.py with a relaxing envelope.
+   * - D4
+     - CI time. About 630,000 time points a corner with the extracted core.
+     - Erodes the CI budget
+     - Ten drive steps and a lean bias. The extracted netlist's cost is measured before the layout is switched in.
+     - The wall times printed by .ci/run.
