@@ -7,7 +7,7 @@ LEAVES := kealin_pre kealin_interstage kealin_out kealin_bias
 NETLISTS := $(LEAVES:%=build/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists function test crossings clean
+.PHONY: all netlists function test crossings layout layout-png clean
 
 all: function
 
@@ -22,6 +22,16 @@ build/%.spice: xschem/%.sch | build
 
 build:
 	mkdir -p build
+
+layout: build/layout/kealin_out.gds build/layout/kealin_bias.gds
+
+# Magic writes CELL.mag and CELL.gds in build/layout
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc ../../$<
+
+layout-png: build/layout/kealin_out.gds
+	$(PYTHON) layout/png.py build/layout/kealin_out.gds doc/kealin_out_layout.png
 
 function: netlists
 	signoff sim signoff/kealin.toml function --corner tt

@@ -37,15 +37,3 @@ C {sg13g2_pr/cap_cmim.sym} 0 260 0 0 {name=CPC model=cap_cmim w=80e-6 l=80e-6 m=
 C {devices/lab_pin.sym} 0 230 0 1 {name=l15 sig_type=std_logic lab=vpc}
 C {devices/lab_pin.sym} 0 290 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {vpc decoupling, 9.6 pF} 40 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 260 0 0 {name=CW1 model=cparasitic C=40f spiceprefix=X}
-C {devices/lab_pin.sym} 420 230 0 1 {name=l17 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 420 290 0 1 {name=l18 sig_type=std_logic lab=vss}
-T {wire load, gate strap} 460 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 260 0 0 {name=CW2 model=cparasitic C=60f spiceprefix=X}
-C {devices/lab_pin.sym} 840 230 0 1 {name=l19 sig_type=std_logic lab=drain}
-C {devices/lab_pin.sym} 840 290 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {wire load, drain to the output pad} 880 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 260 0 0 {name=CW3 model=cparasitic C=40f spiceprefix=X}
-C {devices/lab_pin.sym} 1260 230 0 1 {name=l40 sig_type=std_logic lab=mid}
-C {devices/lab_pin.sym} 1260 290 0 1 {name=l41 sig_type=std_logic lab=vss}
-T {wire load, cascode mid node} 1300 305 0 0 0.2 0.2 {}

@@ -1,0 +1,18 @@
+Kealin output stage DC current
+* The drawn output stage at its quiescent bias, with comp joined to gate, the
+* source through the Ls_out loss and the drain through the Lload loss.
+
+xdut gate gate drain source vcas vpc 0 kealin_out
+vgate gate 0 dc 0.85
+vcas vcas 0 dc {vdd - 0.5}
+vpc vpc 0 dc 1.45
+rsource source 0 0.25
+vdrain supply 0 dc {vdd}
+rdrain supply drain 7.4
+
+.control
+op
+let out_current_ma = -i(vdrain) * 1e3
+echo out_current_ma = $&out_current_ma
+.endc
+.end
