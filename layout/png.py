@@ -1,0 +1,24 @@
+# Generates the layout pictures in doc/ (make layout-png) from the GDS that Magic writes.
+import os
+import sys
+
+import klayout.lay as lay
+
+WIDTH = 1600
+HEIGHT = 720
+
+
+def main(gds, png):
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "true")
+    view.load_layout(gds, 0)
+    view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, WIDTH, HEIGHT)
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:3])
