@@ -196,14 +196,6 @@ C {sg13g2_pr/rppd.sym} 400 2320 0 0 {name=RCASPRE w=1e-6 l=4.43e-6 model=rppd bo
 C {devices/lab_pin.sym} 400 2290 0 1 {name=l119 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 400 2350 0 1 {name=l120 sig_type=std_logic lab=vcas_pre}
 T {1.2 kohm, 0.35 V at 300 uA, M0 keeps its Vds at ss_hot} 360 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 740 2320 0 0 {name=CW_VCAS model=cparasitic C=50f spiceprefix=X}
-C {devices/lab_pin.sym} 740 2290 0 1 {name=l121 sig_type=std_logic lab=vcas}
-C {devices/lab_pin.sym} 740 2350 0 1 {name=l122 sig_type=std_logic lab=vss}
-T {route to the output cell} 700 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1080 2320 0 0 {name=CW_VCASPRE model=cparasitic C=30f spiceprefix=X}
-C {devices/lab_pin.sym} 1080 2290 0 1 {name=l123 sig_type=std_logic lab=vcas_pre}
-C {devices/lab_pin.sym} 1080 2350 0 1 {name=l124 sig_type=std_logic lab=vss}
-T {route to the pre-amplifier} 1040 2380 0 0 0.2 0.2 {}
 T {PMOS MIRROR} 0 2780 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 60 2900 0 0 {name=MPDIODE l=1u w=32u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 2870 0 1 {name=l125 sig_type=std_logic lab=vdd}
@@ -291,14 +283,6 @@ C {devices/lab_pin.sym} 380 4320 0 0 {name=l178 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 420 4350 0 1 {name=l179 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 420 4320 0 1 {name=l180 sig_type=std_logic lab=vss}
 T {8 fingers of M2, holds M1R at the Vds of M1} 360 4380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 740 4320 0 0 {name=CW_X model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 740 4290 0 1 {name=l181 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 740 4350 0 1 {name=l182 sig_type=std_logic lab=vss}
-T {wire load, DAC to replica} 700 4380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1080 4320 0 0 {name=CW_Y model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 1080 4290 0 1 {name=l183 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 1080 4350 0 1 {name=l184 sig_type=std_logic lab=vss}
-T {wire load, replica mid node} 1040 4380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1420 4320 0 0 {name=MAMP l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1440 4290 0 1 {name=l185 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1400 4320 0 0 {name=l186 sig_type=std_logic lab=x}
@@ -348,19 +332,11 @@ C {sg13g2_pr/cap_cmim.sym} 60 4840 0 0 {name=CG model=cap_cmim w=25e-6 l=25e-6 m
 C {devices/lab_pin.sym} 60 4810 0 1 {name=l215 sig_type=std_logic lab=loop_out}
 C {devices/lab_pin.sym} 60 4870 0 1 {name=l216 sig_type=std_logic lab=vss}
 T {RF ground behind RFEED} 20 4900 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 4840 0 0 {name=CW_G model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 400 4810 0 1 {name=l217 sig_type=std_logic lab=loop_out}
-C {devices/lab_pin.sym} 400 4870 0 1 {name=l218 sig_type=std_logic lab=vss}
-T {wire load, gate feed} 360 4900 0 0 0.2 0.2 {}
 T {OUTPUT STAGE GATE} 0 5300 0 0 0.5 0.5 {}
 C {sg13g2_pr/rppd.sym} 60 5420 0 0 {name=RFEED w=1e-6 l=5.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 60 5390 0 1 {name=l219 sig_type=std_logic lab=loop_out}
 C {devices/lab_pin.sym} 60 5450 0 1 {name=l220 sig_type=std_logic lab=vbias_out}
 T {1.5 kohm, 10 ns into the 7 pF gate node} 20 5480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 5420 0 0 {name=CW_VBIAS model=cparasitic C=50f spiceprefix=X}
-C {devices/lab_pin.sym} 400 5390 0 1 {name=l221 sig_type=std_logic lab=vbias_out}
-C {devices/lab_pin.sym} 400 5450 0 1 {name=l222 sig_type=std_logic lab=vss}
-T {route to the M1 gate} 360 5480 0 0 0.2 0.2 {}
 T {COMPENSATION WELL} 0 5880 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 60 6000 0 0 {name=MVPC_SRC l=1u w=36u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 5970 0 1 {name=l223 sig_type=std_logic lab=vdd}
@@ -384,14 +360,6 @@ C {devices/lab_pin.sym} 1060 6000 0 0 {name=l234 sig_type=std_logic lab=ref_mid}
 C {devices/lab_pin.sym} 1100 6030 0 1 {name=l235 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1100 6000 0 1 {name=l236 sig_type=std_logic lab=vss}
 T {few uA through RVPC} 1040 6060 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1420 6000 0 0 {name=CW_GV model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 1420 5970 0 1 {name=l237 sig_type=std_logic lab=gv}
-C {devices/lab_pin.sym} 1420 6030 0 1 {name=l238 sig_type=std_logic lab=vss}
-T {wire load, follower gate} 1380 6060 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1760 6000 0 0 {name=CW_VPC model=cparasitic C=50f spiceprefix=X}
-C {devices/lab_pin.sym} 1760 5970 0 1 {name=l239 sig_type=std_logic lab=vpc}
-C {devices/lab_pin.sym} 1760 6030 0 1 {name=l240 sig_type=std_logic lab=vss}
-T {route to M3} 1720 6060 0 0 0.2 0.2 {}
 T {PRE-AMPLIFIER GATE} 0 6460 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 60 6580 0 0 {name=MPRE_SRC l=1u w=112u ng=28 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 6550 0 1 {name=l241 sig_type=std_logic lab=vdd}
@@ -415,7 +383,3 @@ C {devices/lab_pin.sym} 1060 6580 0 0 {name=l252 sig_type=std_logic lab=en_n_f}
 C {devices/lab_pin.sym} 1100 6610 0 1 {name=l253 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1100 6580 0 1 {name=l254 sig_type=std_logic lab=vss}
 T {pulls vbias_pre low} 1040 6640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1420 6580 0 0 {name=CW_VBIASPRE model=cparasitic C=30f spiceprefix=X}
-C {devices/lab_pin.sym} 1420 6550 0 1 {name=l255 sig_type=std_logic lab=vbias_pre}
-C {devices/lab_pin.sym} 1420 6610 0 1 {name=l256 sig_type=std_logic lab=vss}
-T {route to the M0 gate} 1380 6640 0 0 0.2 0.2 {}
