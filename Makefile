@@ -7,7 +7,7 @@ LEAVES := kealin_pre kealin_interstage kealin_out kealin_bias
 NETLISTS := $(LEAVES:%=build/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists function test crossings clean
+.PHONY: all netlists function test crossings clean layout layout-png
 
 all: function
 
@@ -22,6 +22,18 @@ build/%.spice: xschem/%.sch | build
 
 build:
 	mkdir -p build
+
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout: build/layout/kealin_out.gds build/layout/kealin_bias.gds
+
+# Magic writes CELL.mag, its device cells and CELL.gds into build/layout
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$<
+
+layout-png: build/layout/kealin_bias.gds
+	$(PYTHON_EXE) doc/layout_png.py build/layout/kealin_bias.gds doc/kealin_bias_layout.png
 
 function: netlists
 	signoff sim signoff/kealin.toml function --corner tt

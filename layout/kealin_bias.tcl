@@ -1,0 +1,279 @@
+set cell kealin_bias
+load $cell -silent
+units microns
+snap internal
+
+# DRAWING HELPERS
+# Every device sits in one row under a band of metal3 buses, one bus per net.
+# Its terminals run out on metal3 lines to a channel of metal4 risers at its
+# right, and each riser climbs to its own bus.
+proc grid {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+proc via {layer x y {half 0.1}} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+set risers {}
+set next_x 0.0
+
+# metal3 line from x_from to the riser at x_riser, which the bus stage completes
+proc run_out {net x_from y x_riser} {
+    global risers
+    rect metal3 [expr {$x_from - 0.15}] [expr {$y - 0.1}] [expr {$x_riser + 0.15}] [expr {$y + 0.1}]
+    lappend risers [list $net $x_riser $y]
+}
+
+proc place {generator name params} {
+    global next_x
+    box values [grid $next_x]um 0um [grid $next_x]um 0um
+    magic::gencell sg13g2::$generator $name {*}$params
+    select cell $name
+    set bounds [box values]
+    select clear
+    return $bounds
+}
+
+proc channel {bounds count} {
+    global next_x
+    set x [expr {[lindex $bounds 2] + 0.6}]
+    set next_x [expr {$x + 0.6 * ($count - 1) + 2.8}]
+    return $x
+}
+
+# MOS with one finger width w; nets are drain gate source body
+proc mos {type name w l nf nets} {
+    lassign $nets drain gate source body
+    set bounds [place sg13_hv_$type $name [list w $w l $l nf $nf conn_gates 1 guard 1 viasrc 75 viadrn 75]]
+    lassign $bounds x1 y1 x2 y2
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
+    set x [channel $bounds 4]
+    set pitch [expr {$l + 0.38}]
+    set offset [expr {max(0.205, $w / 4.0 - 0.1)}]
+    set ring [expr {$cy - $w / 2.0 - 0.59}]
+
+    # gate strap
+    set yg [expr {$cy + $w / 2.0 + 0.22}]
+    via via2 $cx $yg
+    run_out $gate $cx $yg $x
+
+    # drain on even columns, source on odd ones
+    foreach net [list $drain $source] parity {0 1} sign {1 -1} riser {1 2} {
+        set y [expr {$cy + $sign * $offset}]
+        set first {}
+        for {set col $parity} {$col <= $nf} {incr col 2} {
+            set xc [expr {$cx + ($col - $nf / 2.0) * $pitch}]
+            via via2 $xc $y
+            if {$first eq {}} {set first $xc}
+        }
+        run_out $net $first $y [expr {$x + 0.6 * $riser}]
+    }
+
+    # body tap below the ring
+    set yb [expr {$ring - 0.45}]
+    rect metal1 [expr {$cx - 0.2}] [expr {$yb - 0.2}] [expr {$cx + 0.2}] $ring
+    via via1 $cx $yb
+    rect metal2 [expr {$cx - 0.2}] [expr {$yb - 0.2}] [expr {$cx + 0.2}] [expr {$yb + 0.2}]
+    via via2 $cx $yb
+    run_out $body $cx $yb [expr {$x + 1.8}]
+}
+
+proc nmos {args} {mos nmos {*}$args}
+proc pmos {args} {mos pmos {*}$args}
+
+# rppd, nets are the upper and the lower end
+set extblock {}
+proc res {name w l nets} {
+    global extblock
+    set bounds [place rppd $name [list w $w l $l bar 0 guard 0]]
+    lassign $bounds x1 y1 x2 y2
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
+    set x [channel $bounds 2]
+    set end [expr {$l / 2.0 + 0.24}]
+    foreach net $nets sign {1 -1} riser {0 1} {
+        set y [expr {$cy + $sign * $end}]
+        via via2 $cx $y
+        run_out $net $cx $y [expr {$x + 0.6 * $riser}]
+    }
+    set half_w [expr {$w / 2.0 + 0.18}]
+    set half_l [expr {$l / 2.0 + 0.61}]
+    lappend extblock [grid [expr {$cx - $half_w}]] [grid [expr {$cy - $half_l}]] \
+        [grid [expr {$cx + $half_w}]] [grid [expr {$cy + $half_l}]]
+}
+
+# cap_cmim, nets are the top and the bottom plate
+proc cap {name w nets} {
+    global risers
+    lassign $nets top bottom
+    set bounds [place cap_cmim $name [list w $w l $w wmax 40 lmax 40]]
+    lassign $bounds x1 y1 x2 y2
+    set cy [expr {($y1 + $y2) / 2.0}]
+    set x [expr {$x2 + 1.2}]
+    set xt [expr {$x + 1.5}]
+    global next_x
+    set next_x [expr {$xt + 3.5}]
+
+    # bottom plate out on metal5
+    set y [expr {$cy - 2.0}]
+    rect metal5 [expr {$x2 - 0.5}] [expr {$y - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.3}]
+    via via4 $x $y
+    lappend risers [list $bottom $x $y metal5]
+
+    # top plate out on TopMetal1, down at the channel
+    set y [expr {$cy + 3.0}]
+    rect metal6 [expr {$x2 - 3.0}] [expr {$y - 1.0}] [expr {$xt + 1.0}] [expr {$y + 1.0}]
+    via via5 $xt $y 0.5
+    via via4 $xt $y
+    lappend risers [list $top $xt $y metal5]
+}
+
+# INVERTERS AND RC FILTERS
+foreach {input output} {en en_n en_n en_p trim3 trim3_n trim2 trim2_n trim1 trim1_n trim0 trim0_n} {
+    set suffix [string toupper [string map {en_n EN2 en EN1 trim TRIM} $input]]
+    nmos MN_$suffix 1 0.45 1 [list $output $input vss vss]
+    pmos MP_$suffix 2 0.45 1 [list $output $input vdd vdd]
+}
+foreach {suffix net} {ENP en_p ENN en_n TRIM3 trim3_n TRIM2 trim2_n TRIM1 trim1_n TRIM0 trim0_n} {
+    set filtered [string map {_n _f en_p en_p_f} $net]
+    if {$net eq "en_n"} {set filtered en_n_f}
+    res R$suffix 1 38 [list $net $filtered]
+    cap C$suffix 18 [list $filtered vss]
+}
+
+# REFERENCE MIRROR
+# The legs on ref_mid are split into blocks of nine or seven 2 um fingers and
+# interleaved, so the reference diode sits in the middle of the wide legs.
+set legs {
+    MCAS     {cas_low cas_sw}
+    MCASPRE  {caspre_low caspre_sw}
+    MCAS     {cas_low cas_sw}
+    MFEED    {feed_low vss}
+    MCAS     {cas_low cas_sw}
+    MREF     {ref_mid vss}
+    MCAS     {cas_low cas_sw}
+    MCASPRE  {caspre_low caspre_sw}
+    MCAS     {cas_low cas_sw}
+    MCASPRE  {caspre_low caspre_sw}
+}
+set index 0
+foreach {leg nets} $legs {
+    set fingers [expr {$leg eq "MFEED" ? 7 : 9}]
+    nmos ${leg}_$index 2 1 $fingers [list [lindex $nets 0] ref_mid [lindex $nets 1] vss]
+    incr index
+}
+nmos MREF_CAS 2 0.45 9 {iref iref ref_mid vss}
+nmos MFEED_CAS 2 0.45 7 {feed_sw iref feed_low vss}
+nmos MFEED_EN 2 0.45 7 {pgate en_p_f feed_sw vss}
+nmos MCAS_CAS 2 0.45 45 {vcas iref cas_low vss}
+nmos MCAS_EN 2 0.45 45 {cas_sw en_p_f vss vss}
+nmos MCASPRE_CAS 2 0.45 27 {vcas_pre iref caspre_low vss}
+nmos MCASPRE_EN 2 0.45 27 {caspre_sw en_p_f vss vss}
+res RCAS 2 7.6 {vdd vcas}
+res RCASPRE 1 4.43 {vdd vcas_pre}
+
+# PMOS MIRROR AND CURRENT DAC
+# One row of 4 um x 1 um units with a dummy at each end. The bits, the diode
+# and eight base units mirror about the single bit-0 unit; the ninth base unit
+# sits at the right end.
+set half {P B3 A B2 B3 P A B3 B1 P A B2 B3 P A}
+set array [concat D $half B0 [lreverse $half] A D]
+set drains {D vdd P pgate A dac_base B0 dac_b0 B1 dac_b1 B2 dac_b2 B3 dac_b3}
+set index 0
+foreach unit $array {
+    set drain [dict get $drains $unit]
+    set gate [expr {$unit eq "D" ? "vdd" : "pgate"}]
+    pmos MDAC_$index 4 1 1 [list $drain $gate vdd vdd]
+    incr index
+}
+pmos MPGATE_OFF 1 0.45 1 {pgate en_p_f vdd vdd}
+pmos MSW_BASE 2 0.45 9 {x en_n_f dac_base vdd}
+pmos MSW_B0 2 0.45 1 {x trim0_f dac_b0 vdd}
+pmos MSW_B1 2 0.45 2 {x trim1_f dac_b1 vdd}
+pmos MSW_B2 2 0.45 4 {x trim2_f dac_b2 vdd}
+pmos MSW_B3 2 0.45 8 {x trim3_f dac_b3 vdd}
+pmos MFIX 4 1 16 {loop_out pgate vdd vdd}
+pmos MVPC_SRC 4 1 9 {vpc pgate vdd vdd}
+pmos MPRE_SRC 4 1 28 {vbias_pre pgate vdd vdd}
+
+# REPLICA
+# M1R and M2R fingers interleaved as M2R M2R M1R M2R M2R M1R M2R M2R M1R M2R M2R
+set index 0
+foreach finger {2 2 1 2 2 1 2 2 1 2 2} {
+    if {$finger == 1} {
+        nmos M1R_$index 5 0.45 1 {y loop_in vss vss}
+    } else {
+        nmos M2R_$index 5 0.45 1 {x vcas y vss}
+    }
+    incr index
+}
+
+# LOOP AMPLIFIER AND GATE FEED
+pmos MAMP 4 1 1 {n x vdd vdd}
+pmos MX_OFF 1 0.45 1 {x en_p_f vdd vdd}
+cap CX 30 {vdd x}
+nmos MLOAD 2 1 1 {n n vss vss}
+nmos MSINK 2 1 4 {loop_out n vss vss}
+nmos MGATE 5 0.45 2 {loop_out loop_out vss vss}
+nmos MG_OFF 1 0.45 1 {loop_out en_n_f vss vss}
+cap CG 25 {loop_out vss}
+res RFEED 1 5.7 {loop_out vbias_out}
+
+# COMPENSATION WELL FOLLOWER
+res RVPC 1 38 {loop_out gv}
+nmos MVPC_SINK 2 4 1 {gv ref_mid vss vss}
+pmos MVPC 5 0.45 176 {vss gv vpc vpc}
+
+# PRE-AMPLIFIER GATE
+nmos M0R 5 0.45 1 {vbias_pre vbias_pre vss vss}
+nmos MBP_OFF 2 0.45 1 {vbias_pre en_n_f vss vss}
+cap CPRE 36.5 {vbias_pre vss}
+
+# BUSES
+select top cell
+set top [lindex [box values] 3]
+set ports {iref en trim3 trim2 trim1 trim0 vbias_out vbias_pre vcas vcas_pre vpc vdd vss loop_out loop_in}
+set nets $ports
+foreach riser $risers {
+    set net [lindex $riser 0]
+    if {[lsearch -exact $nets $net] < 0} {lappend nets $net}
+}
+set right $next_x
+set index 0
+foreach net $nets {
+    dict set bus_y $net [expr {$top + 2.0 + 0.8 * $index}]
+    rect metal3 0 [expr {[dict get $bus_y $net] - 0.15}] $right [expr {[dict get $bus_y $net] + 0.15}]
+    incr index
+}
+foreach riser $risers {
+    lassign $riser net x y start
+    set yb [dict get $bus_y $net]
+    rect metal4 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$yb + 0.15}]
+    if {$start ne "metal5"} {via via3 $x $y}
+    via via3 $x $yb
+}
+
+# PORT LABELS
+set index 1
+foreach net $ports {
+    set y [dict get $bus_y $net]
+    box values 0.5um [grid [expr {$y - 0.1}]]um 1.5um [grid [expr {$y + 0.1}]]um
+    label $net c metal3
+    port make $index
+    incr index
+}
+
+# rppd gets no EXTBlock from Magic's GDS output, so it is added as a mask hint
+select top cell
+property MASKHINTS_EXTBLOCK $extblock
+
+writeall force
+gds write $cell
+quit -noprompt
