@@ -239,17 +239,24 @@ cap CPRE 36.5 {vbias_pre vss}
 # BUSES
 select top cell
 set top [lindex [box values] 3]
+set bus_left {}
+set bus_right {}
 set ports {iref en trim3 trim2 trim1 trim0 vbias_out vbias_pre vcas vcas_pre vpc vdd vss loop_out loop_in}
 set nets $ports
 foreach riser $risers {
     set net [lindex $riser 0]
     if {[lsearch -exact $nets $net] < 0} {lappend nets $net}
 }
-set right $next_x
+foreach riser $risers {
+    lassign $riser net x
+    if {![dict exists $bus_left $net] || $x < [dict get $bus_left $net]} {dict set bus_left $net $x}
+    if {![dict exists $bus_right $net] || $x > [dict get $bus_right $net]} {dict set bus_right $net $x}
+}
 set index 0
 foreach net $nets {
-    dict set bus_y $net [expr {$top + 2.0 + 0.8 * $index}]
-    rect metal3 0 [expr {[dict get $bus_y $net] - 0.15}] $right [expr {[dict get $bus_y $net] + 0.15}]
+    set y [expr {$top + 2.0 + 0.8 * $index}]
+    dict set bus_y $net $y
+    rect metal3 [expr {[dict get $bus_left $net] - 2.0}] [expr {$y - 0.15}] [expr {[dict get $bus_right $net] + 0.15}] [expr {$y + 0.15}]
     incr index
 }
 foreach riser $risers {
@@ -264,7 +271,8 @@ foreach riser $risers {
 set index 1
 foreach net $ports {
     set y [dict get $bus_y $net]
-    box values 0.5um [grid [expr {$y - 0.1}]]um 1.5um [grid [expr {$y + 0.1}]]um
+    set x [expr {[dict get $bus_left $net] - 1.8}]
+    box values [grid $x]um [grid [expr {$y - 0.1}]]um [grid [expr {$x + 1.0}]]um [grid [expr {$y + 0.1}]]um
     label $net c metal3
     port make $index
     incr index
