@@ -32,6 +32,8 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$<
 
+PYTHON_EXE ?= python3
+
 layout-png: build/layout/kealin_bias.gds
 	$(PYTHON_EXE) doc/layout_png.py build/layout/kealin_bias.gds doc/kealin_bias_layout.png
 
