@@ -4,9 +4,11 @@ units microns
 snap internal
 
 # DRAWING HELPERS
-# Every device sits in one row under a band of metal3 buses, one bus per net.
-# Its terminals run out on metal3 lines to a channel of metal4 risers at its
-# right, and each riser climbs to its own bus.
+# Devices sit in rows, each under a band of metal3 buses, one bus per net.
+# Terminals run out on metal3 lines to a channel of metal4 risers at the
+# device's right, and each riser climbs to its net's bus in the band above.
+# Nets used in more than one row join their buses on metal5 trunks at the
+# left edge.
 proc grid {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
 }
@@ -20,8 +22,14 @@ proc via {layer x y {half 0.1}} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+set ports {iref en trim3 trim2 trim1 trim0 vbias_out vbias_pre vcas vcas_pre vpc vdd vss loop_out loop_in}
+set trunk_nets [concat $ports {en_n en_p en_p_f en_n_f trim3_f trim2_f trim1_f trim0_f ref_mid pgate x}]
+set row_start [expr {0.8 * [llength $trunk_nets] + 4.0}]
 set risers {}
-set next_x 0.0
+set row_y 0.0
+set row_top 0.0
+set next_x $row_start
+set bands {}
 
 # metal3 line from x_from to the riser at x_riser, which the bus stage completes
 proc run_out {net x_from y x_riser} {
@@ -31,13 +39,49 @@ proc run_out {net x_from y x_riser} {
 }
 
 proc place {generator name params} {
-    global next_x
-    box values [grid $next_x]um 0um [grid $next_x]um 0um
+    global next_x row_y row_top
+    box values [grid $next_x]um [grid $row_y]um [grid $next_x]um [grid $row_y]um
     magic::gencell sg13g2::$generator $name {*}$params
     select cell $name
     set bounds [box values]
     select clear
+    set row_top [expr {max($row_top, [lindex $bounds 3])}]
     return $bounds
+}
+
+# bus band over the row just drawn
+proc end_row {} {
+    global risers row_y row_top next_x row_start bands ports trunk_nets
+    set nets {}
+    set left {}
+    set right {}
+    foreach riser $risers {
+        lassign $riser net x
+        if {[lsearch -exact $nets $net] < 0} {lappend nets $net}
+        if {![dict exists $right $net] || $x > [dict get $right $net]} {dict set right $net $x}
+        if {![dict exists $left $net] || $x < [dict get $left $net]} {dict set left $net $x}
+    }
+    set index 0
+    foreach net $nets {
+        set y [expr {$row_top + 2.0 + 0.8 * $index}]
+        set trunk [lsearch -exact $trunk_nets $net]
+        set x1 [expr {$trunk < 0 ? [dict get $left $net] - 0.15 : 0.8 * $trunk + 0.8}]
+        rect metal3 $x1 [expr {$y - 0.15}] [expr {[dict get $right $net] + 0.15}] [expr {$y + 0.15}]
+        dict set bus_y $net $y
+        lappend bands [list $net $y]
+        incr index
+    }
+    foreach riser $risers {
+        lassign $riser net x y start
+        set yb [dict get $bus_y $net]
+        rect metal4 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$yb + 0.15}]
+        if {$start ne "metal5"} {via via3 $x $y}
+        via via3 $x $yb
+    }
+    set risers {}
+    set row_y [expr {$row_top + 2.0 + 0.8 * $index + 4.0}]
+    set row_top $row_y
+    set next_x $row_start
 }
 
 proc channel {bounds count} {
@@ -148,6 +192,8 @@ foreach {suffix net} {ENP en_p ENN en_n TRIM3 trim3_n TRIM2 trim2_n TRIM1 trim1_
     cap C$suffix 18 [list $filtered vss]
 }
 
+end_row
+
 # REFERENCE MIRROR
 # The legs on ref_mid are split into blocks of nine or seven 2 um fingers and
 # interleaved, so the reference diode sits in the middle of the wide legs.
@@ -179,6 +225,8 @@ nmos MCASPRE_EN 2 0.45 27 {caspre_sw en_p_f vss vss}
 res RCAS 2 7.6 {vdd vcas}
 res RCASPRE 1 4.43 {vdd vcas_pre}
 
+end_row
+
 # PMOS MIRROR AND CURRENT DAC
 # One row of 4 um x 1 um units with a dummy at each end. The bits, the diode
 # and eight base units mirror about the single bit-0 unit; the ninth base unit
@@ -202,6 +250,8 @@ pmos MSW_B3 2 0.45 8 {x trim3_f dac_b3 vdd}
 pmos MFIX 4 1 16 {loop_out pgate vdd vdd}
 pmos MVPC_SRC 4 1 9 {vpc pgate vdd vdd}
 pmos MPRE_SRC 4 1 28 {vbias_pre pgate vdd vdd}
+
+end_row
 
 # REPLICA
 # M1R and M2R fingers interleaved as M2R M2R M1R M2R M2R M1R M2R M2R M1R M2R M2R
@@ -236,43 +286,40 @@ nmos M0R 5 0.45 1 {vbias_pre vbias_pre vss vss}
 nmos MBP_OFF 2 0.45 1 {vbias_pre en_n_f vss vss}
 cap CPRE 36.5 {vbias_pre vss}
 
-# BUSES
-select top cell
-set top [lindex [box values] 3]
-set bus_left {}
-set bus_right {}
-set ports {iref en trim3 trim2 trim1 trim0 vbias_out vbias_pre vcas vcas_pre vpc vdd vss loop_out loop_in}
-set nets $ports
-foreach riser $risers {
-    set net [lindex $riser 0]
-    if {[lsearch -exact $nets $net] < 0} {lappend nets $net}
+end_row
+
+# TRUNKS
+foreach band $bands {
+    set net [lindex $band 0]
+    if {[incr uses($net)] > 1 && [lsearch -exact $trunk_nets $net] < 0} {
+        error "$net spans two rows but has no trunk"
+    }
 }
-foreach riser $risers {
-    lassign $riser net x
-    if {![dict exists $bus_left $net] || $x < [dict get $bus_left $net]} {dict set bus_left $net $x}
-    if {![dict exists $bus_right $net] || $x > [dict get $bus_right $net]} {dict set bus_right $net $x}
-}
-set index 0
-foreach net $nets {
-    set y [expr {$top + 2.0 + 0.8 * $index}]
-    dict set bus_y $net $y
-    rect metal3 [expr {[dict get $bus_left $net] - 2.0}] [expr {$y - 0.15}] [expr {[dict get $bus_right $net] + 0.15}] [expr {$y + 0.15}]
-    incr index
-}
-foreach riser $risers {
-    lassign $riser net x y start
-    set yb [dict get $bus_y $net]
-    rect metal4 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$yb + 0.15}]
-    if {$start ne "metal5"} {via via3 $x $y}
-    via via3 $x $yb
+foreach net $trunk_nets {
+    set ys {}
+    foreach band $bands {
+        if {[lindex $band 0] eq $net} {lappend ys [lindex $band 1]}
+    }
+    if {[llength $ys] < 2} continue
+    set x [expr {0.8 * [lsearch -exact $trunk_nets $net] + 1.0}]
+    set ys [lsort -real $ys]
+    rect metal5 [expr {$x - 0.15}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.15}] [expr {[lindex $ys end] + 0.2}]
+    foreach y $ys {
+        via via3 $x $y
+        rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        via via4 $x $y
+    }
 }
 
 # PORT LABELS
 set index 1
 foreach net $ports {
-    set y [dict get $bus_y $net]
-    set x [expr {[dict get $bus_left $net] - 1.8}]
-    box values [grid $x]um [grid [expr {$y - 0.1}]]um [grid [expr {$x + 1.0}]]um [grid [expr {$y + 0.1}]]um
+    foreach band $bands {
+        if {[lindex $band 0] eq $net} break
+    }
+    set y [lindex $band 1]
+    set x [expr {0.8 * [lsearch -exact $trunk_nets $net] + 1.0}]
+    box values [grid $x]um [grid [expr {$y - 0.1}]]um [grid [expr {$x + 0.2}]]um [grid [expr {$y + 0.1}]]um
     label $net c metal3
     port make $index
     incr index
