@@ -195,23 +195,26 @@ foreach {suffix net} {ENP en_p ENN en_n TRIM3 trim3_n TRIM2 trim2_n TRIM1 trim1_
 end_row
 
 # REFERENCE MIRROR
-# The legs on ref_mid are split into blocks of nine or seven 2 um fingers and
-# interleaved, so the reference diode sits in the middle of the wide legs.
+# MREF and MFEED set the DAC current, so their fingers alternate one by one
+# (R for MREF, F for MFEED). The cascode-gate legs MCAS and MCASPRE are split
+# into blocks of nine fingers placed on both sides.
 set legs {
-    MCAS     {cas_low cas_sw}
-    MCASPRE  {caspre_low caspre_sw}
-    MCAS     {cas_low cas_sw}
-    MFEED    {feed_low vss}
-    MCAS     {cas_low cas_sw}
-    MREF     {ref_mid vss}
-    MCAS     {cas_low cas_sw}
-    MCASPRE  {caspre_low caspre_sw}
-    MCAS     {cas_low cas_sw}
-    MCASPRE  {caspre_low caspre_sw}
+    MCAS    9 {cas_low cas_sw}
+    MCASPRE 9 {caspre_low caspre_sw}
+    MCAS    9 {cas_low cas_sw}
+    R 1 {ref_mid vss}  F 1 {feed_low vss}  R 1 {ref_mid vss}  F 1 {feed_low vss}
+    R 1 {ref_mid vss}  F 1 {feed_low vss}  R 1 {ref_mid vss}  R 1 {ref_mid vss}
+    F 1 {feed_low vss}  R 1 {ref_mid vss}  F 1 {feed_low vss}  R 1 {ref_mid vss}
+    F 1 {feed_low vss}  R 1 {ref_mid vss}  F 1 {feed_low vss}  R 1 {ref_mid vss}
+    MCAS    9 {cas_low cas_sw}
+    MCASPRE 9 {caspre_low caspre_sw}
+    MCAS    9 {cas_low cas_sw}
+    MCASPRE 9 {caspre_low caspre_sw}
+    MCAS    9 {cas_low cas_sw}
 }
 set index 0
-foreach {leg nets} $legs {
-    set fingers [expr {$leg eq "MFEED" ? 7 : 9}]
+foreach {leg fingers nets} $legs {
+    if {$leg in {R F}} {set leg [dict get {R MREF F MFEED} $leg]}
     nmos ${leg}_$index 2 1 $fingers [list [lindex $nets 0] ref_mid [lindex $nets 1] vss]
     incr index
 }
