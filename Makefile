@@ -23,14 +23,12 @@ build/%.spice: xschem/%.sch | build
 build:
 	mkdir -p build
 
-MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-
 layout: build/layout/kealin_out.gds build/layout/kealin_bias.gds
 
 # Magic writes CELL.mag, its device cells and CELL.gds into build/layout
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$<
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc ../../$<
 
 PYTHON_EXE ?= python3
 

@@ -157,6 +157,7 @@ proc res {name w l nets} {
 proc cap {name w nets} {
     global risers
     lassign $nets top bottom
+    # CPRE is wider than the generator's default 30 um limit
     set bounds [place cap_cmim $name [list w $w l $w wmax 40 lmax 40]]
     lassign $bounds x1 y1 x2 y2
     set cy [expr {($y1 + $y2) / 2.0}]
