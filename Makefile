@@ -25,13 +25,19 @@ build:
 
 layout: build/layout/kealin_out.gds build/layout/kealin_bias.gds
 
-# Magic writes CELL.mag and CELL.gds in build/layout
+# Magic writes CELL.mag, its device cells and CELL.gds into build/layout
 build/layout/%.gds: layout/%.tcl
-	mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc ../../$<
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc ../../$< < /dev/null
+	@# Magic exits 0 even when the script stops on an error
+	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
 
-layout-png: build/layout/kealin_out.gds
-	$(PYTHON) layout/png.py build/layout/kealin_out.gds doc/kealin_out_layout.png
+PYTHON_EXE ?= python3
+
+layout-png: build/layout/kealin_out.gds build/layout/kealin_bias.gds
+	$(PYTHON_EXE) layout/png.py build/layout/kealin_out.gds doc/kealin_out_layout.png
+	$(PYTHON_EXE) layout/png.py build/layout/kealin_bias.gds doc/kealin_bias_layout.png
 
 function: netlists
 	signoff sim signoff/kealin.toml function --corner tt
