@@ -1,16 +1,18 @@
 # Kealin
 
-Kealin is a 1.95 GHz class-AB driver amplifier for the WCDMA uplink band (1920 to 1980 MHz) on IHP SG13G2. It is built from sg13_hv devices and runs from 3.0 to 3.6 V over -40 to 85 C. A cascoded class-A pre-amplifier gives the 50 ohm input match and most of the gain. A cap_cmim interstage couples it to a cascoded class-AB output stage, whose gate carries an sg13_hv_pmos compensation device (M3) with the opposite C-V slope, so the gate capacitance seen by the pre-amplifier's tank stays nearly flat with drive. A replica bias, set by a 4-bit binary-weighted PMOS current DAC from a 100 uA reference, holds the output-stage quiescent current at 6 mA after trim, which places the class-AB IM3 dip.
+Kealin is a 1.95 GHz class-AB driver amplifier for the WCDMA uplink band (1920 to 1980 MHz) on IHP SG13G2. It is built from sg13_hv devices and runs from 3.0 to 3.6 V over -40 to 85 C. A cascoded class-A pre-amplifier gives the 50 ohm input match and most of the gain. A cap_cmim interstage couples it to a cascoded class-AB output stage, whose gate carries an sg13_hv_pmos compensation device (M3) with the opposite C-V slope, so the gate capacitance seen by the pre-amplifier's tank stays nearly flat with drive. A replica bias, set by a 4-bit binary-weighted PMOS current DAC from a 100 uA reference, holds the output-stage quiescent current at 7 mA after trim, which places the class-AB IM3 dip below 6 dBm output.
 
 ```
             Lg          kealin_pre              kealin_interstage     kealin_out                     output match
-rfin --(L)--[Cin]--> M0 (CS, class A) + M0c --Ld--> Cc (cap_cmim) --+--> gate  M1 CS --+-- M2 cascode --+--(Lload to vdd_out)
+rfin --(L)--[Cin]--> M0 (CS, class A) + M0C --Ld--> Cc (cap_cmim) --+--> gate  M1 CS --+-- M2 cascode --+--(Lload to vdd_out)
                      |  Ls                                          |    comp  M3 PMOS |                +--[Cs]--+--> rfout
                     vss                                 vbias_out --+          Ls_out                           [Csh]
 kealin_bias: iref -> NMOS diode -> PMOS DAC (trim[3:0], en) -> replica M1R/M2R -> vbias_out, vbias_pre, vcas, vcas_pre, vpc
 ```
 
 The top cell `kealin` (spice/kealin.spice) is hand-written SPICE. It joins the four xschem leaves and holds every lumped inductor as an ideal L with a series R for Q = 10 at 1950 MHz, since the kit has no inductor model. The output stage has a supply pin of its own, vdd_out, which feeds Lload alone, so the quiescent current Iq is read there in every bench and in production. Both supply pins must be fed from one rail.
+
+The bias loop drives the replica gate node loop_out directly, and the M1 gate is fed from it through 1.5 kohm, so the gate bias settles in about 30 ns after a drive step and looks like 1.4 to 1.6 kohm at the 10 MHz tone spacing (runs/envelope.txt). The cascode gates sit 0.5 V (vcas) and 0.35 V (vcas_pre) below the rail, fed with 500 and 300 uA. The pre-amplifier tank is tuned below the band on purpose, because a lower tank resistance in band halves the AM-PM that the gate capacitance causes. kealin_out and kealin_bias are drawn (layout/), and each passes DRC, LVS and extraction on its own configuration.
 
 ## Pins
 
@@ -57,29 +59,37 @@ The thinnest margins are im3_6dbm at ff_hot (0.2 dB), p1db at ss_cold (0.4 dB) a
 
 ## Set-up
 
-Kealin needs the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice 45 with the kit's OSDI models, xschem, GNU make, Python 3.11 with numpy and pytest, and `signoff`, the project's sign-off tool. `.ci/run` installs the Python packages and checks that the tools are there.
+Kealin needs the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice 45 with the kit's OSDI models, xschem, Magic, KLayout's Python module, GNU make, Python 3.11 with numpy and pytest, and `signoff`, the project's sign-off tool. Only SIGNOFF PASS is signed off. `.ci/run` installs the Python packages and checks that the tools are there.
 
 | Command | What it does |
 |---|---|
 | `make` | netlists the leaves into build/ and runs the main job, the function bench at the typical corner, printing its figures |
 | `make test` | netlists the leaves and runs the measurement tests (`python3 -m pytest -q tests`) |
-| `make crossings` | runs trim, sparam and drive at ss_cold with vdd at 3.6 V and at ff_hot with vdd at 3.0 V, outside CI, and keeps the figures in runs/crossings.txt |
+| `make layout` | builds build/layout/kealin_out.gds and kealin_bias.gds (and their .mag) from the Magic scripts in layout/ |
+| `make layout-png` | redraws doc/kealin_out_layout.png and doc/kealin_bias_layout.png from those GDS files |
+| `make crossings` | runs trim, sparam, drive and im3 outside CI at the supply and passive crossings, and keeps the figures in runs/crossings.txt |
+| `make envelope` | prints the impedance at the M1 gate at 10 and 20 MHz and the gate bias after a drive step, per corner, into runs/envelope.txt |
 
 ## Sign-off
 
-`signoff run signoff/kealin.toml` runs every bench at the typical, slow-cold and fast-hot corners, and the trim bench with 20 fixed-seed mismatch samples, then holds each figure to the specification's limits in signoff/kealin.limits.toml. That file is an exact copy of the locked limits and is never edited. Only SIGNOFF PASS is signed off. Every row or part that is not met or not built yet stands in signoff/pending with its figure and reason, and the run then ends SIGNOFF OPEN. `.ci/run` runs the whole sign-off and prints that list. The sign-off also plants one fault, tests/faults/replica_one_finger.patch, a replica drawn with one finger instead of four, which the iq_trim row must catch.
+`signoff run signoff/kealin.toml` runs every bench at the five corners and the trim bench with 20 fixed-seed mismatch samples, then holds each figure to the specification's limits in signoff/kealin.limits.toml. That file is an exact copy of the locked limits and is never edited. Every row or part that is not met or not built yet stands in signoff/pending with its figure and reason, and the run then ends SIGNOFF OPEN. signoff/kealin_out.toml and signoff/kealin_bias.toml sign off the two drawn cells (DRC, LVS, extraction and one row on the cell alone). `.ci/run` builds the layouts, runs the three configurations whole and prints the pending list and the wall time of each bench.
+
+Two faults are planted. tests/faults/replica_one_finger.patch draws the replica with one finger instead of three, which the iq_trim row must catch. tests/faults/out_source_via.patch stops the output stage's source via stack one metal short of its port, which LVS must catch.
 
 | Bench | Deck | What it does |
 |---|---|---|
-| trim | benches/trim.sp | Iq at the corner with the code chosen at 27 C and 3.3 V held, Iq over 3.0 to 3.6 V, and the untrimmed Iq at code 8 |
+| trim | benches/trim.sp | Iq at the corner with the code chosen at 27 C and 3.3 V held, Iq over 3.0 to 3.6 V, the untrimmed Iq at code 8, and the DAC's smallest and largest step in LSB over all 16 codes |
 | function | benches/function.sp | whole circuit in one transient: en low, then en and the code raised on the pins, then 1950 MHz at -25 dBm available |
 | sparam | benches/sparam.sp | 13-point linear sweep over the band, log sweep from 100 MHz to 10 GHz for K and mu |
-| drive | benches/drive.sp | stepped single tone, P1dB, device stress at P1dB, DC power, drain efficiency and AM-PM at 9 dBm |
+| loop | benches/loop.sp | replica loop broken between loop_out and loop_in by double injection, loop gain, phase and gain margin, and the Iq overshoot on code steps 7 to 8 to 9 |
+| drive | benches/drive.sp | ten drive steps, P1dB, stress of every sg13_hv device at P1dB, DC power, drain efficiency and AM-PM at 9 dBm |
 | gatecap | benches/gatecap.sp | the core with 0 V probes on the M1 and M3 gates, Ceff from the fundamental of the gate current at each drive |
 | im3 | benches/im3.sp | two tones at 1945 and 1955 MHz, each target output run twice with the drive corrected, 200 ns coherent records |
 | noise | benches/noise.sp | .noise at 2140 MHz on the schematic |
+| out_dc | benches/out_dc.sp | drain current of the drawn output stage at its quiescent bias (kealin_out.toml) |
+| bias_dc | benches/bias_dc.sp | supply current of the drawn bias cell at code 8 (kealin_bias.toml) |
 
-Every bench sources the reference through 1 Mohm and 2 pF, drives en and trim through 1 kohm with 1 ns edges, and runs the trim search of benches/trim.inc first. The search runs at 27 C and 3.3 V, as production does, then holds the code and returns to the corner's own temperature and supply. The measurements (IM3, P1dB, AM-PM and the effective gate capacitance) are Python in kealin/, with their tests in tests/.
+Every bench sources the reference through 1 Mohm and 2 pF, drives en and trim through 1 kohm with 1 ns edges, and runs the trim search of benches/trim.inc first. The search runs at 27 C and 3.3 V, as production does, then holds the code and returns to the corner's own temperature and supply. Each drive step and two-tone run writes a second record 100 ns after the first, and the post script fails the run when a tone moves by more than 0.05 dB or an IM3 side by more than 0.3 dB between them. The measurements (IM3, P1dB, AM-PM, the effective gate capacitance, the settling check and the loop gain) are Python in kealin/, with their tests in tests/.
 
 ## Repository
 
@@ -87,8 +97,10 @@ Every bench sources the reference through 1 Mohm and 2 pF, drives en and trim th
 |---|---|
 | xschem/ | leaf schematics and symbols |
 | spice/kealin.spice | top cell |
-| benches/ | ngspice decks and their post scripts |
+| layout/ | Magic scripts of the drawn cells and the picture script |
+| benches/ | ngspice decks, their post scripts and the crossing configuration |
 | kealin/ | measurement code |
-| tests/ | measurement tests, inputs in tests/cases/ |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table and design failures |
+| tests/ | measurement tests, inputs in tests/cases/, planted faults in tests/faults/ |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| runs/ | recorded figures of the runs made outside CI |
+| doc/ | design review table, design failures and the layout pictures |
