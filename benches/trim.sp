@@ -85,10 +85,14 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 let lsb = ($iq_previous - $iq_code0) / 15
 let lsb_pct = 100 * lsb / $iq_goal
-let step_min_lsb = $step_min / lsb
-let step_max_lsb = $step_max / lsb
 echo dac_lsb_pct = $&lsb_pct
-echo dac_step_min_lsb = $&step_min_lsb
-echo dac_step_max_lsb = $&step_max_lsb
+if lsb > 1e-6
+  let step_min_lsb = $step_min / lsb
+  let step_max_lsb = $step_max / lsb
+  echo dac_step_min_lsb = $&step_min_lsb
+  echo dac_step_max_lsb = $&step_max_lsb
+else
+  echo DAC range is not positive: Iq does not rise from code 0 to code 15, so no step in LSB exists
+end
 .endc
 .end

@@ -71,3 +71,8 @@ The locked limits added ss_hot (ss, 3.0 V, 85 C, wcs passives) and ff_cold (ff, 
 - **Trim search transients of 83,000 points.** The RF source of the deck ran during the search, so every 1.5 us search transient took the RF time step. Fix: the harness parameter rf_on silences the RF sources during the search.
 - **ngspice crashed on `meas sp ... when`** after an S-parameter sweep. The benches compute K and mu with vector expressions instead.
 - **The noise figure was read from the wrong plot.** With a single frequency point .noise leaves only the spectrum plot, so the deck reads onoise_spectrum from the current plot.
+
+## Layout
+
+- **The extracted output stage is not unconditionally stable.** With the extracted kealin_out in place of its schematic, the sparam bench gave Rollett K below zero at every corner, and |S22| reached 1.10 between 2.5 and 6 GHz at tt (scratch .sp on build/extracted/kealin_out.spice, schematic netlists for the other cells). The extraction puts 550 fF on the mid node and 282 fF from drain to mid, where the schematic's wire load was 40 fF, and the likely cause is that capacitance around the M2 cascode. The Metal2 finger strips of M1 and M2 are interleaved under the drain bars. No fix yet. The layout keys stay out of signoff/kealin.toml until it is found, and the item stands on the pending list.
+- **One MIM plate of 80 um by 80 um fails DRC.** The kit's deck refuses a plate over 5625 um2 (MIM.g). Fix: CCAS and CPC are each drawn as two 80 um by 40 um plates.
