@@ -1,10 +1,9 @@
 import math
-from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
 
-from .waveform import MeasurementError, _samples
+from .waveform import MeasurementError, increasing, read_table, samples
 
 INJECTION_TOLERANCE = 1e-6  # relative, on the readings of the injection sources
 DC_PHASE_LIMIT = 5.0  # degrees of lag allowed at the lowest frequency
@@ -41,19 +40,7 @@ class CodeStep(NamedTuple):
 def read_ac_wrdata(path):
     # wrdata writes one frequency column and then a real and an imaginary
     # column for each vector, both under the vector's name.
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    try:
-        text = path.read_text()
-    except UnicodeDecodeError:
-        raise MeasurementError(f"{path}: not a text file") from None
-    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)]
-    lines = [(number, fields) for number, fields in lines if fields]
-    if not lines:
-        raise MeasurementError(f"{path}: empty file")
-
-    header = lines[0][1]
+    header, table, numbers = read_table(path)
     if header[0] != "frequency":
         raise MeasurementError(f"{path}: frequency must be the first column "
                                f"(set wr_singlescale and wr_vecnames before wrdata)")
@@ -65,29 +52,10 @@ def read_ac_wrdata(path):
     if len(set(names)) != len(names):
         raise MeasurementError(f"{path}: repeated vector name in header")
 
-    rows = []
-    for number, fields in lines[1:]:
-        if len(fields) != len(header):
-            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, "
-                                   f"header names {len(header)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: non-numeric field") from None
-        if not all(math.isfinite(value) for value in row):
-            raise MeasurementError(f"{path}:{number}: non-finite value")
-        rows.append(row)
-    if len(rows) < 2:
-        raise MeasurementError(f"{path}: {len(rows)} data rows, need at least 2")
-
-    table = np.array(rows)
     frequency = table[:, 0]
     if not frequency[0] > 0:
         raise MeasurementError(f"{path}: frequency must be positive")
-    backwards = np.flatnonzero(np.diff(frequency) <= 0)
-    if backwards.size:
-        number = lines[backwards[0] + 2][0]
-        raise MeasurementError(f"{path}:{number}: frequency does not increase")
+    increasing(path, frequency, numbers, "frequency")
 
     vectors = {"frequency": frequency}
     for index, name in enumerate(names):
@@ -259,7 +227,7 @@ def _window(time, values, start, stop, label):
 
 
 def code_step(time, values, start, stop, window, band=SETTLE_BAND):
-    time, values = _samples(time, values)
+    time, values = samples(time, values)
     if np.iscomplexobj(values):
         raise MeasurementError("step record is not real")
     values = values.astype(float)

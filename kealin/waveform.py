@@ -13,7 +13,7 @@ class MeasurementError(ValueError):
 
 # READING
 
-def read_wrdata(path):
+def read_table(path):
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no such file")
@@ -26,21 +26,12 @@ def read_wrdata(path):
     if not lines:
         raise MeasurementError(f"{path}: empty file")
 
-    names = lines[0][1]
-    if "time" not in names:
-        raise MeasurementError(f"{path}: header has no time vector "
-                               f"(set wr_vecnames before wrdata)")
-    if names[0] != "time":
-        raise MeasurementError(f"{path}: time must be the first column "
-                               f"(set wr_singlescale before wrdata)")
-    if len(set(names)) != len(names):
-        raise MeasurementError(f"{path}: repeated vector name in header")
-
+    header = lines[0][1]
     rows = []
     for number, fields in lines[1:]:
-        if len(fields) != len(names):
+        if len(fields) != len(header):
             raise MeasurementError(f"{path}:{number}: {len(fields)} fields, "
-                                   f"header names {len(names)}")
+                                   f"header names {len(header)}")
         try:
             row = [float(field) for field in fields]
         except ValueError:
@@ -50,18 +41,32 @@ def read_wrdata(path):
         rows.append(row)
     if len(rows) < 2:
         raise MeasurementError(f"{path}: {len(rows)} data rows, need at least 2")
+    return header, np.array(rows), [number for number, _ in lines[1:]]
 
-    table = np.array(rows)
-    backwards = np.flatnonzero(np.diff(table[:, 0]) <= 0)
+
+def increasing(path, column, numbers, name):
+    backwards = np.flatnonzero(np.diff(column) <= 0)
     if backwards.size:
-        number = lines[backwards[0] + 2][0]
-        raise MeasurementError(f"{path}:{number}: time does not increase")
+        raise MeasurementError(f"{path}:{numbers[backwards[0] + 1]}: {name} does not increase")
+
+
+def read_wrdata(path):
+    names, table, numbers = read_table(path)
+    if "time" not in names:
+        raise MeasurementError(f"{path}: header has no time vector "
+                               f"(set wr_vecnames before wrdata)")
+    if names[0] != "time":
+        raise MeasurementError(f"{path}: time must be the first column "
+                               f"(set wr_singlescale before wrdata)")
+    if len(set(names)) != len(names):
+        raise MeasurementError(f"{path}: repeated vector name in header")
+    increasing(path, table[:, 0], numbers, "time")
     return {name: table[:, column] for column, name in enumerate(names)}
 
 
 # RECORDS
 
-def _samples(time, values):
+def samples(time, values):
     try:
         time = np.asarray(time, dtype=float)
         values = np.asarray(values)
@@ -80,7 +85,7 @@ def _samples(time, values):
 
 
 def uniform_step(time):
-    time, _ = _samples(time, time)
+    time, _ = samples(time, time)
     step = (time[-1] - time[0]) / (time.size - 1)
 
     # A deck that prints too few digits also fails here. Raise numdgt in the
@@ -95,7 +100,7 @@ def uniform_step(time):
 
 
 def record(time, values, start, frequency, periods):
-    time, values = _samples(time, values)
+    time, values = samples(time, values)
     step = uniform_step(time)
     if not (float(periods).is_integer() and periods >= 1):
         raise MeasurementError(f"record must hold a whole number of periods, "
@@ -124,7 +129,7 @@ def record(time, values, start, frequency, periods):
 # PHASORS
 
 def phasor(time, values, frequency):
-    time, values = _samples(time, values)
+    time, values = samples(time, values)
     step = uniform_step(time)
     if not frequency > 0:
         raise MeasurementError(f"frequency must be positive, got {frequency}")
