@@ -29,33 +29,43 @@ The bias loop drives the replica gate node loop_out directly, and the M1 gate is
 
 ## Results
 
-The figures below come from the full `signoff run signoff/kealin.toml` made on 2026-12-22 on this revision (build/signoff/kealin/spec/values.csv). Every figure comes from the schematic netlists, since no cell is drawn or extracted yet. The run ended SIGNOFF OPEN, with model_agreement the one open binding row because the model is not built. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives) and ff_hot (3.6 V, 85 C, bcs passives). Every bench trims at 27 C and 3.3 V and measures at the corner with the code held.
+The figures below come from the full `signoff run signoff/kealin.toml` made on 2026-12-23 on this revision (build/signoff/kealin/spec/values.csv). Every figure comes from the schematic netlists. kealin_out and kealin_bias are drawn and signed off on their own configurations, but the main benches do not simulate their extraction yet (signoff/pending, extracted_core). The run ends SIGNOFF OPEN with two binding rows open: p1db at ss_hot and model_agreement, whose model is not built. Every bench trims at 27 C and 3.3 V and measures at the corner with the code held. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C), ff_cold (3.6 V, -40 C) and ff_hot (3.6 V, 85 C), with wcs passives at ss and bcs passives at ff.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| function | at least 15 dB | 17.01 | 17.91 | 15.82 |
-| gain | at least 15 dB | 16.89 | 17.80 | 15.68 |
-| input_return_loss | at most -10 dB | -20.43 | -24.21 | -16.94 |
-| stability | at least 1 | 194.40 | 168.47 | 238.19 |
-| p1db | at least 12 dBm | 14.20 | 12.41 | 14.94 |
-| im3_0dbm | at most -33 dBc | -39.88 | -38.96 | -40.35 |
-| im3_3dbm | at most -33 dBc | -36.63 | -36.49 | -36.38 |
-| im3_6dbm | at most -33 dBc | -34.08 | -35.70 | -33.20 |
-| gate_capacitance | at most 25 % | 6.32 | 3.34 | 8.16 |
-| gate_capacitance_uncompensated (stretch) | reported % | 12.02 | 10.91 | 12.51 |
-| stress_vgs | at most 3.6 V | 1.98 | 1.77 | 2.16 |
-| stress_vgd | at most 3.6 V | 2.33 | 1.83 | 3.13 |
-| stress_vds | at most 3.6 V | 3.15 | 2.91 | 3.25 |
-| drain_substrate (stretch) | reported V | 4.76 | 4.06 | 5.33 |
-| dc_power | at most 180 mW | 87.69 | tt only | tt only |
-| drain_efficiency (stretch) | at least 10 % | 18.55 | 20.56 | 16.84 |
-| iq_trim | at most 10 % | 1.04 | 1.82 | 0.50 |
-| iq_untrimmed_corners (stretch) | reported % | -1.04 | -1.82 | -0.50 |
-| output_noise (stretch) | at most -150 dBm/Hz | -154.62 | -154.94 | -154.80 |
-| iq_trim_mismatch, 20 samples at tt | at most 10 % | worst 2.70 | | |
-| iq_untrimmed, 20 samples at tt (stretch) | reported % | -6.91 to 7.69 | | |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Worst margin |
+|---|---|---|---|---|---|---|---|
+| function | at least 15 dB | 17.60 | 18.66 | 15.55 | 19.53 | 16.33 | +0.55 |
+| gain | at least 15 dB | 17.40 | 18.40 | 15.35 | 19.26 | 16.14 | +0.35 |
+| input_return_loss | at most -10 dB | -21.97 | -29.07 | -23.37 | -17.81 | -17.87 | +7.81 |
+| stability | at least 1  | 156.26 | 136.78 | 180.02 | 143.13 | 190.14 | +135.78 |
+| bias_loop_stability | at least 45 deg | 57.04 | 61.04 | 56.87 | 58.73 | 52.74 | +7.74 |
+| p1db | at least 12 dBm | 14.83 | 14.28 | 11.60 | 16.37 | 14.90 | -0.40 |
+| im3_0dbm | at most -33 dBc | -37.98 | -37.38 | -37.04 | -38.61 | -38.38 | +4.04 |
+| im3_3dbm | at most -33 dBc | -35.53 | -34.91 | -34.64 | -35.78 | -35.70 | +1.64 |
+| im3_6dbm | at most -33 dBc | -33.54 | -33.23 | -34.48 | -33.24 | -33.76 | +0.23 |
+| gate_capacitance | at most 25 % | 1.23 | 1.99 | 3.23 | 3.19 | 2.02 | +21.77 |
+| gate_capacitance_uncompensated (stretch) | reported, % | 12.78 | 12.56 | 10.76 | 13.41 | 12.84 |  |
+| stress_vgs | at most 3.6 V | 3.30 | 3.00 | 3.00 | 3.60 | 3.60 | +0.00 |
+| stress_vgd | at most 3.6 V | 3.30 | 3.00 | 3.00 | 3.60 | 3.60 | +0.00 |
+| stress_vds | at most 3.6 V | 3.30 | 3.00 | 3.00 | 3.60 | 3.60 | +0.00 |
+| drain_substrate (stretch) | reported, V | 4.81 | 4.30 | 4.19 | 5.24 | 5.21 |  |
+| dc_power | at most 180 mW | 114.70 | tt only | tt only | tt only | tt only | +65.30 |
+| drain_efficiency (stretch) | at least 10 % | 18.43 | 20.79 | 19.86 | 17.46 | 16.66 | +6.66 |
+| iq_trim | at most 10 % | 2.06 | 2.48 | 2.24 | 1.70 | 1.54 | +7.52 |
+| iq_untrimmed_corners (stretch) | reported, % | -2.06 | -2.48 | -2.24 | -1.70 | -1.54 |  |
+| output_noise (stretch) | at most -150 dBm/Hz | -154.03 | -154.23 | -154.95 | -153.44 | -154.28 | +3.44 |
 
-The thinnest margins are im3_6dbm at ff_hot (0.2 dB), p1db at ss_cold (0.4 dB) and gain at ff_hot (0.7 dB). They pull against each other through the strength of the M3 compensation (doc/failures.md). The stress rows read the five RF-path devices (M0, M0c, M1, M2 and M3). The trim transients start with en low, where several bias nodes have no DC path, and ngspice sometimes needs its transient fallback for that operating point, which the sign-off notes. The figures are read 1.2 us after en rises.
+The mismatch run (20 fixed-seed samples at tt) gives an Iq error after trim of 0.19 to 2.83% (iq_trim_mismatch, at most 10%) and an untrimmed spread of -10.90 to +5.11%. The DAC steps lie between 0.96 and 1.02 LSB at every corner, with an LSB of 5.7% of the target.
+
+The margins are thin on im3_6dbm (0.23 dB at ss_cold), gain (0.35 dB at ss_hot) and the stress rows. Gain and IM3 at 6 dBm trade against each other through the pre-amplifier's tank resistance, and P1dB at ss_hot against IM3 through Iq and the M3 bias (doc/failures.md). The stress rows are set by the enable and trim inverters, which carry the full supply (3.6 V at the ff corners). Among the RF devices, the largest stress at P1dB is M0C's drain-to-substrate voltage. The replica loop has 52.7 to 61.0 degrees of phase margin, and its Iq overshoots by up to 13% on a code step.
+
+The drawn cells were signed off with `signoff run signoff/kealin_out.toml` and `signoff run signoff/kealin_bias.toml` (SIGNOFF PASS, extracted layout):
+
+| Cell | Size | DRC | LVS | Own row | Extracted wiring |
+|---|---|---|---|---|---|
+| kealin_out | 314 um by 140 um | 0 errors | match | out_current 6.49 mA (tt), 3.74 (ss_hot), 11.88 (ff_cold), limits 2.5 to 18 mA | 1336 fF |
+| kealin_bias | 500 um by 164 um | 0 errors | match | supply_current 1505 uA (tt), 1490 (ss_hot), 1521 (ff_cold), limits 1450 to 1570 uA | 3274 fF |
+
+kealin_out places M1 and M2 in two mirrored halves about the source bar, with each half's mid node a single bar between them, M3 in its own n-well beside the M1 gate feed, and each capacitor as two plates next to the node it decouples. kealin_bias places its DAC units and PMOS diode in one row of 4 um by 1 um units, mirrored about the bit-0 unit with dummies at both ends. The replica pair and the reference mirror are interdigitated, and every device has a guard ring. doc/kealin_out_layout.png and doc/kealin_bias_layout.png show both (made by `make layout-png`).
 
 ## Set-up
 
