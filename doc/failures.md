@@ -76,3 +76,8 @@ The locked limits added ss_hot (ss, 3.0 V, 85 C, wcs passives) and ff_cold (ff, 
 
 - **The extracted output stage is not unconditionally stable.** With the extracted kealin_out in place of its schematic, the sparam bench gave Rollett K below zero at every corner, and |S22| reached 1.10 between 2.5 and 6 GHz at tt (scratch .sp on build/extracted/kealin_out.spice, schematic netlists for the other cells). The extraction puts 550 fF on the mid node and 282 fF from drain to mid, where the schematic's wire load was 40 fF, and the likely cause is that capacitance around the M2 cascode. The Metal2 finger strips of M1 and M2 are interleaved under the drain bars. No fix yet. The layout keys stay out of signoff/kealin.toml until it is found, and the item stands on the pending list.
 - **One MIM plate of 80 um by 80 um fails DRC.** The kit's deck refuses a plate over 5625 um2 (MIM.g). Fix: CCAS and CPC are each drawn as two 80 um by 40 um plates.
+
+## Crossings
+
+- **A two-tone run at ss_hot with fast passives did not settle in 100 ns.** The lower IM3 product of the 3 dBm run moved 0.50 dB between its two records, against 0.3 dB allowed, while the tones held to 0.001 dB (make crossings, runs/crossings.txt). At the five sign-off corners the same check passes with 100 ns of settling. The slow part has not been found yet. The replica loop has its lowest crossover (22 MHz) at ss_hot, which is a candidate. It stands on the pending list.
+- **P1dB at ss_hot with fast passives is 11.95 dBm, and IM3 at 6 dBm at ss_cold with fast passives is -32.98 dBc** (make crossings). Both sit next to the margins of the sign-off corners and stand on the pending list.
