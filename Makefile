@@ -72,7 +72,8 @@ crossings: netlists
 envelope: netlists
 	@mkdir -p runs
 	signoff sim $(CROSSING_CONFIG) envelope --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 \
-		-j $(CROSSING_JOBS) --out build/envelope | grep -v '^Not a sign-off' > runs/envelope.txt
+		-j $(CROSSING_JOBS) --out build/envelope > build/envelope.txt 2>&1
+	grep -v '^Not a sign-off' build/envelope.txt > runs/envelope.txt
 	cat runs/envelope.txt
 
 clean:
