@@ -58,7 +58,7 @@ The mismatch run (20 fixed-seed samples at tt) gives an Iq error after trim of 0
 
 The margins are thin on im3_6dbm (0.23 dB at ss_cold), gain (0.35 dB at ss_hot) and the stress rows. Gain and IM3 at 6 dBm trade against each other through the pre-amplifier's tank resistance, and P1dB at ss_hot against IM3 through Iq and the M3 bias (doc/failures.md). The stress rows are set by the enable and trim inverters, which carry the full supply (3.6 V at the ff corners). Among the RF devices, the largest stress at P1dB is M0C's drain-to-substrate voltage. The replica loop has 52.7 to 61.0 degrees of phase margin, and its Iq overshoots by up to 13% on a code step.
 
-In CI on this revision (8 cores, eight benches at a time) .ci/run took 14 min 37 s. The bench wall times of one sign-off run add up to 99.7 minutes: drive 2038 s, gatecap 1958 s and im3 1417 s over the five corners, and the rest 571 s, including the 20 mismatch samples. The longest single runs were gatecap at 449 s, drive at 439 s and im3 at 312 s, against time-outs of 25, 25 and 20 minutes.
+Two runs of .ci/run on a clean clone of this design (8 cores, eight benches at a time) took 14 min 37 s and 13 min 19 s, the second after the im3 time-out was raised from 15 to 20 minutes. The bench wall times of one sign-off run added up to 99.7 and 90.2 minutes. In the second run, drive took 1807 s, gatecap 1764 s and im3 1345 s over the five corners, and the rest 498 s, including the 20 mismatch samples. Its longest single runs were gatecap at 402 s, drive at 392 s and im3 at 283 s, against time-outs of 25, 25 and 20 minutes.
 
 The drawn cells were signed off with `signoff run signoff/kealin_out.toml` and `signoff run signoff/kealin_bias.toml` (SIGNOFF PASS, extracted layout):
 
