@@ -161,10 +161,7 @@ def measure(early_path, late_path):
     early, late = read_pair(early_path, late_path, NODES, FREQUENCY, PERIODS)
     before = step_gain(early["time"], early["source"], early["output"], FREQUENCY)
     step = step_gain(late["time"], late["source"], late["output"], FREQUENCY)
-    try:
-        settling = settled_tones(before.output_dbm, step.output_dbm)
-    except MeasurementError as error:
-        raise MeasurementError(f"{late_path.stem}: {error}") from None
+    settling = settled_tones(before.output_dbm, step.output_dbm, late_path.stem)
     return step, late, device_stress(late), settling
 
 

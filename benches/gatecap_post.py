@@ -3,7 +3,7 @@ import os
 from kealin.compression import p1db, step_gain
 from kealin.gatecap import ceff, spread_pct
 from kealin.settle import RECORD_GAP, read_pair, settled_tones
-from kealin.waveform import MeasurementError, dbm, phasor
+from kealin.waveform import dbm, phasor
 
 from benches.drive_post import FREQUENCY, PERIODS, step_files, through_p1db
 
@@ -20,10 +20,7 @@ def measure(early_path, late_path):
     early, late = read_pair(early_path, late_path, NODES, FREQUENCY, PERIODS)
     _, before = tone_levels(early)
     step, after = tone_levels(late)
-    try:
-        settling = settled_tones(before, after)
-    except MeasurementError as error:
-        raise MeasurementError(f"{late_path.stem}: {error}") from None
+    settling = settled_tones(before, after, late_path.stem)
 
     time, gate, m1_current = late["time"], late["gate"], late["m1_current"]
     total = ceff(time, gate, m1_current + late["comp_current"], FREQUENCY)

@@ -18,10 +18,8 @@ REACH_DB = 0.5
 def measure(early_path, late_path):
     early, late = read_pair(early_path, late_path, ("output",), LOWER, LOWER_PERIODS)
     result = two_tone(late["time"], late["output"], LOWER, UPPER)
-    try:
-        settling = settled_two_tone(two_tone(early["time"], early["output"], LOWER, UPPER), result)
-    except MeasurementError as error:
-        raise MeasurementError(f"{late_path.stem}: {error}") from None
+    settling = settled_two_tone(two_tone(early["time"], early["output"], LOWER, UPPER), result,
+                                late_path.stem)
     return result, settling, late["time"][0]
 
 

@@ -65,21 +65,25 @@ def difference_db(early, late):
     return float(np.max(np.abs(late - early)))
 
 
-def settled(early, late, tolerance_db, what):
-    difference = difference_db(early, late)
+def settled(early, late, tolerance_db, what, run=""):
+    where = f"{run}: " if run else ""
+    try:
+        difference = difference_db(early, late)
+    except MeasurementError as error:
+        raise MeasurementError(f"{where}{error}") from None
     if difference > tolerance_db:
-        raise MeasurementError(f"not settled: {what} moved {difference:.3f} dB between records "
+        raise MeasurementError(f"{where}not settled: {what} moved {difference:.3f} dB between records "
                                f"{RECORD_GAP * 1e9:g} ns apart, more than {tolerance_db:g} dB")
     return difference
 
 
-def settled_tones(early_dbm, late_dbm):
-    return settled(early_dbm, late_dbm, TONE_TOLERANCE_DB, "tone level")
+def settled_tones(early_dbm, late_dbm, run=""):
+    return settled(early_dbm, late_dbm, TONE_TOLERANCE_DB, "tone level", run)
 
 
-def settled_two_tone(early, late):
+def settled_two_tone(early, late, run=""):
     tone = settled_tones((early.lower_tone_dbm, early.upper_tone_dbm),
-                         (late.lower_tone_dbm, late.upper_tone_dbm))
+                         (late.lower_tone_dbm, late.upper_tone_dbm), run)
     im3 = settled((early.lower_dbc, early.upper_dbc), (late.lower_dbc, late.upper_dbc),
-                  IM3_TOLERANCE_DB, "IM3")
+                  IM3_TOLERANCE_DB, "IM3", run)
     return Settling(tone, im3)
