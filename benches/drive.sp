@@ -33,7 +33,7 @@ foreach level $drive_dbm
   let emf_vector = 2 * sqrt(2 * 50 * 1e-3 * 10^($level / 10))
   alterparam emf = $&emf_vector
   reset
-  save v(src) v(rfout) i(vvdd) i(vvddo) v(iref) v(xdut.gate) v(xdut.xcore.pre_gate) v(xdut.xcore.pre_source) v(xdut.xcore.xpre.mid) v(xdut.xcore.pre_drain) v(xdut.xcore.vcas_pre) v(xdut.xcore.xout.mid) v(xdut.xcore.out_source) v(xdut.xcore.out_drain) v(xdut.xcore.vcas) v(xdut.xcore.vpc)
+  save v(src) v(rfout) i(vvdd) i(vvddo) v(iref) v(xdut.gate) v(xdut.xcore.pre_gate) v(xdut.xcore.pre_source) v(xdut.xcore.xpre.mid) v(xdut.xcore.pre_drain) v(xdut.xcore.vcas_pre) v(xdut.xcore.xout.mid) v(xdut.xcore.out_source) v(xdut.xcore.out_drain) v(xdut.xcore.vcas) v(xdut.xcore.xout.vcas_g) v(xdut.xcore.vpc)
   save v(vdd) v(en) v(trim3) v(trim2) v(trim1) v(trim0) v(xdut.xcore.vbias_pre) v(xdut.replica)
   save v(xdut.xcore.xbias.en_n) v(xdut.xcore.xbias.en_p) v(xdut.xcore.xbias.en_n_f) v(xdut.xcore.xbias.en_p_f) v(xdut.xcore.xbias.trim3_f) v(xdut.xcore.xbias.trim2_f) v(xdut.xcore.xbias.trim1_f) v(xdut.xcore.xbias.trim0_f) v(xdut.xcore.xbias.trim3_n) v(xdut.xcore.xbias.trim2_n) v(xdut.xcore.xbias.trim1_n) v(xdut.xcore.xbias.trim0_n) v(xdut.xcore.xbias.ref_mid) v(xdut.xcore.xbias.feed_low) v(xdut.xcore.xbias.feed_sw) v(xdut.xcore.xbias.cas_low) v(xdut.xcore.xbias.cas_sw) v(xdut.xcore.xbias.caspre_low) v(xdut.xcore.xbias.caspre_sw) v(xdut.xcore.xbias.pgate) v(xdut.xcore.xbias.dac_base) v(xdut.xcore.xbias.dac_b0) v(xdut.xcore.xbias.dac_b1) v(xdut.xcore.xbias.dac_b2) v(xdut.xcore.xbias.dac_b3) v(xdut.xcore.xbias.x) v(xdut.xcore.xbias.y) v(xdut.xcore.xbias.n) v(xdut.xcore.xbias.gv)
   tran 10p $stop 0 10p
@@ -63,6 +63,7 @@ foreach level $drive_dbm
     let out_source = v(xdut.xcore.out_source)[$first,$last]
     let out_drain = v(xdut.xcore.out_drain)[$first,$last]
     let vcas = v(xdut.xcore.vcas)[$first,$last]
+    let out_vcas_g = v(xdut.xcore.xout.vcas_g)[$first,$last]
     let vpc = v(xdut.xcore.vpc)[$first,$last]
     let vbias_pre = v(xdut.xcore.vbias_pre)[$first,$last]
     let replica = v(xdut.replica)[$first,$last]
@@ -108,10 +109,10 @@ foreach level $drive_dbm
     setplot new
     let time = {$full_plot}.record_time
     setscale time
-    foreach name source output idd iddo vref gate pre_gate pre_source pre_mid pre_drain vcas_pre out_mid out_source out_drain vcas vpc vbias_pre replica supply enable trim_bit3 trim_bit2 trim_bit1 trim_bit0 bias_en_n bias_en_p bias_en_n_filtered bias_en_p_filtered bias_trim3_filtered bias_trim2_filtered bias_trim1_filtered bias_trim0_filtered bias_trim3_n bias_trim2_n bias_trim1_n bias_trim0_n bias_ref_mid bias_feed_low bias_feed_sw bias_cas_low bias_cas_sw bias_caspre_low bias_caspre_sw bias_pgate bias_dac_base bias_dac_b0 bias_dac_b1 bias_dac_b2 bias_dac_b3 bias_x bias_y bias_n bias_gv
+    foreach name source output idd iddo vref gate pre_gate pre_source pre_mid pre_drain vcas_pre out_mid out_source out_drain vcas out_vcas_g vpc vbias_pre replica supply enable trim_bit3 trim_bit2 trim_bit1 trim_bit0 bias_en_n bias_en_p bias_en_n_filtered bias_en_p_filtered bias_trim3_filtered bias_trim2_filtered bias_trim1_filtered bias_trim0_filtered bias_trim3_n bias_trim2_n bias_trim1_n bias_trim0_n bias_ref_mid bias_feed_low bias_feed_sw bias_cas_low bias_cas_sw bias_caspre_low bias_caspre_sw bias_pgate bias_dac_base bias_dac_b0 bias_dac_b1 bias_dac_b2 bias_dac_b3 bias_x bias_y bias_n bias_gv
       let $name = {$full_plot}.$name
     end
-    wrdata drive_step_{$step_index}_{$record}.txt source output idd iddo vref gate pre_gate pre_source pre_mid pre_drain vcas_pre out_mid out_source out_drain vcas vpc vbias_pre replica supply enable trim_bit3 trim_bit2 trim_bit1 trim_bit0 bias_en_n bias_en_p bias_en_n_filtered bias_en_p_filtered bias_trim3_filtered bias_trim2_filtered bias_trim1_filtered bias_trim0_filtered bias_trim3_n bias_trim2_n bias_trim1_n bias_trim0_n bias_ref_mid bias_feed_low bias_feed_sw bias_cas_low bias_cas_sw bias_caspre_low bias_caspre_sw bias_pgate bias_dac_base bias_dac_b0 bias_dac_b1 bias_dac_b2 bias_dac_b3 bias_x bias_y bias_n bias_gv
+    wrdata drive_step_{$step_index}_{$record}.txt source output idd iddo vref gate pre_gate pre_source pre_mid pre_drain vcas_pre out_mid out_source out_drain vcas out_vcas_g vpc vbias_pre replica supply enable trim_bit3 trim_bit2 trim_bit1 trim_bit0 bias_en_n bias_en_p bias_en_n_filtered bias_en_p_filtered bias_trim3_filtered bias_trim2_filtered bias_trim1_filtered bias_trim0_filtered bias_trim3_n bias_trim2_n bias_trim1_n bias_trim0_n bias_ref_mid bias_feed_low bias_feed_sw bias_cas_low bias_cas_sw bias_caspre_low bias_caspre_sw bias_pgate bias_dac_base bias_dac_b0 bias_dac_b1 bias_dac_b2 bias_dac_b3 bias_x bias_y bias_n bias_gv
     let first_vector = $first + 10000
     set first = $&first_vector
   end

@@ -25,7 +25,7 @@ DEVICES = {
 
     # output stage
     "M1": ("out_mid", "gate", "out_source"),
-    "M2": ("out_drain", "vcas", "out_mid"),
+    "M2": ("out_drain", "out_vcas_g", "out_mid"),  # gate behind RG2
     "M3": ("vpc", "gate", "vpc"),
 
     # enable and trim inverters

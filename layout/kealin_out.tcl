@@ -37,15 +37,17 @@ proc mos {type nf inst x y args} {
         set_x_to_guard $::gap doports 0 {*}$args]
     place $cell $inst $x $y
 }
-# every second strip from k0, out to the bar edge at yb
-proc fingers {x0 y0 nf k0 yb} {
+# every second strip from k0, out to the bar edge at yb, over the length
+# reach of the finger counted from the bar's side
+proc fingers {x0 y0 nf k0 yb {reach 0}} {
     global p half
+    if {$reach == 0} {set reach [expr {2 * $half}]}
     for {set k $k0} {$k <= $nf} {incr k 2} {
         set x [expr {$x0 + ($k - $nf / 2.0) * $p}]
         if {$yb > $y0} {
-            rect m2 [expr {$x - 0.18}] [expr {$y0 - $half}] [expr {$x + 0.18}] [expr {$yb + 0.1}]
+            rect m2 [expr {$x - 0.18}] [expr {$y0 + $half - $reach}] [expr {$x + 0.18}] [expr {$yb + 0.1}]
         } else {
-            rect m2 [expr {$x - 0.18}] [expr {$yb - 0.1}] [expr {$x + 0.18}] [expr {$y0 + $half}]
+            rect m2 [expr {$x - 0.18}] [expr {$yb - 0.1}] [expr {$x + 0.18}] [expr {$y0 - $half + $reach}]
         }
     }
 }
@@ -71,10 +73,14 @@ set yM2b 0.0
 set yM1b 9.5
 set yM1a 19.0
 set yM2a 28.5
-mos sg13_hv_nmos 160 M2b 0 $yM2b viagr 100
+# The cascode's drain and source vias cover only the 40% of each finger on
+# the side of their bar, so its drain and mid strips on metal2 do not run
+# side by side: their coupling bypasses the cascode and gives the drain a
+# negative conductance above the band.
+mos sg13_hv_nmos 160 M2b 0 $yM2b viagr 100 viadrn +40 viasrc -40
 mos sg13_hv_nmos 64  M1b 0 $yM1b viagr 50 ;# clear of the mid bars
 mos sg13_hv_nmos 64  M1a 0 $yM1a viagr 50
-mos sg13_hv_nmos 160 M2a 0 $yM2a viagr 100
+mos sg13_hv_nmos 160 M2a 0 $yM2a viagr 100 viadrn -40 viasrc +40
 set xM3 -116.0
 mos sg13_hv_pmos 93 M3b $xM3 $yM1b viagt 100 viagb 100
 mos sg13_hv_pmos 93 M3a $xM3 $yM1a viagt 100 viagb 100
@@ -91,14 +97,14 @@ place $ccell CPC $xM3 70
 # between them, so the mid node is one bar on each side of the source bar.
 set e1 [expr {32 * $p + 0.3}]
 set e2 [expr {80 * $p + 0.3}]
-fingers 0 $yM2b 160 0 -2.75   ;# M2b drains down to DRNb
-fingers 0 $yM2b 160 1  2.75   ;# M2b sources up to MIDb
+fingers 0 $yM2b 160 0 -2.75 2.25 ;# M2b drains down to DRNb
+fingers 0 $yM2b 160 1  2.75 2.25 ;# M2b sources up to MIDb
 fingers 0 $yM1b 64  0  6.75   ;# M1b drains down to MIDb
 fingers 0 $yM1b 64  1 12.25   ;# M1b sources up to SRC
 fingers 0 $yM1a 64  1 16.25   ;# M1a sources down to SRC
 fingers 0 $yM1a 64  0 21.75   ;# M1a drains up to MIDa
-fingers 0 $yM2a 160 1 25.75   ;# M2a sources down to MIDa
-fingers 0 $yM2a 160 0 31.25   ;# M2a drains up to DRNa
+fingers 0 $yM2a 160 1 25.75 2.25 ;# M2a sources down to MIDa
+fingers 0 $yM2a 160 0 31.25 2.25 ;# M2a drains up to DRNa
 
 # BARS
 stack -$e2 -8.75 $e2 -2.75 2 7   ;# DRNb
@@ -127,7 +133,15 @@ gatefeed 0 $yM2b 160 1 [expr {$xvc + 1.0}]
 gatefeed 0 $yM2a 160 1 [expr {$xvc + 1.0}]
 rect m3 $xvc [expr {$yM2b - 0.9}] [expr {$xvc + 1.0}] [expr {$yM2a + 0.9}]
 stack $xvc 24.0 [expr {$xvc + 2.6}] 29.4 3 6
-rect m6 $xvc 24.0 [expr {$xvc + 2.6}] 59.0
+# RG2 stands between the gates (vcas_g, below it) and CCAS (above it); its
+# ends are the metal2 heads 3.7 um either side of its centre.
+set xr [expr {$xvc + 1.3}]
+set yr 50.0
+place [magic::gencell_makecell sg13g2::rsil w 2 l 7 bar 0 guard 0 doports 0] RG2 $xr $yr
+stack [expr {$xr - 0.93}] [expr {$yr - 5.2}] [expr {$xr + 0.93}] [expr {$yr - 3.555}] 2 6
+stack [expr {$xr - 0.93}] [expr {$yr + 3.555}] [expr {$xr + 0.93}] [expr {$yr + 5.2}] 2 6
+rect m6 $xvc 24.0 [expr {$xvc + 2.6}] [expr {$yr - 3.555}]
+rect m6 [expr {$xr - 0.93}] [expr {$yr + 3.555}] [expr {$xr + 0.93}] 59.0
 rect m6 $xvc 56.5 116.82 59.0
 rect m6 115.18 55.5 116.82 59.0 ;# onto the top plate's tab
 
@@ -172,7 +186,7 @@ foreach {name layer x1 y1 x2 y2} [list \
     comp   m3 $xc3 13.0 [expr {$xc3 + 1.0}] 15.5 \
     drain  m7 -60.0 -8.0 -56.0 36.5 \
     source m6 -4.0 12.5 4.0 16.0 \
-    vcas   m3 $xvc 10.0 [expr {$xvc + 1.0}] 18.0 \
+    vcas   m6 80.0 56.5 84.0 59.0 \
     vpc    m2 [expr {$xM3 - 6.0}] 22.0 [expr {$xM3 - 3.0}] 25.5 \
     vss    m2 40.0 7.5 44.0 8.5] {
     box values ${x1}um ${y1}um ${x2}um ${y2}um

@@ -19,7 +19,7 @@ C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {128 x 5 um, 6 mA idle sits low in density so the stage expands before it compresses, 12 dBm P1dB at 3.0 V} 40 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 0 0 0 {name=M2 l=0.45u w=1600u ng=320 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 -30 0 1 {name=l5 sig_type=std_logic lab=drain}
-C {devices/lab_pin.sym} 400 0 0 0 {name=l6 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 400 0 0 0 {name=l6 sig_type=std_logic lab=vcas_g}
 C {devices/lab_pin.sym} 440 30 0 1 {name=l7 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 440 0 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {2.5 times M1, keeps M1 out of triode at the current peak} 460 45 0 0 0.2 0.2 {}
@@ -37,3 +37,7 @@ C {sg13g2_pr/cap_cmim.sym} 0 260 0 0 {name=CPC model=cap_cmim w=80e-6 l=80e-6 m=
 C {devices/lab_pin.sym} 0 230 0 1 {name=l15 sig_type=std_logic lab=vpc}
 C {devices/lab_pin.sym} 0 290 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {vpc decoupling, 9.6 pF} 40 305 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1260 260 0 0 {name=RG2 w=2e-6 l=7e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+T {30 ohm between CCAS and the M2 gates damps the drain-to-mid coupling of the fingers, which gave the drain a negative conductance from 2.5 to 10 GHz; costs 0.16 dB of gain} 1300 305 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1260 230 0 1 {name=l17 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 1260 290 0 1 {name=l18 sig_type=std_logic lab=vcas_g}
