@@ -7,7 +7,7 @@ LEAVES := kealin_pre kealin_interstage kealin_out kealin_bias
 NETLISTS := $(LEAVES:%=build/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists function test crossings envelope layout layout-png clean
+.PHONY: all netlists function test crossings envelope layout extract layout-png clean
 
 all: function
 
@@ -25,13 +25,25 @@ build:
 
 layout: build/layout/kealin_out.gds build/layout/kealin_bias.gds
 
-# Magic writes CELL.mag, its device cells and CELL.gds into build/layout
+# Magic writes CELL.mag, its device cells and CELL.gds into its own folder,
+# emptied first: Magic would load a device cell left there by an earlier
+# run, which need not match its new name's parameters.
 build/layout/%.gds: layout/%.tcl
-	@mkdir -p build/layout
-	@rm -f $@
-	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc ../../$< < /dev/null
+	@rm -rf build/layout/$* $@
+	@mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc ../../../$< < /dev/null
 	@# Magic exits 0 even when the script stops on an error
-	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
+	@test -s build/layout/$*/$*.gds || { echo "Magic wrote no build/layout/$*/$*.gds"; exit 1; }
+	cp build/layout/$*/$*.gds $@
+
+# Magic's extraction through signoff, one transistor a finger, then the
+# fingers merged into one device per transistor for the main benches
+extract: build/merged/kealin_out.spice build/merged/kealin_bias.spice
+
+build/merged/%.spice: build/layout/%.gds build/%.spice layout/merge_fingers.py
+	@mkdir -p build/merged
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
 PYTHON_EXE ?= python3
 
@@ -39,7 +51,7 @@ layout-png: build/layout/kealin_out.gds build/layout/kealin_bias.gds
 	$(PYTHON_EXE) layout/png.py build/layout/kealin_out.gds doc/kealin_out_layout.png
 	$(PYTHON_EXE) layout/png.py build/layout/kealin_bias.gds doc/kealin_bias_layout.png
 
-function: netlists
+function: netlists extract
 	signoff sim signoff/kealin.toml function --corner tt
 
 test: netlists
@@ -53,7 +65,7 @@ CROSSING_CONFIG := benches/crossings.toml
 CROSSING_BENCHES := trim sparam drive im3
 CROSSING_JOBS ?= 4
 
-crossings: netlists
+crossings: netlists extract
 	@rm -rf build/crossings; mkdir -p build/crossings runs
 	@# every group runs and is recorded, and a missed row still fails the target
 	@status=0; \
@@ -69,7 +81,7 @@ crossings: netlists
 	exit $$status
 
 # Output gate bias at envelope frequencies, outside CI, kept in runs/envelope.txt
-envelope: netlists
+envelope: netlists extract
 	@mkdir -p runs
 	signoff sim $(CROSSING_CONFIG) envelope --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 \
 		-j $(CROSSING_JOBS) --out build/envelope > build/envelope.txt 2>&1

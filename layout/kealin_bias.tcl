@@ -23,6 +23,7 @@ proc via {layer x y {half 0.1}} {
 }
 
 set ports {iref en trim3 trim2 trim1 trim0 vbias_out vbias_pre vcas vcas_pre vpc vdd vss loop_out loop_in}
+set rf_nets {vbias_out loop_out vpc}
 set trunk_nets [concat $ports {en_n en_p en_p_f en_n_f trim3_f trim2_f trim1_f trim0_f ref_mid pgate x}]
 set row_start [expr {0.8 * [llength $trunk_nets] + 4.0}]
 set risers {}
@@ -51,7 +52,7 @@ proc place {generator name params} {
 
 # bus band over the row just drawn
 proc end_row {} {
-    global risers row_y row_top next_x row_start bands ports trunk_nets
+    global risers row_y row_top next_x row_start bands ports trunk_nets rf_nets
     set nets {}
     set left {}
     set right {}
@@ -61,6 +62,15 @@ proc end_row {} {
         if {![dict exists $right $net] || $x > [dict get $right $net]} {dict set right $net $x}
         if {![dict exists $left $net] || $x < [dict get $left $net]} {dict set left $net $x}
     }
+    # The nets with RF on them take the top of the band, with vss under them
+    # as a shield, so no logic bus runs beside them.
+    set quiet {}
+    set loud {}
+    foreach net $nets {
+        if {$net in $rf_nets} {lappend loud $net} elseif {$net ne "vss"} {lappend quiet $net}
+    }
+    if {"vss" in $nets} {lappend quiet vss}
+    set nets [concat $quiet $loud]
     set index 0
     foreach net $nets {
         set y [expr {$row_top + 2.0 + 0.8 * $index}]
