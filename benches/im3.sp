@@ -17,6 +17,11 @@ rload rfout 0 50
 
 .include benches/trim.inc
 
+* The products lie 35 to 50 dB under the tones, so this bench integrates ten
+* times tighter than the others: at reltol 1e-4 a product 46 dB down wandered
+* by 0.2 dB from record to record (doc/failures.md, Benches).
+.option reltol=1e-5
+
 .control
 set settle_ns = 100
 set targets = ( 0 3 6 )
