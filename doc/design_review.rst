@@ -16,7 +16,7 @@ The plan was broken by reviewers who had only the specification and the plan. Th
      - ss_cold at P1dB drive. With vcas at vdd - 1.1 V and the cascode's Vth raised 0.2 V by body effect, M2 Vds reaches 3.6 to 3.7 V while M1 enters triode at the current peak.
      - Blocks stress_vds, risks p1db
      - vcas = vdd - 0.75 V from a resistor fed by a mirrored reference current. M2 is 2.67 times M1. The load line is 50 ohm.
-     - drive bench rows stress_vgs, stress_vgd, stress_vds and p1db at every corner, and the crossing runs of `make crossings` (ss_cold at 3.6 V, ff_hot at 3.0 V) recorded in runs/crossings.txt. Stress holds at both crossings (3.36 V worst Vds), but P1dB at ff_hot and 3.0 V is 11.87 dBm, which stands on the pending list.
+     - drive bench rows stress_vgs, stress_vgd, stress_vds and p1db at every corner, and the crossing runs of `make crossings` (ss_cold at 3.6 V, ff_hot at 3.0 V) recorded in runs/crossings.txt. On the extracted core, P1dB at ff_hot and 3.0 V is 13.50 dBm, and the stress rows at ss and 3.6 V read 3.6006 V, like the ff corners, on the pending list.
    * - R2
      - ff_hot at P1dB drive. An un-cascoded M0 must swing its drain 1.2 V or more above a 2.5 V level, so Vds0 reaches 3.8 to 3.9 V.
      - Blocks stress_vds
@@ -175,5 +175,20 @@ The plan was broken by reviewers who had only the specification and the plan. Th
    * - D4
      - CI time. About 630,000 time points a corner with the extracted core.
      - Erodes the CI budget
-     - Ten drive steps and a lean bias. The extracted netlist's cost is measured before the layout is switched in.
+     - Ten drive steps and a lean bias. Magic's finger-by-finger netlist is merged into one device per transistor (layout/merge_fingers.py) before the main benches simulate it. The extracted core still doubled the time points of a drive step (59,811 against 30,427 at 0 dBm, tt), because the finger-by-finger devices carry less loss at the harmonics than the kit's single multi-finger device.
      - The wall times printed by .ci/run.
+   * - E1
+     - Extracted kealin_out, every corner, 2.5 to 10 GHz. 282 fF from the M2 drain to the mid node, from the interleaved finger strips, gave the drain a negative conductance: Rollett K below zero and |S22| up to 1.10 (found on the extraction of this issue's layout).
+     - Blocks stability
+     - Drain and mid vias of M2 moved to opposite ends of the fingers (124 fF left), and RG2, 30 ohm between CCAS and the M2 gates, damps the rest for 0.16 dB of gain.
+     - sparam row stability at the five corners on the extracted core; doc/failures.md, Layout.
+   * - E2
+     - Extracted core, im3 at tt, 0 dBm. The lower product of one run moved 0.47 dB between records while the tones held to 0.005 dB. Gear integration at reltol 1e-4 read the products 1.4 dB high at 6 dBm against the finest runs.
+     - Voids the IM3 rows
+     - Every configuration runs with method=trap reltol=1e-4, within 0.2 dB of the finest runs, and the im3 deck tightens reltol to 1e-5, under which a product 47 dB down holds to 0.02 dB from record to record.
+     - im3 rows and their settling check at the five corners; doc/failures.md, Benches.
+   * - E3
+     - Extracted core, ff_hot at P1dB drive. RF couples into the enable and trim nodes, which sit at the full 3.6 V supply, and the stress rows read 3.6029 V.
+     - Blocks the stress rows
+     - The RF nets of the bias cell run at the top of each bus band, shielded by vss (3.6008 V). Meeting 3.6 V needs the logic on a rail below vdd, a change of the pin definition that is not made.
+     - drive rows stress_vgs, stress_vgd and stress_vds; signoff/pending.

@@ -12,7 +12,7 @@ kealin_bias: iref -> NMOS diode -> PMOS DAC (trim[3:0], en) -> replica M1R/M2R -
 
 The top cell `kealin` (spice/kealin.spice) is hand-written SPICE. It joins the four xschem leaves and holds every lumped inductor as an ideal L with a series R for Q = 10 at 1950 MHz, since the kit has no inductor model. The output stage has a supply pin of its own, vdd_out, which feeds Lload alone, so the quiescent current Iq is read there in every bench and in production. Both supply pins must be fed from one rail.
 
-The bias loop drives the replica gate node loop_out directly, and the M1 gate is fed from it through 1.5 kohm, so the gate bias settles in about 30 ns after a drive step and looks like 1.4 to 1.6 kohm at the 10 MHz tone spacing (runs/envelope.txt). The cascode gates sit 0.5 V (vcas) and 0.35 V (vcas_pre) below the rail, fed with 500 and 300 uA. The pre-amplifier tank is tuned below the band on purpose, because a lower tank resistance in band halves the AM-PM that the gate capacitance causes. kealin_out and kealin_bias are drawn (layout/), and each passes DRC, LVS and extraction on its own configuration.
+The bias loop drives the replica gate node loop_out directly, and the M1 gate is fed from it through 1.5 kohm, so the gate bias settles in about 30 ns after a drive step and looks like 1.4 to 1.9 kohm at the 10 MHz tone spacing (make envelope, runs/envelope.txt, extracted core). The cascode gates sit 0.5 V (vcas) and 0.35 V (vcas_pre) below the rail, fed with 500 and 300 uA. The pre-amplifier tank is tuned below the band on purpose, because a lower tank resistance in band halves the AM-PM that the gate capacitance causes. kealin_out and kealin_bias are drawn (layout/), each passes DRC, LVS and extraction on its own configuration, and the main benches simulate their extraction.
 
 ## Pins
 
@@ -29,45 +29,47 @@ The bias loop drives the replica gate node loop_out directly, and the M1 gate is
 
 ## Results
 
-The figures below come from the full `signoff run signoff/kealin.toml` made on 2026-12-23 on this revision (build/signoff/kealin/spec/values.csv). Every figure comes from the schematic netlists. kealin_out and kealin_bias are drawn and signed off on their own configurations, but the main benches do not simulate their extraction yet (signoff/pending, extracted_core). The run ends SIGNOFF OPEN with two binding rows open: p1db at ss_hot and model_agreement, whose model is not built. Every bench trims at 27 C and 3.3 V and measures at the corner with the code held. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C), ff_cold (3.6 V, -40 C) and ff_hot (3.6 V, 85 C), with wcs passives at ss and bcs passives at ff.
+The figures below come from the full `signoff run signoff/kealin.toml` made on 2026-12-23 on this revision (build/signoff/kealin/spec/values.csv). kealin_out and kealin_bias are simulated from their extracted layouts (Magic's capacitance extraction through signoff, fingers merged by `make extract`), and kealin_pre and kealin_interstage from their schematics, which are not drawn. signoff therefore labels each row "on the schematic". The run ends SIGNOFF OPEN: the three stress rows miss by 0.2 to 0.9 mV and model_agreement has no model yet, and all four stand in signoff/pending. Every bench trims at 27 C and 3.3 V and measures at the corner with the code held. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C), ff_cold (3.6 V, -40 C) and ff_hot (3.6 V, 85 C), with wcs passives at ss and bcs passives at ff. The stress rows print 3.6009 V (Vgs) and 3.6002 V (Vgd, Vds), which the table rounds to 3.60.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Worst margin |
 |---|---|---|---|---|---|---|---|
-| function | at least 15 dB | 17.60 | 18.66 | 15.55 | 19.53 | 16.33 | +0.55 |
-| gain | at least 15 dB | 17.40 | 18.40 | 15.35 | 19.26 | 16.14 | +0.35 |
-| input_return_loss | at most -10 dB | -21.97 | -29.07 | -23.37 | -17.81 | -17.87 | +7.81 |
-| stability | at least 1  | 156.26 | 136.78 | 180.02 | 143.13 | 190.14 | +135.78 |
-| bias_loop_stability | at least 45 deg | 57.04 | 61.04 | 56.87 | 58.73 | 52.74 | +7.74 |
-| p1db | at least 12 dBm | 14.83 | 14.28 | 11.60 | 16.37 | 14.90 | -0.40 |
-| im3_0dbm | at most -33 dBc | -37.98 | -37.38 | -37.04 | -38.61 | -38.38 | +4.04 |
-| im3_3dbm | at most -33 dBc | -35.53 | -34.91 | -34.64 | -35.78 | -35.70 | +1.64 |
-| im3_6dbm | at most -33 dBc | -33.54 | -33.23 | -34.48 | -33.24 | -33.76 | +0.23 |
-| gate_capacitance | at most 25 % | 1.23 | 1.99 | 3.23 | 3.19 | 2.02 | +21.77 |
-| gate_capacitance_uncompensated (stretch) | reported, % | 12.78 | 12.56 | 10.76 | 13.41 | 12.84 |  |
-| stress_vgs | at most 3.6 V | 3.30 | 3.00 | 3.00 | 3.60 | 3.60 | +0.00 |
-| stress_vgd | at most 3.6 V | 3.30 | 3.00 | 3.00 | 3.60 | 3.60 | +0.00 |
-| stress_vds | at most 3.6 V | 3.30 | 3.00 | 3.00 | 3.60 | 3.60 | +0.00 |
-| drain_substrate (stretch) | reported, V | 4.81 | 4.30 | 4.19 | 5.24 | 5.21 |  |
-| dc_power | at most 180 mW | 114.70 | tt only | tt only | tt only | tt only | +65.30 |
-| drain_efficiency (stretch) | at least 10 % | 18.43 | 20.79 | 19.86 | 17.46 | 16.66 | +6.66 |
-| iq_trim | at most 10 % | 2.06 | 2.48 | 2.24 | 1.70 | 1.54 | +7.52 |
-| iq_untrimmed_corners (stretch) | reported, % | -2.06 | -2.48 | -2.24 | -1.70 | -1.54 |  |
-| output_noise (stretch) | at most -150 dBm/Hz | -154.03 | -154.23 | -154.95 | -153.44 | -154.28 | +3.44 |
+| function | at least 15 dB | 19.82 | 21.06 | 17.45 | 22.08 | 18.42 | +2.45 |
+| gain | at least 15 dB | 19.47 | 20.69 | 17.07 | 21.72 | 18.07 | +2.07 |
+| input_return_loss | at most -10 dB | -22.87 | -30.26 | -25.12 | -18.21 | -18.43 | +8.21 |
+| stability | at least 1 | 84.31 | 75.54 | 77.42 | 103.61 | 106.86 | +74.54 |
+| bias_loop_stability | at least 45 deg | 50.91 | 55.27 | 52.23 | 50.35 | 46.33 | +1.33 |
+| p1db | at least 12 dBm | 15.35 | 15.15 | 12.58 | 16.54 | 15.22 | +0.58 |
+| im3_0dbm | at most -33 dBc | -43.77 | -43.75 | -40.77 | -47.46 | -44.03 | +7.77 |
+| im3_3dbm | at most -33 dBc | -39.86 | -39.13 | -37.04 | -42.74 | -40.15 | +4.04 |
+| im3_6dbm | at most -33 dBc | -38.00 | -37.79 | -35.50 | -40.02 | -37.74 | +2.50 |
+| gate_capacitance | at most 25 % | 1.75 | 3.08 | 0.70 | 3.29 | 0.87 | +21.71 |
+| gate_capacitance_uncompensated (stretch) | reported, % | 9.92 | 10.71 | 9.12 | 10.51 | 9.10 |  |
+| stress_vgs | at most 3.6 V | 3.30 | 3.00 | 3.00 | 3.60 | 3.60 | -0.00 |
+| stress_vgd | at most 3.6 V | 3.30 | 3.00 | 3.00 | 3.60 | 3.60 | -0.00 |
+| stress_vds | at most 3.6 V | 3.30 | 3.00 | 3.00 | 3.60 | 3.60 | -0.00 |
+| drain_substrate (stretch) | reported, V | 4.79 | 4.52 | 4.14 | 5.38 | 5.03 |  |
+| dc_power | at most 180 mW | 113.47 | tt only | tt only | tt only | tt only | +66.53 |
+| drain_efficiency (stretch) | at least 10 % | 20.78 | 22.95 | 21.67 | 18.64 | 18.65 | +8.64 |
+| iq_trim | at most 10 % | 2.08 | 2.48 | 2.24 | 1.92 | 1.69 | +7.52 |
+| iq_untrimmed_corners (stretch) | reported, % | -2.08 | -2.48 | -2.24 | -1.92 | -1.69 |  |
+| output_noise (stretch) | at most -150 dBm/Hz | -152.49 | -152.44 | -153.86 | -151.41 | -152.90 | +1.41 |
 
-The mismatch run (20 fixed-seed samples at tt) gives an Iq error after trim of 0.19 to 2.83% (iq_trim_mismatch, at most 10%) and an untrimmed spread of -10.90 to +5.11%. The DAC steps lie between 0.96 and 1.02 LSB at every corner, with an LSB of 5.7% of the target.
+The mismatch run (20 fixed-seed samples at tt) gives an Iq error after trim of 0.02 to 2.51% (iq_trim_mismatch, at most 10%) and an untrimmed spread of -12.78 to +8.33%. The DAC steps lie between 0.96 and 1.02 LSB at the five corners and between 0.87 and 1.17 LSB over the samples, so the DAC stays monotonic. The LSB is 5.7% of the target.
 
-The margins are thin on im3_6dbm (0.23 dB at ss_cold), gain (0.35 dB at ss_hot) and the stress rows. Gain and IM3 at 6 dBm trade against each other through the pre-amplifier's tank resistance, and P1dB at ss_hot against IM3 through Iq and the M3 bias (doc/failures.md). The stress rows are set by the enable and trim inverters, which carry the full supply (3.6 V at the ff corners). Among the RF devices, the largest stress at P1dB is M0C's drain-to-substrate voltage. The replica loop has 52.7 to 61.0 degrees of phase margin, and its Iq overshoots by up to 13% on a code step.
+The extracted core has about 2 dB more gain than the schematic had (17.07 against 15.35 dB at ss_hot). Magic's finger-by-finger transistors carry less loss at the drain than the kit's single multi-finger device, and the same loss had hidden the output stage's instability (doc/failures.md, Layout). The gain also moved P1dB at ss_hot to 12.58 dBm, so that row is now met, and IM3 at 6 dBm to -35.50 dBc or better.
 
-Two runs of .ci/run on a clean clone of this design (8 cores, eight benches at a time) took 14 min 37 s and 13 min 19 s, the second after the im3 time-out was raised from 15 to 20 minutes. The bench wall times of one sign-off run added up to 99.7 and 90.2 minutes. In the second run, drive took 1807 s, gatecap 1764 s and im3 1345 s over the five corners, and the rest 498 s, including the 20 mismatch samples. Its longest single runs were gatecap at 402 s, drive at 392 s and im3 at 283 s, against time-outs of 25, 25 and 20 minutes.
+The thinnest margins are the replica loop's phase margin (46.3 degrees at ff_hot, against 45), P1dB at ss_hot (0.58 dB) and IM3 at 6 dBm at ss_hot (2.50 dB). The stress rows are set by the enable and trim logic, which holds the full supply. At the ff corners, the RF that the extracted wiring couples into the logic nodes lifts them 0.2 to 0.9 mV above 3.6 V (signoff/pending). Among the RF devices, the largest stress at P1dB is M2's drain-to-substrate voltage, 5.38 V at ff_cold. The replica loop has a gain margin of 20.3 to 22.7 dB. On the code step from 8 to 9, Iq overshoots by 1.5 to 8.4% of the step. On the major carry from 7 to 8 it swings by 2.4 to 4.0 times the step while the four bit filters switch, and it settles within 145 ns. The code is static in use.
+
+CI_TIMES_PLACEHOLDER
 
 The drawn cells were signed off with `signoff run signoff/kealin_out.toml` and `signoff run signoff/kealin_bias.toml` (SIGNOFF PASS, extracted layout):
 
 | Cell | Size | DRC | LVS | Own row | Extracted wiring |
 |---|---|---|---|---|---|
-| kealin_out | 314 um by 140 um | 0 errors | match | out_current 6.49 mA (tt), 3.74 (ss_hot), 11.88 (ff_cold), limits 2.5 to 18 mA | 1336 fF |
-| kealin_bias | 500 um by 164 um | 0 errors | match | supply_current 1505 uA (tt), 1490 (ss_hot), 1521 (ff_cold), limits 1450 to 1570 uA | 3274 fF |
+| kealin_out | 314 um by 140 um | 0 errors | match | out_current 6.48 mA (tt), 3.74 (ss_hot), 11.88 (ff_cold), limits 2.5 to 18 mA | 1176 fF |
+| kealin_bias | 500 um by 164 um | 0 errors | match | supply_current 1505 uA (tt), 1490 (ss_hot), 1521 (ff_cold), limits 1450 to 1570 uA | 3328 fF |
 
-kealin_out places M1 and M2 in two mirrored halves about the source bar, with each half's mid node a single bar between them, M3 in its own n-well beside the M1 gate feed, and each capacitor as two plates next to the node it decouples. kealin_bias places its DAC units and PMOS diode in one row of 4 um by 1 um units, mirrored about the bit-0 unit with dummies at both ends. The replica pair and the reference mirror are interdigitated, and every device has a guard ring. doc/kealin_out_layout.png and doc/kealin_bias_layout.png show both (made by `make layout-png`).
+kealin_out places M1 and M2 in two mirrored halves about the source bar, with each half's mid node a single bar between them, M3 in its own n-well beside the M1 gate feed, and each capacitor as two plates next to the node it decouples. M2's drain and source vias cover opposite ends of its fingers, so its drain and mid strips do not run side by side, and RG2 sits in the cascode gate's feed next to CCAS. kealin_bias places its DAC units and PMOS diode in one row of 4 um by 1 um units, mirrored about the bit-0 unit with dummies at both ends. The replica pair and the reference mirror are interdigitated, and every device has a guard ring. In each bus band the nets that carry RF (the output gate's feed, loop_out and vpc) run at the top, over the vss bus, away from the logic. doc/kealin_out_layout.png and doc/kealin_bias_layout.png show both (made by `make layout-png`).
 
 ## Set-up
 
@@ -75,18 +77,19 @@ Kealin needs the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice 45
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the leaves into build/ and runs the main job, the function bench at the typical corner, printing its figures |
+| `make` | netlists the leaves, builds and extracts the layouts, and runs the main job, the function bench at the typical corner, printing its figures |
 | `make test` | netlists the leaves and runs the measurement tests (`python3 -m pytest -q tests`) |
-| `make layout` | builds build/layout/kealin_out.gds and kealin_bias.gds (and their .mag) from the Magic scripts in layout/ |
+| `make layout` | builds build/layout/kealin_out.gds and kealin_bias.gds from the Magic scripts in layout/, each in its own emptied folder under build/layout/ |
+| `make extract` | extracts both drawn cells through `signoff extract` (one device per finger, in build/extracted/) and merges each transistor's fingers into one device (layout/merge_fingers.py), into build/merged/, which signoff/kealin.toml simulates |
 | `make layout-png` | redraws doc/kealin_out_layout.png and doc/kealin_bias_layout.png from those GDS files |
 | `make crossings` | runs trim, sparam, drive and im3 outside CI at the supply and passive crossings, and keeps the figures in runs/crossings.txt |
 | `make envelope` | prints the impedance at the M1 gate at 10 and 20 MHz and the gate bias after a drive step, per corner, into runs/envelope.txt |
 
 ## Sign-off
 
-`signoff run signoff/kealin.toml` runs every bench at the five corners and the trim bench with 20 fixed-seed mismatch samples, then holds each figure to the specification's limits in signoff/kealin.limits.toml. That file is an exact copy of the locked limits and is never edited. Every row or part that is not met or not built yet stands in signoff/pending with its figure and reason, and the run then ends SIGNOFF OPEN. signoff/kealin_out.toml and signoff/kealin_bias.toml sign off the two drawn cells (DRC, LVS, extraction and one row on the cell alone). `.ci/run` builds the layouts, runs the three configurations whole and prints the pending list and the wall time of each bench.
+`signoff run signoff/kealin.toml` runs every bench at the five corners and the trim bench with 20 fixed-seed mismatch samples, then holds each figure to the specification's limits in signoff/kealin.limits.toml. That file is an exact copy of the locked limits and is never edited. Every row or part that is not met or not built yet stands in signoff/pending with its figure and reason, and the run then ends SIGNOFF OPEN. signoff/kealin_out.toml and signoff/kealin_bias.toml sign off the two drawn cells (DRC, LVS, extraction and one row on the cell alone). The main configuration simulates kealin_out and kealin_bias from their extracted layouts and kealin_pre and kealin_interstage from their schematics; signoff matches each merged netlist against its schematic. `.ci/run` builds and extracts the layouts, runs the three configurations whole and prints the pending list and the wall time of each bench. All simulations use trapezoidal integration at reltol 1e-4, and the im3 bench tightens reltol to 1e-5 for its products (doc/failures.md, Benches, has the comparison with gear and the finer settings).
 
-Two faults are planted. tests/faults/replica_one_finger.patch draws the replica with one finger instead of three, which the iq_trim row must catch. tests/faults/out_source_via.patch stops the output stage's source via stack one metal short of its port, which LVS must catch.
+Two faults are planted. tests/faults/replica_one_finger.patch sizes and draws the replica with one finger instead of three, in schematic and layout alike, which the iq_trim row must catch. tests/faults/out_source_via.patch stops the output stage's source via stack one metal short of its port, which LVS must catch.
 
 | Bench | Deck | What it does |
 |---|---|---|
@@ -109,7 +112,7 @@ Every bench sources the reference through 1 Mohm and 2 pF, drives en and trim th
 |---|---|
 | xschem/ | leaf schematics and symbols |
 | spice/kealin.spice | top cell |
-| layout/ | Magic scripts of the drawn cells and the picture script |
+| layout/ | Magic scripts of the drawn cells, the finger merge and the picture script |
 | benches/ | ngspice decks, their post scripts and the crossing configuration |
 | kealin/ | measurement code |
 | tests/ | measurement tests, inputs in tests/cases/, planted faults in tests/faults/ |

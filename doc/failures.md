@@ -23,7 +23,7 @@ Each entry is a failure met while building Kealin, with its cause and fix. Figur
 | 9d | as 4, M3 600 um, 0.75 uA sink | 11.32 dBm | -34.8 dBc at ff_hot | | scratch |
 | 10 | as 7, 0.5 uA sink (vpc 20 mV lower) | 12.41 dBm | -33.2 dBc at ff_hot | adopted, every row met | full signoff run |
 
-- **P1dB of 11.87 dBm at ff_hot with vdd at 3.0 V** (schematic, `make crossings`, runs/crossings.txt). The fast-hot crossing at the bottom of the supply range has the gain of ff_hot and the headroom of a 3.0 V supply. No fix yet; it stands on the pending list.
+- **P1dB of 11.87 dBm at ff_hot with vdd at 3.0 V** (schematic, `make crossings`, runs/crossings.txt). The fast-hot crossing at the bottom of the supply range has the gain of ff_hot and the headroom of a 3.0 V supply. Met since the redesigned bias (12.69 dBm) and on the extracted core (13.50 dBm, make crossings).
 - **Margins left thin.** Attempt 10 meets every row, but with 0.2 dB on im3_6dbm at ff_hot, 0.4 dB on p1db at ss_cold and 0.7 dB on gain at ff_hot. The recorded K sweep shows that Ld at 5.5 nH would add about 0.4 dB of gain at ff_hot. That has not been run through the large-signal benches.
 
 ## Five corners
@@ -52,6 +52,12 @@ The locked limits added ss_hot (ss, 3.0 V, 85 C, wcs passives) and ff_cold (ff, 
 
 - **A temperature slope for vpc did not help.** The compensation is weak at the cold corners (gate capacitance -5% toward P1dB) and strong at the hot ones (+3%). A follower at a ninth of the current density moved vpc the wrong way (20 mV lower at cold, 61 mV lower at hot). One at four times the density had the right slope, 19 mV across the range, but the sink that sets its level drifted by as much and cancelled it. Neither was adopted (scratch, operating points at the five corners).
 - **The enable inverters met the stress rows with no margin.** Every inverter has the full supply across it, and RF on vcas reached en_p through the 90 um enable switch, so MN_EN2 and MP_EN2 read 3.6019 V at ff_hot (signoff drive). Fix: the switches take RC-filtered copies of en_p and en_n, and the enable switches of the vcas and vcas_pre legs sit at the foot of each leg, shielded by the cascode.
+- **With the core extracted, the logic stress rows read above 3.6 V at ff_hot.** Every inverter and every switch that is on has the full supply across it, so any RF that reaches a logic node lifts the row above the supply.
+  - Attempt 1 was the RC filters above (schematic, 3.6019 to 3.6000 V).
+  - Attempt 2. The extracted bias cell read 3.6029 V (MP_EN2, MN_EN1 and MP_EN1, signoff run on the extracted core). The cause was 17.8 fF from the output gate's feed (vbias_out) to en_n_f along one bus band: en_n_f rippled by 29 mV and en_n, behind its 10 kohm filter resistor, by 2.9 mV. In each band, the bias layout now puts vbias_out and loop_out at the top with the vss bus under them. That took the coupling down to 0.04 fF, and the row to 3.6008 V (MCAS_EN, from 1 mV on en_p_f; signoff sim drive at ff_hot).
+  - Attempt 3. vpc was added to the shielded nets. Vgd and Vds fell to 3.6002 V and Vgs stayed at 3.6008 V (signoff sim drive at ff_hot).
+  - The full signoff run of the final design, under trapezoidal integration, reads 3.6009 V for Vgs (MCAS_EN at ff_cold) and 3.6002 V for Vgd and Vds.
+  - Analysis. The pins are CMOS levels at vdd, so the first device behind each pin has the pin's level as its Vgs. In the extracted core the trim3 pin itself ripples by 0.1 mV. Meeting the rows at 3.6 V would take logic run from a rail below vdd, with level shifting at every switch whose source sits at vdd. That is a change to the architecture and the pin definition. The rows stand unmet on the pending list with their best figure.
 
 ## Bias
 
@@ -71,13 +77,31 @@ The locked limits added ss_hot (ss, 3.0 V, 85 C, wcs passives) and ff_cold (ff, 
 - **Trim search transients of 83,000 points.** The RF source of the deck ran during the search, so every 1.5 us search transient took the RF time step. Fix: the harness parameter rf_on silences the RF sources during the search.
 - **ngspice crashed on `meas sp ... when`** after an S-parameter sweep. The benches compute K and mu with vector expressions instead.
 - **The noise figure was read from the wrong plot.** With a single frequency point .noise leaves only the spectrum plot, so the deck reads onoise_spectrum from the current plot.
+- **Gear integration at reltol 1e-4 misread the two-tone products, and a 0 dBm record failed its settling check.** With the extracted core, the first 0 dBm run at tt moved 0.47 dB on its lower IM3 side between records 100 ns apart (signoff run, im3 at tt). A 700 ns copy of that run read the lower side at -45.74, -45.27, -45.82 and -46.32 dBc in four successive 200 ns records, with the tones steady to 0.005 dB, so the product wandered with the integration error and not with the circuit. The same 6 dBm run at tt under other settings (scratch copies of the bench's deck, lower and upper side in dBc, run time):
+
+  | method, reltol | lower | upper | time |
+  |---|---|---|---|
+  | gear, 1e-4 | -38.92 | -37.04 | 86 s |
+  | gear, 1e-5 | -39.46 | -37.43 | 157 s |
+  | gear, 1e-6 | -40.63 | -38.35 | 278 s |
+  | trap, 1e-4 | -40.68 | -38.42 | 59 s |
+  | trap, 1e-5 | -40.39 | -38.16 | 122 s |
+  | trap, 1e-6 | -40.81 | -38.50 | 203 s |
+
+  Gear's numerical damping read IM3 1.4 dB high and the tones 0.11 dB low. Fix, first part: every configuration now runs with method=trap reltol=1e-4, which lands within 0.2 dB of the finest runs and is the fastest. Under it the 0 dBm run at tt holds its products to 0.01 dB over five records from 100 to 600 ns.
+  - Second part. The next full run failed at ff_cold instead: the corrected 3 dBm run's lower product, 46.5 dB under the tones, moved 0.307 dB between records (signoff run). Five successive records of a 700 ns copy read -46.52, -46.49, -46.64, -46.64 and -46.75 dBc at reltol 1e-4, and -47.10 to -47.12 dBc at 1e-5 (scratch copies of the bench's deck, 180 s and 310 s). Fix: the im3 deck sets reltol 1e-5 for itself; the other benches, whose figures sit on the tones, keep 1e-4.
 
 ## Layout
 
-- **The extracted output stage is not unconditionally stable.** With the extracted kealin_out in place of its schematic, the sparam bench gave Rollett K below zero at every corner, and |S22| reached 1.10 between 2.5 and 6 GHz at tt (scratch .sp on build/extracted/kealin_out.spice, schematic netlists for the other cells). The extraction puts 550 fF on the mid node and 282 fF from drain to mid, where the schematic's wire load was 40 fF, and the likely cause is that capacitance around the M2 cascode. The Metal2 finger strips of M1 and M2 are interleaved under the drain bars. No fix yet. The layout keys stay out of signoff/kealin.toml until it is found, and the item stands on the pending list.
+- **The extracted output stage was not unconditionally stable.** With the extracted kealin_out in place of its schematic, the sparam bench gave Rollett K below zero at every corner, and |S22| reached 1.10 between 2.5 and 10 GHz at tt (scratch decks on build/extracted/kealin_out.spice, schematic netlists for the other cells).
+  - Cause. Removing the extracted capacitors one at a time showed that only the 282 fF from drain to mid mattered: without it K was 168. The coupling bypasses the cascode, and with M2's gm it gives the drain a conductance of about -ω²·Cdm·Cmid·gm / (gm² + ω²·Cmid²), and the drain's net conductance fell below zero from 2.5 GHz, to -0.6 mS at 2.9 GHz and -5.5 mS at 10 GHz. Even 85 fF was enough for |S22| of 1.006. The schematic had hidden it: the kit's single 320-finger M2 carries loss at the drain that Magic's finger-by-finger devices do not, and the same M2 written as 320 one-finger devices was unstable with the same capacitors.
+  - Attempt 1, layout. M2's drain and source vias now cover only the 40% of each finger on the side of its bar (viadrn and viasrc of +40 and -40), and the Metal2 strips stop there, so drain and mid strips no longer run side by side on Metal2. Drain to mid fell from 282 to 124 fF (signoff extract). The Metal1 of the fingers stays, and K stayed below zero at that value (scratch scaling of the capacitor).
+  - Attempt 2, circuit. RG2, a 30 ohm rsil (w 2 um, l 7 um), now stands between CCAS and the M2 gates. It damps the loop through Cgs2. With the extracted kealin_out, K was at least 64.6 and mu at least 1.021 at the five corners, for 0.16 dB less gain (scratch decks; 20 and 50 ohm were also tried, and 50 ohm cost 0.45 dB). The sign-off figures with the whole core extracted are in the README.
+- **A rebuilt bias layout came out shorted.** The layout script loads CELL.mag from its folder and draws over it, and Magic reuses a device cell that an earlier run left there. After the bus order changed, LVS found most ports shorted to the substrate, although the same script passed in an empty folder. Fix: make layout builds each cell in its own folder and empties that folder first.
+- **Magic's extraction was too slow for the main benches.** It writes one device per finger: 634 in kealin_out and 579 in kealin_bias. Fix: layout/merge_fingers.py (make extract) merges each transistor's fingers into one device with m equal to the finger count, keeping the sums of the junction areas and perimeters. signoff/kealin.toml simulates that netlist, and signoff matches it against the schematic.
 - **One MIM plate of 80 um by 80 um fails DRC.** The kit's deck refuses a plate over 5625 um2 (MIM.g). Fix: CCAS and CPC are each drawn as two 80 um by 40 um plates.
 
 ## Crossings
 
-- **A two-tone run at ss_hot with fast passives did not settle in 100 ns.** The lower IM3 product of the 3 dBm run moved 0.50 dB between its two records, against 0.3 dB allowed, while the tones held to 0.001 dB (make crossings, runs/crossings.txt). At the five sign-off corners the same check passes with 100 ns of settling. The slow part has not been found yet. The replica loop has its lowest crossover (22 MHz) at ss_hot, which is a candidate. It stands on the pending list.
-- **P1dB at ss_hot with fast passives is 11.95 dBm, and IM3 at 6 dBm at ss_cold with fast passives is -32.98 dBc** (make crossings). Both sit next to the margins of the sign-off corners and stand on the pending list.
+- **A two-tone run at ss_hot with fast passives did not settle in 100 ns** (schematic, earlier design). The lower IM3 product of the 3 dBm run moved 0.50 dB between its two records, against 0.3 dB allowed, while the tones held to 0.001 dB. The integration error of the two-tone runs (Benches, above) is the likely cause. On the extracted core, with trapezoidal integration and the im3 deck at reltol 1e-5, every crossing run settles (make crossings, runs/crossings.txt).
+- **P1dB at ss_hot with fast passives was 11.95 dBm, and IM3 at 6 dBm at ss_cold with fast passives -32.98 dBc** (schematic, earlier design). On the extracted core they read 13.11 dBm and -36.05 dBc or better (make crossings). Every crossing now meets every row but the three stress rows, which read up to 3.6006 V wherever vdd is 3.6 V, for the reason given under Five corners.
