@@ -14,8 +14,17 @@ which scales as 1 / sqrt(m w l), gives the merged device the spread of its
 fingers' mean. Its width and length terms, 3 nm a device, are then shared by
 the fingers, which is too small to matter against 4 um fingers.
 Source and drain are swapped, with their areas, where that makes a finger
-match its neighbours; the kit's transistors are symmetric. Every other line
-(capacitors, resistors, wiring capacitance) is kept as it is.
+match its neighbours; the kit's transistors are symmetric.
+
+A floating net, a piece of metal that touches no device and no port, reaches
+the netlist as wiring capacitors and a 1e15 ohm resistor to ground. It leaves
+the operating point nearly singular, so it is removed by series combination:
+its capacitors C_i to the nets n_i become
+
+    C_ij = C_i * C_j / sum(C)      between each pair n_i, n_j
+
+which is exact for a node that carries no current but through capacitors.
+Every other line (capacitors, resistors, kit devices) is kept as it is.
 
     python3 layout/merge_fingers.py IN.spice OUT.spice
 """
@@ -31,6 +40,48 @@ SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg
 
 class NetlistError(ValueError):
     pass
+
+
+FLOATING_OHMS = 1e12  # a resistor at least this large to ground marks a floating net
+
+
+def eliminate_floating(lines, ports):
+    """The subcircuit's other lines with its floating nets combined away."""
+    device_nets = set(ports)
+    capacitors = []  # [a, b, farads]
+    kept = []
+    floating_marks = set()
+    for line in lines:
+        words = line.split()
+        if not words or line.startswith("*"):
+            kept.append(line)
+        elif words[0][:1] in "Cc" and len(words) == 4:
+            capacitors.append([words[1], words[2], number(words[3])])
+        elif (words[0][:1] in "Rr" and len(words) == 4 and words[2] == "0"
+              and number(words[3]) >= FLOATING_OHMS):
+            floating_marks.add(words[1])
+        else:
+            kept.append(line)
+            if words[0][:1] in "Xx":
+                device_nets.update(parse_device(line)[1])
+            else:
+                device_nets.update(words[1:3])
+    unexplained = floating_marks & device_nets
+    if unexplained:
+        raise NetlistError(f"a net marked floating touches a device or port: {sorted(unexplained)}")
+    for net in sorted(floating_marks):
+        touching = [c for c in capacitors if net in c[:2]]
+        capacitors = [c for c in capacitors if net not in c[:2]]
+        legs = [(c[1] if c[0] == net else c[0], c[2]) for c in touching]
+        legs = [(other, farads) for other, farads in legs if other != net]
+        total = sum(farads for _, farads in legs)
+        if total <= 0:
+            raise NetlistError(f"floating net {net} has no capacitance")
+        for i, (a, ca) in enumerate(legs):
+            for b, cb in legs[i + 1:]:
+                if a != b:
+                    capacitors.append([a, b, ca * cb / total])
+    return kept + [f"Cw{index} {a} {b} {farads:.6g}" for index, (a, b, farads) in enumerate(capacitors)], len(floating_marks)
 
 
 def number(text):
@@ -94,21 +145,29 @@ def mos_key(nets, model, params):
 
 
 def merge(text):
-    """The merged netlist text, and how many finger lines became how many devices."""
+    """The merged netlist text, its finger and device counts, and how many floating nets went."""
     out = []
     groups = None  # key -> [nets, model, first params, m, sums]
-    fingers = devices = 0
+    others = []  # the subcircuit's lines that are no transistor finger
+    ports = []
+    fingers = devices = floating = 0
     for line in joined_lines(text):
         low = line.lower()
         if low.startswith(".subckt"):
             if groups is not None:
                 raise NetlistError(".subckt inside .subckt")
             groups = OrderedDict()
+            others = []
+            ports = line.split()[2:]
             out.append(line)
             continue
         if low.startswith(".ends"):
             if groups is None:
                 raise NetlistError(".ends without .subckt")
+            finger_nets = [net for nets, *_ in groups.values() for net in nets]
+            kept, removed = eliminate_floating(others, ports + finger_nets)
+            out.extend(kept)
+            floating += removed
             for index, (nets, model, params, count, sums) in enumerate(groups.values()):
                 words = [f"Xm{index}", *nets, model]
                 for key, value in params.items():
@@ -138,12 +197,15 @@ def merge(text):
                         entry[4][k] = entry[4].get(k, 0.0) + m * number(params[k])
                 fingers += 1
                 continue
+        if groups is not None:
+            others.append(line)
+            continue
         out.append(line)
     if groups is not None:
         raise NetlistError(".subckt without .ends")
     if fingers == 0:
         raise NetlistError("no transistor fingers found")
-    return "\n".join(out) + "\n", fingers, devices
+    return "\n".join(out) + "\n", fingers, devices, floating
 
 
 def main(argv):
@@ -152,14 +214,15 @@ def main(argv):
         return 2
     try:
         with open(argv[1]) as handle:
-            text, fingers, devices = merge(handle.read())
+            text, fingers, devices, floating = merge(handle.read())
     except (OSError, NetlistError) as error:
         print(f"merge_fingers: {error}", file=sys.stderr)
         return 1
-    header = f"* generated by layout/merge_fingers.py from {argv[1]}: {fingers} fingers as {devices} transistors\n"
+    header = (f"* generated by layout/merge_fingers.py from {argv[1]}: {fingers} fingers as {devices} "
+              f"transistors, {floating} floating nets combined away\n")
     with open(argv[2], "w") as handle:
         handle.write(header + text)
-    print(f"{argv[2]}: {fingers} fingers as {devices} transistors")
+    print(f"{argv[2]}: {fingers} fingers as {devices} transistors, {floating} floating nets combined away")
     return 0
 
 

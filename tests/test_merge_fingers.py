@@ -23,7 +23,7 @@ def test_number_scales():
 
 
 def test_fingers_merge_with_their_sums():
-    text, fingers, count = merge((CASES / "merge_fingers.spice").read_text())
+    text, fingers, count, _ = merge((CASES / "merge_fingers.spice").read_text())
     assert (fingers, count) == (5, 2)
     merged = devices(text)
     wide = [d for d in merged.values() if d[3].get("w") == "5u"]
@@ -44,7 +44,7 @@ def test_fingers_merge_with_their_sums():
 
 
 def test_other_lines_are_kept():
-    text, _, _ = merge((CASES / "merge_fingers.spice").read_text())
+    text, _, _, _ = merge((CASES / "merge_fingers.spice").read_text())
     assert "X5 a vss cap_cmim l=40u w=80u" in text
     assert "Cw0 a b 1.2e-13" in text
     assert text.count(".subckt") == 1 and text.count(".ends") == 1
@@ -71,3 +71,31 @@ def test_command_fails_on_a_missing_file(tmp_path):
     )
     assert result.returncode != 0
     assert not (tmp_path / "out.spice").exists()
+
+
+def capacitance(text, a, b):
+    total = 0.0
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith("C") and {words[1], words[2]} == {a, b}:
+            total += float(words[3])
+    return total
+
+
+def test_floating_nets_are_combined_in_series():
+    text, _, _, floating = merge((CASES / "merge_fingers_floating.spice").read_text())
+    assert floating == 2
+    body = "\n".join(line for line in text.splitlines() if not line.startswith("*"))
+    assert "island" not in body and "stub" not in body and "Rfloat" not in body
+    # island: 2 fF to a, 2 fF to b and 4 fF to vss, 8 fF in all
+    assert capacitance(text, "a", "b") == pytest.approx(2e-15 * 2e-15 / 8e-15)
+    assert capacitance(text, "a", "vss") == pytest.approx(2e-15 * 4e-15 / 8e-15 + 3e-15)
+    assert capacitance(text, "b", "vss") == pytest.approx(2e-15 * 4e-15 / 8e-15)
+    # stub: one capacitor only, so it couples nothing
+    assert capacitance(text, "g", "vss") == 0
+
+
+def test_a_floating_mark_on_a_device_net_fails():
+    text = (CASES / "merge_fingers_floating.spice").read_text().replace("Rfloat1 stub 0 1e15", "Rfloat1 g 0 1e15")
+    with pytest.raises(NetlistError):
+        merge(text)

@@ -60,7 +60,7 @@ The extracted core has about 2 dB more gain than the schematic had (17.07 agains
 
 The thinnest margins are the replica loop's phase margin (46.3 degrees at ff_hot, against 45), P1dB at ss_hot (0.58 dB) and IM3 at 6 dBm at ss_hot (2.50 dB). The stress rows are set by the enable and trim logic, which holds the full supply. At the ff corners, the RF that the extracted wiring couples into the logic nodes lifts them 0.2 to 0.9 mV above 3.6 V (signoff/pending). Among the RF devices, the largest stress at P1dB is M2's drain-to-substrate voltage, 5.38 V at ff_cold. The replica loop has a gain margin of 20.3 to 22.7 dB. On the code step from 8 to 9, Iq overshoots by 1.5 to 8.4% of the step. On the major carry from 7 to 8 it swings by 2.4 to 4.0 times the step while the four bit filters switch, and it settles within 145 ns. The code is static in use.
 
-CI_TIMES_PLACEHOLDER
+A run of .ci/run on a clean clone of commit ea5a812, with an empty HOME (8 cores, eight benches at a time), took 18 min 11 s. Its bench wall times added up to 116.4 minutes: drive 2173 s, gatecap 2133 s and im3 2148 s over the five corners, and the rest 530 s, including the 20 mismatch samples. The longest single runs were im3 at 493 s, drive at 485 s and gatecap at 486 s, against time-outs of 30 minutes. That is more than the 100 minutes budgeted (signoff/pending, bench_budget): the extracted core doubles the time points of a drive step, and the im3 bench integrates at reltol 1e-5. ngspice reached a few operating points only through its transient fallback (trim and function at ss_cold, im3 at tt), after source stepping failed. Combining the floating metal of the extraction away (layout/merge_fingers.py) removed most of them; each bench measures only after its own settling window.
 
 The drawn cells were signed off with `signoff run signoff/kealin_out.toml` and `signoff run signoff/kealin_bias.toml` (SIGNOFF PASS, extracted layout):
 
@@ -80,7 +80,7 @@ Kealin needs the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice 45
 | `make` | netlists the leaves, builds and extracts the layouts, and runs the main job, the function bench at the typical corner, printing its figures |
 | `make test` | netlists the leaves and runs the measurement tests (`python3 -m pytest -q tests`) |
 | `make layout` | builds build/layout/kealin_out.gds and kealin_bias.gds from the Magic scripts in layout/, each in its own emptied folder under build/layout/ |
-| `make extract` | extracts both drawn cells through `signoff extract` (one device per finger, in build/extracted/) and merges each transistor's fingers into one device (layout/merge_fingers.py), into build/merged/, which signoff/kealin.toml simulates |
+| `make extract` | extracts both drawn cells through `signoff extract` (one device per finger, in build/extracted/) and merges each transistor's fingers into one device and floating metal into series capacitance (layout/merge_fingers.py), into build/merged/, which signoff/kealin.toml simulates |
 | `make layout-png` | redraws doc/kealin_out_layout.png and doc/kealin_bias_layout.png from those GDS files |
 | `make crossings` | runs trim, sparam, drive and im3 outside CI at the supply and passive crossings, and keeps the figures in runs/crossings.txt |
 | `make envelope` | prints the impedance at the M1 gate at 10 and 20 MHz and the gate bias after a drive step, per corner, into runs/envelope.txt |
