@@ -29,7 +29,7 @@ The bias loop drives the replica gate node loop_out directly, and the M1 gate is
 
 ## Results
 
-The figures below come from the full `signoff run signoff/kealin.toml` made on 2026-12-23 on this revision (build/signoff/kealin/spec/values.csv). kealin_out and kealin_bias are simulated from their extracted layouts (Magic's capacitance extraction through signoff, fingers merged by `make extract`), and kealin_pre and kealin_interstage from their schematics, which are not drawn. signoff therefore labels each row "on the schematic". The run ends SIGNOFF OPEN: the three stress rows miss by 0.2 to 0.9 mV and model_agreement has no model yet, and all four stand in signoff/pending. Every bench trims at 27 C and 3.3 V and measures at the corner with the code held. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C), ff_cold (3.6 V, -40 C) and ff_hot (3.6 V, 85 C), with wcs passives at ss and bcs passives at ff. The stress rows print 3.6009 V (Vgs) and 3.6002 V (Vgd, Vds), which the table rounds to 3.60.
+The figures below come from the full `signoff run signoff/kealin.toml` of the clean-clone CI run of commit 88b631c on 2026-12-23 (build/signoff/kealin/spec/values.csv); the commits after it change documentation only. kealin_out and kealin_bias are simulated from their extracted layouts (Magic's capacitance extraction through signoff, fingers merged by `make extract`), and kealin_pre and kealin_interstage from their schematics, which are not drawn. signoff therefore labels each row "on the schematic". The run ends SIGNOFF OPEN: the three stress rows miss by 0.2 to 0.9 mV and model_agreement has no model yet, and all four stand in signoff/pending. Every bench trims at 27 C and 3.3 V and measures at the corner with the code held. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C), ff_cold (3.6 V, -40 C) and ff_hot (3.6 V, 85 C), with wcs passives at ss and bcs passives at ff. The stress rows print 3.6009 V (Vgs) and 3.6002 V (Vgd, Vds), which the table rounds to 3.60.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Worst margin |
 |---|---|---|---|---|---|---|---|
@@ -39,11 +39,11 @@ The figures below come from the full `signoff run signoff/kealin.toml` made on 2
 | stability | at least 1 | 84.31 | 75.54 | 77.42 | 103.61 | 106.86 | +74.54 |
 | bias_loop_stability | at least 45 deg | 50.91 | 55.27 | 52.23 | 50.35 | 46.33 | +1.33 |
 | p1db | at least 12 dBm | 15.35 | 15.15 | 12.58 | 16.54 | 15.22 | +0.58 |
-| im3_0dbm | at most -33 dBc | -43.77 | -43.75 | -40.77 | -47.46 | -44.03 | +7.77 |
-| im3_3dbm | at most -33 dBc | -39.86 | -39.13 | -37.04 | -42.74 | -40.15 | +4.04 |
-| im3_6dbm | at most -33 dBc | -38.00 | -37.79 | -35.50 | -40.02 | -37.74 | +2.50 |
+| im3_0dbm | at most -33 dBc | -43.75 | -43.75 | -40.77 | -47.48 | -44.04 | +7.77 |
+| im3_3dbm | at most -33 dBc | -39.87 | -39.13 | -37.03 | -42.75 | -40.15 | +4.03 |
+| im3_6dbm | at most -33 dBc | -38.00 | -37.80 | -35.50 | -40.02 | -37.74 | +2.50 |
 | gate_capacitance | at most 25 % | 1.75 | 3.08 | 0.70 | 3.29 | 0.87 | +21.71 |
-| gate_capacitance_uncompensated (stretch) | reported, % | 9.92 | 10.71 | 9.12 | 10.51 | 9.10 |  |
+| gate_capacitance_uncompensated (stretch) | reported, % | 9.92 | 10.72 | 9.12 | 10.56 | 9.10 |  |
 | stress_vgs | at most 3.6 V | 3.30 | 3.00 | 3.00 | 3.60 | 3.60 | -0.00 |
 | stress_vgd | at most 3.6 V | 3.30 | 3.00 | 3.00 | 3.60 | 3.60 | -0.00 |
 | stress_vds | at most 3.6 V | 3.30 | 3.00 | 3.00 | 3.60 | 3.60 | -0.00 |
@@ -60,7 +60,7 @@ The extracted core has about 2 dB more gain than the schematic had (17.07 agains
 
 The thinnest margins are the replica loop's phase margin (46.3 degrees at ff_hot, against 45), P1dB at ss_hot (0.58 dB) and IM3 at 6 dBm at ss_hot (2.50 dB). The stress rows are set by the enable and trim logic, which holds the full supply. At the ff corners, the RF that the extracted wiring couples into the logic nodes lifts them 0.2 to 0.9 mV above 3.6 V (signoff/pending). Among the RF devices, the largest stress at P1dB is M2's drain-to-substrate voltage, 5.38 V at ff_cold. The replica loop has a gain margin of 20.3 to 22.7 dB. On the code step from 8 to 9, Iq overshoots by 1.5 to 8.4% of the step. On the major carry from 7 to 8 it swings by 2.4 to 4.0 times the step while the four bit filters switch, and it settles within 145 ns. The code is static in use.
 
-A run of .ci/run on a clean clone of commit ea5a812, with an empty HOME (8 cores, eight benches at a time), took 18 min 11 s. Its bench wall times added up to 116.4 minutes: drive 2173 s, gatecap 2133 s and im3 2148 s over the five corners, and the rest 530 s, including the 20 mismatch samples. The longest single runs were im3 at 493 s, drive at 485 s and gatecap at 486 s, against time-outs of 30 minutes. That is more than the 100 minutes budgeted (signoff/pending, bench_budget): the extracted core doubles the time points of a drive step, and the im3 bench integrates at reltol 1e-5. ngspice reached a few operating points only through its transient fallback (trim and function at ss_cold, im3 at tt), after source stepping failed. Combining the floating metal of the extraction away (layout/merge_fingers.py) removed most of them; each bench measures only after its own settling window.
+A run of .ci/run on a clean clone of commit 88b631c, with an empty HOME (8 cores, eight benches at a time), took 17 min 19 s. Its bench wall times added up to 113.7 minutes: drive 2131 s, gatecap 2103 s and im3 2105 s over the five corners, and the rest 481 s, including the 20 mismatch samples. The longest single run took 494 s, against time-outs of 30 minutes. That is more than the 100 minutes budgeted (signoff/pending, bench_budget): the extracted core doubles the time points of a drive step, and the im3 bench integrates at reltol 1e-5. ngspice reached one operating point of the trim bench only through its transient fallback, after source stepping failed. Combining the floating metal of the extraction away (layout/merge_fingers.py) removed the others; each bench measures only after its own settling window.
 
 The drawn cells were signed off with `signoff run signoff/kealin_out.toml` and `signoff run signoff/kealin_bias.toml` (SIGNOFF PASS, extracted layout):
 
