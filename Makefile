@@ -6,8 +6,10 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 LEAVES := kealin_pre kealin_interstage kealin_out kealin_bias
 NETLISTS := $(LEAVES:%=build/%.spice)
 PYTHON ?= python3
+# the plot script's own packages, which a new machine lacks
+PLOT_PACKAGES := matplotlib pillow
 
-.PHONY: all netlists function test crossings envelope layout extract layout-png clean
+.PHONY: all netlists function test model-check trim-population crossings envelope k-sweep datasheet layout extract layout-png clean
 
 all: function
 
@@ -55,7 +57,18 @@ function: netlists extract
 	signoff sim signoff/kealin.toml function --corner tt
 
 test: netlists
+	$(PYTHON) -m pip install -q $(PLOT_PACKAGES)
 	$(PYTHON) -m pytest -q tests
+
+# The model fitted at tt alone, with its IM3 at 6 dBm held to the design
+# target; the own test of the planted fault m3_well_vcas
+model-check: netlists extract
+	signoff sim signoff/kealin.toml model --corner tt --out build/signoff/model_check
+	$(PYTHON) -m benches.model_check build/signoff/model_check/spec/model/tt/model.json
+
+# Iq after production trim over a drawn population of parts, for the datasheet
+trim-population:
+	$(PYTHON) -m kealin.population --parts 10000 --seed 1
 
 # Crossings outside CI: slow process at the top of the supply range and fast
 # process at the bottom, each at both temperature ends, then slow transistors
@@ -87,6 +100,34 @@ envelope: netlists extract
 		-j $(CROSSING_JOBS) --out build/envelope > build/envelope.txt 2>&1
 	grep -v '^Not a sign-off' build/envelope.txt > runs/envelope.txt
 	cat runs/envelope.txt
+
+# Rollett K and mu with Ld and Cc moved by 15% each way, outside CI, kept in
+# runs/k_sweep.txt. The netlists are scratch copies under build/k_sweep.
+K_SWEEP_CONFIG := benches/k_sweep.toml
+K_SWEEP_CORNERS := tt,ss_cold,ff_hot
+K_SWEEP_JOBS ?= 2
+
+k-sweep: netlists extract
+	@rm -rf build/k_sweep; mkdir -p build/k_sweep runs
+	@variants=$$($(PYTHON) -m benches.k_sweep netlists build/k_sweep/netlists) || exit 1; \
+	for variant in $$variants; do \
+		echo "k-sweep: $$variant"; \
+		signoff sim $(K_SWEEP_CONFIG) k_sweep -D variant=$$variant --corner $(K_SWEEP_CORNERS) --samples 0 \
+			-j $(K_SWEEP_JOBS) --out build/k_sweep/runs/$$variant > build/k_sweep/$$variant.txt 2>&1 \
+			|| { cat build/k_sweep/$$variant.txt; exit 1; }; \
+	done
+	$(PYTHON) -m benches.k_sweep table build/k_sweep/runs > build/k_sweep/k_sweep.txt
+	cp build/k_sweep/k_sweep.txt runs/k_sweep.txt
+	cat runs/k_sweep.txt
+
+# Datasheet plots in doc/plots from the bench folders of a sign-off run. The
+# model plots need the model bench's folders, and fail without them.
+DATASHEET_RUN ?= build/signoff/kealin/spec
+DATASHEET_PLOTS ?=
+
+datasheet:
+	$(PYTHON) -m pip install -q $(PLOT_PACKAGES)
+	$(PYTHON) -m doc.plots --run $(DATASHEET_RUN) --out doc/plots $(DATASHEET_PLOTS)
 
 clean:
 	rm -rf build

@@ -11,6 +11,10 @@ vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 .include benches/trim.inc
 
 .control
+set wr_singlescale
+set wr_vecnames
+set numdgt = 12
+
 * BAND
 sp lin 13 1.92g 1.98g
 let gain = db(s_2_1)
@@ -19,6 +23,7 @@ let gain_min = vecmin(gain)
 let s11_max = vecmax(input_return)
 echo gain_min_db = $&gain_min
 echo s11_max_db = $&s11_max
+wrdata sparam_band.txt gain input_return
 
 * STABILITY, 100 MHz TO 10 GHz
 sp dec 100 100meg 10g
@@ -29,5 +34,8 @@ let k_min = vecmin(rollett)
 let mu_min = vecmin(edwards)
 echo k_min = $&k_min
 echo mu_min = $&mu_min
+let gain = db(s_2_1)
+let input_return = db(s_1_1)
+wrdata sparam_wide.txt gain input_return rollett edwards
 .endc
 .end

@@ -26,7 +26,7 @@ The plan was broken by reviewers who had only the specification and the plan. Th
      - tt small signal. Miller multiplication of Cgd0 by the gain of an un-cascoded M0 wrecks the input match (S11 near -0.6 dB), and the inductive drain makes K fall below 1 below the band.
      - Blocks input_return_loss and stability
      - The same cascode. R_T is set by an rppd across Ld. The input Q is about 2, with a cap_cmim across gate and source.
-     - sparam rows input_return_loss and stability at every corner, and the K sweep with Ld and Cc at plus and minus 15% in runs/k_sweep.txt (K at least 165, mu at least 1.037).
+     - sparam rows input_return_loss and stability at every corner, and the K sweep with Ld and the Cc area at plus and minus 15% at tt, ss_cold and ff_hot (make k-sweep, runs/k_sweep.txt). On the extracted core K is at least 60.4 (Ld 15% low, ss_cold) and mu at least 1.021 (ff_hot).
    * - R4
      - 6 dBm two-tone output. At 250 ohm a 10 fF change of gate capacitance turns the phase by 1.75 degrees, and -33 dBc allows about 5 degrees at the 9 dBm peak, so the 25% capacitance row is far looser than what IM3 needs.
      - Blocks im3_3dbm and im3_6dbm

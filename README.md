@@ -73,7 +73,7 @@ kealin_out places M1 and M2 in two mirrored halves about the source bar, with ea
 
 ## Set-up
 
-Kealin needs the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice 45 with the kit's OSDI models, xschem, Magic, KLayout's Python module, GNU make, Python 3.11 with numpy and pytest, and `signoff`, the project's sign-off tool. Only SIGNOFF PASS is signed off. `.ci/run` installs the Python packages and checks that the tools are there.
+Kealin needs the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice 45 with the kit's OSDI models, xschem, Magic, KLayout's Python module, GNU make, Python 3.11 with numpy, pytest and matplotlib (with Pillow, for the datasheet plots and their tests), and `signoff`, the project's sign-off tool. Only SIGNOFF PASS is signed off. `.ci/run` installs the Python packages and checks that the tools are there, and `make test` and `make datasheet` install the plot packages.
 
 | Command | What it does |
 |---|---|
@@ -84,6 +84,8 @@ Kealin needs the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice 45
 | `make layout-png` | redraws doc/kealin_out_layout.png and doc/kealin_bias_layout.png from those GDS files |
 | `make crossings` | runs trim, sparam, drive and im3 outside CI at the supply and passive crossings, and keeps the figures in runs/crossings.txt |
 | `make envelope` | prints the impedance at the M1 gate at 10 and 20 MHz and the gate bias after a drive step, per corner, into runs/envelope.txt |
+| `make k-sweep` | runs the sparam deck outside CI on scratch copies of the netlists under build/k_sweep, with Ld or the Cc area moved by -15% and +15% at tt, ss_cold and ff_hot, and keeps K, mu, gain and S11 in runs/k_sweep.txt |
+| `make datasheet` | draws the datasheet plots into doc/plots from the bench folders of a sign-off run (DATASHEET_RUN, default build/signoff/kealin/spec), all of them or those named in DATASHEET_PLOTS (sparam, drive, im3, gatecap, iq), and fails when a folder, record or key is missing |
 
 ## Sign-off
 
@@ -95,7 +97,7 @@ Two faults are planted. tests/faults/replica_one_finger.patch sizes and draws th
 |---|---|---|
 | trim | benches/trim.sp | Iq at the corner with the code chosen at 27 C and 3.3 V held, Iq over 3.0 to 3.6 V, the untrimmed Iq at code 8, and the DAC's smallest and largest step in LSB over all 16 codes |
 | function | benches/function.sp | whole circuit in one transient: en low, then en and the code raised on the pins, then 1950 MHz at -25 dBm available |
-| sparam | benches/sparam.sp | 13-point linear sweep over the band, log sweep from 100 MHz to 10 GHz for K and mu |
+| sparam | benches/sparam.sp | 13-point linear sweep over the band, log sweep from 100 MHz to 10 GHz for K and mu, both written to the run folder for the datasheet plots |
 | loop | benches/loop.sp | replica loop broken between loop_out and loop_in by double injection, loop gain, phase and gain margin, and the Iq overshoot on code steps 7 to 8 to 9 |
 | drive | benches/drive.sp | ten drive steps, P1dB, stress of every sg13_hv device at P1dB, DC power, drain efficiency and AM-PM at 9 dBm |
 | gatecap | benches/gatecap.sp | the core with 0 V probes on the M1 and M3 gates, Ceff from the fundamental of the gate current at each drive |
@@ -118,4 +120,4 @@ Every bench sources the reference through 1 Mohm and 2 pF, drives en and trim th
 | tests/ | measurement tests, inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | runs/ | recorded figures of the runs made outside CI |
-| doc/ | design review table, design failures and the layout pictures |
+| doc/ | design review table, design failures, the layout pictures and the datasheet plots (doc/plots.py, doc/plots/) |
