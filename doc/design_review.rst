@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was broken by reviewers who had only the specification and the plan. The first review found R1 to R10. A later change moved the output stage onto a supply pin of its own (vdd_out) and made every bench trim at 27 C and 3.3 V before measuring at the corner. That change was reviewed again in the same way and gave C1 to C4. S1 and S2 came from a second reading of the plan. V1 to V12 came from measurements on the first build at the two new corners and with settled records. The rebuilt bias cell and operating point were then reviewed by a fresh reviewer with only the specification and the changed plan, which gave D1 to D4. Every case below held for the plan it was found in. The last column names the bench row or run that covers it, and says where that run has not been made yet.
+The plan was broken by reviewers who had only the specification and the plan. The first review found R1 to R10. A later change moved the output stage onto a supply pin of its own (vdd_out) and made every bench trim at 27 C and 3.3 V before measuring at the corner. That change was reviewed again in the same way and gave C1 to C4. S1 and S2 came from a second reading of the plan. V1 to V12 came from measurements on the first build at the two new corners and with settled records. The rebuilt bias cell and operating point were then reviewed by a fresh reviewer with only the specification and the changed plan, which gave D1 to D4. E1 to E3 came from the extracted core, and M1 from the model bench. Every case below held for the plan it was found in. The last column names the bench row or run that covers it, and says where that run has not been made yet.
 
 .. list-table::
    :header-rows: 1
@@ -45,8 +45,8 @@ The plan was broken by reviewers who had only the specification and the plan. Th
    * - R7
      - ff_hot trim. A diode replica at 0.7 V Vds against M1 at 1.6 V gives an untrimmed Iq 1.25 to 1.5 times the target, the search lands on code 0 and the model asks for code -1. Iq also drifts 30% a volt after a trim at one supply.
      - Erodes iq_trim, can void model_agreement
-     - The replica M1R is cascoded by M2R on vcas, so it runs at M1's Vds. The DAC step is 5.9% of the code-8 current. The model's code choice is not built yet.
-     - trim rows at every corner and in the mismatch run; trim prints iq_held_30dv_ma to iq_held_36dv_ma. The model test at codes 0 and 15 stands on the pending list with the model.
+     - The replica M1R is cascoded by M2R on vcas, so it runs at M1's Vds. The DAC step is 5.9% of the code-8 current. The model takes the three nearest valid codes at the ends (0, 1, 2 and 13, 14, 15).
+     - trim rows at every corner and in the mismatch run; trim prints iq_held_30dv_ma to iq_held_36dv_ma. tests/test_model.py builds models at codes 0 and 15 and checks the codes they take.
    * - R8
      - en low with the reference on the pin. A PMOS reference diode either keeps drawing 100 uA or lets the 2 pF pin slew far below ground.
      - Minor
@@ -56,7 +56,7 @@ The plan was broken by reviewers who had only the specification and the plan. Th
      - CI time. The model bench alone would take 15 to 20 minutes a corner and the whole run 65 to 75 minutes.
      - Erodes the CI budget
      - Steps of 10 ps, settles of 30 ns (drive, gatecap) and 50 ns (im3), only measured nodes saved, the trim search run with the RF sources silenced, and a bias cell of half the former device count.
-     - The wall time of each bench in the CI log. The model bench is not built yet.
+     - The wall time of each bench in the CI log. The model bench fits from three 300 ns two-tone runs at reltol 1e-4 and makes one 400 ns run at 1e-5, about 4.6 minutes a corner on one core.
    * - R10
      - tt. With the pre-amplifier's full gain the total is 25 to 30 dB, so -15 dBm available lands near compression.
      - Erodes function
@@ -81,7 +81,7 @@ The plan was broken by reviewers who had only the specification and the plan. Th
      - vcas follows vdd while M2's drain sits on vdd_out. With vdd at 3.0 V and vdd_out at 3.6 V, M2's Vds peak rises by the difference and passes 3.6 V.
      - Erodes stress_vds and p1db
      - Both pins are fed from one rail in every bench. The datasheet must state that they share one supply.
-     - Every bench feeds both pins from the corner's supply. The datasheet is not written yet and stands on the pending list.
+     - Every bench feeds both pins from the corner's supply, and doc/datasheet.md states that both pins share one rail.
    * - S1
      - A bench that trims again at its own temperature and supply hides the drift after a production trim at 27 C and 3.3 V.
      - Hides an Iq miss at the corners
@@ -150,8 +150,8 @@ The plan was broken by reviewers who had only the specification and the plan. Th
    * - V12
      - gate_capacitance passes with M3 removed, because M1 alone varies by 9.8 to 12.8%.
      - Hides the loss of the compensation
-     - None yet. A figure that moves when M3 is lost comes with the model and its planted fault.
-     - Open, on the pending list under fault_model.
+     - The model's IM3 at 6 dBm at tt is held to -37.5 dBc by `make model-check`, the own test of the planted fault m3_well_vcas (M3's n-well on vcas instead of vpc, in schematic and layout alike). The fault raises it from -39.62 to -36.04 dBc, while gate_capacitance still passes at 4.83%.
+     - The [[fault]] m3_well_vcas of signoff/kealin.toml, run by signoff run.
    * - V13
      - ff corners at P1dB drive. The enable and trim inverters sit across the full 3.6 V supply, and RF coupled from vcas into en_p and the trim lines read 3.6019 V.
      - Blocks the stress rows
@@ -192,3 +192,8 @@ The plan was broken by reviewers who had only the specification and the plan. Th
      - Blocks the stress rows
      - The RF nets of the bias cell run at the top of each bus band, shielded by vss (3.6008 V). Meeting 3.6 V needs the logic on a rail below vdd, a change of the pin definition that is not made.
      - drive rows stress_vgs, stress_vgd and stress_vds; signoff/pending.
+   * - M1
+     - Model bench, every corner. The transistors' upper IM3 product at 6 dBm stands 1.5 to 2.6 dB above the lower one, from the bias network's response at the 10 MHz spacing, and a memoryless model gives equal products.
+     - Erodes model_agreement
+     - None in the model. It is compared with the worse product, as the im3 rows are, and reads 0.96 to 1.82 dB against 2 dB. An envelope-slope term was tried and not adopted (doc/failures.md, Model).
+     - model row model_agreement at the five corners.

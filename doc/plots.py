@@ -206,7 +206,7 @@ def read_model(folder):
                              f"{run['lower_dbc']:g} and {run['upper_dbc']:g}")
 
     scans = {}
-    for key in ("iq_scan_trim_ma", "iq_scan_corner_ma"):
+    for key in ("iq_trim_ma", "iq_corner_ma"):
         scans[key] = _numbers(data.get(key), f"{path}: {key}", CODES)
         if not np.all(scans[key] > 0):
             raise DatasheetError(f"{path}: {key} holds a current that is not positive")
@@ -393,7 +393,7 @@ def draw_iq(data, corner_list, run, limits=LIMITS, search=TRIM_SEARCH):
         colour = COLOURS[index % len(COLOURS)]
         scan = data[corner]
         code = scan["trim_code"]
-        for axis, key in ((trim, "iq_scan_trim_ma"), (held, "iq_scan_corner_ma")):
+        for axis, key in ((trim, "iq_trim_ma"), (held, "iq_corner_ma")):
             axis.plot(codes, scan[key], ".-", color=colour, linewidth=1, markersize=3)
             axis.plot(code, scan[key][code], "o", color=colour, fillstyle="none", markersize=6)
 

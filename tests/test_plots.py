@@ -183,8 +183,8 @@ def test_model_read(tmp_path):
     assert data["sweep_dbm"][-1] == 6.0
     assert data["sweep_dbc"][0] == -44.0
     assert data["transistor"]["im3_dbc"] == -38.1
-    assert data["iq_scan_trim_ma"][8] == pytest.approx(7.9)
-    assert data["iq_scan_corner_ma"][0] == pytest.approx(4.6)
+    assert data["iq_trim_ma"][8] == pytest.approx(7.9)
+    assert data["iq_corner_ma"][0] == pytest.approx(4.6)
 
 
 @pytest.mark.parametrize("lower, upper", [(-40.0, -38.1), (-38.1, -40.0)])
@@ -221,12 +221,12 @@ def replaced(path, value):
     (without(["sweep"]), "sweep is missing"),
     (without(["sweep", "im3_dbc"]), "sweep.im3_dbc: need a list"),
     (without(["transistor", "upper_dbc"]), "upper_dbc is missing"),
-    (without(["iq_scan_corner_ma"]), "iq_scan_corner_ma: need a list"),
+    (without(["iq_corner_ma"]), "iq_corner_ma: need a list"),
     (without(["trim_code"]), "trim_code must be"),
-    (replaced(["iq_scan_trim_ma"], [7.0] * 15), "15 values, need 16"),
-    (replaced(["iq_scan_corner_ma"], [7.0] * 15 + ["7.0"]), "need a list of numbers"),
-    (replaced(["iq_scan_corner_ma"], [7.0] * 15 + [float("nan")]), "non-finite"),
-    (replaced(["iq_scan_corner_ma"], [7.0] * 15 + [-1.0]), "not positive"),
+    (replaced(["iq_trim_ma"], [7.0] * 15), "15 values, need 16"),
+    (replaced(["iq_corner_ma"], [7.0] * 15 + ["7.0"]), "need a list of numbers"),
+    (replaced(["iq_corner_ma"], [7.0] * 15 + [float("nan")]), "non-finite"),
+    (replaced(["iq_corner_ma"], [7.0] * 15 + [-1.0]), "not positive"),
     (replaced(["trim_code"], 16), "trim_code must be"),
     (replaced(["trim_code"], True), "trim_code must be"),
     (replaced(["sweep", "output_dbm"], [0.0, 1.0, 1.0, 3.0, 4.0, 5.0, 6.0]), "must rise"),

@@ -14,6 +14,8 @@ The top cell `kealin` (spice/kealin.spice) is hand-written SPICE. It joins the f
 
 The bias loop drives the replica gate node loop_out directly, and the M1 gate is fed from it through 1.5 kohm, so the gate bias settles in about 30 ns after a drive step and looks like 1.4 to 1.9 kohm at the 10 MHz tone spacing (make envelope, runs/envelope.txt, extracted core). The cascode gates sit 0.5 V (vcas) and 0.35 V (vcas_pre) below the rail, fed with 500 and 300 uA. The pre-amplifier tank is tuned below the band on purpose, because a lower tank resistance in band halves the AM-PM that the gate capacitance causes. kealin_out and kealin_bias are drawn (layout/), each passes DRC, LVS and extraction on its own configuration, and the main benches simulate their extraction.
 
+A Python behavioural model (kealin/model.py) holds, per corner, the AM-AM and AM-PM polynomials of the whole amplifier at the trimmed code and its two neighbours, Iq against code and the output noise at 2140 MHz. The model bench fits it in every sign-off run from transistor runs at the same corner, compares its IM3 at 6 dBm with a settled transistor two-tone run, and gives ACLR for a 3.84 Mcps uplink signal, a record too long for the transistors. The production trim tool (kealin/trim.py) picks the code to burn from Iq read at vdd_out.
+
 ## Pins
 
 | Pin | Direction | Function |
@@ -29,38 +31,9 @@ The bias loop drives the replica gate node loop_out directly, and the M1 gate is
 
 ## Results
 
-The figures below come from the full `signoff run signoff/kealin.toml` of the clean-clone CI run of commit 88b631c on 2026-12-23 (build/signoff/kealin/spec/values.csv); the commits after it change documentation only. kealin_out and kealin_bias are simulated from their extracted layouts (Magic's capacitance extraction through signoff, fingers merged by `make extract`), and kealin_pre and kealin_interstage from their schematics, which are not drawn. signoff therefore labels each row "on the schematic". The run ends SIGNOFF OPEN: the three stress rows miss by 0.2 to 0.9 mV and model_agreement has no model yet, and all four stand in signoff/pending. Every bench trims at 27 C and 3.3 V and measures at the corner with the code held. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C), ff_cold (3.6 V, -40 C) and ff_hot (3.6 V, 85 C), with wcs passives at ss and bcs passives at ff. The stress rows print 3.6009 V (Vgs) and 3.6002 V (Vgd, Vds), which the table rounds to 3.60.
+doc/datasheet.md holds the specification table at the five corners, with every limit, value and margin, written by `make datasheet` from the full sign-off run of 2026-12-23 on the design of commit 06e8c3c, together with the plots, the trim procedure, the model's figures and what is not met. kealin_out and kealin_bias are simulated from their extracted layouts (Magic's capacitance extraction through signoff, fingers merged by `make extract`), and kealin_pre and kealin_interstage from their schematics, which are not drawn. signoff therefore labels each transistor row "on the schematic". The run ends SIGNOFF OPEN, because the three stress rows miss by 0.2 to 0.9 mV and stand in signoff/pending with their three recorded attempts. Every other binding row is met, model_agreement included.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Worst margin |
-|---|---|---|---|---|---|---|---|
-| function | at least 15 dB | 19.82 | 21.06 | 17.45 | 22.08 | 18.42 | +2.45 |
-| gain | at least 15 dB | 19.47 | 20.69 | 17.07 | 21.72 | 18.07 | +2.07 |
-| input_return_loss | at most -10 dB | -22.87 | -30.26 | -25.12 | -18.21 | -18.43 | +8.21 |
-| stability | at least 1 | 84.31 | 75.54 | 77.42 | 103.61 | 106.86 | +74.54 |
-| bias_loop_stability | at least 45 deg | 50.91 | 55.27 | 52.23 | 50.35 | 46.33 | +1.33 |
-| p1db | at least 12 dBm | 15.35 | 15.15 | 12.58 | 16.54 | 15.22 | +0.58 |
-| im3_0dbm | at most -33 dBc | -43.75 | -43.75 | -40.77 | -47.48 | -44.04 | +7.77 |
-| im3_3dbm | at most -33 dBc | -39.87 | -39.13 | -37.03 | -42.75 | -40.15 | +4.03 |
-| im3_6dbm | at most -33 dBc | -38.00 | -37.80 | -35.50 | -40.02 | -37.74 | +2.50 |
-| gate_capacitance | at most 25 % | 1.75 | 3.08 | 0.70 | 3.29 | 0.87 | +21.71 |
-| gate_capacitance_uncompensated (stretch) | reported, % | 9.92 | 10.72 | 9.12 | 10.56 | 9.10 |  |
-| stress_vgs | at most 3.6 V | 3.30 | 3.00 | 3.00 | 3.60 | 3.60 | -0.00 |
-| stress_vgd | at most 3.6 V | 3.30 | 3.00 | 3.00 | 3.60 | 3.60 | -0.00 |
-| stress_vds | at most 3.6 V | 3.30 | 3.00 | 3.00 | 3.60 | 3.60 | -0.00 |
-| drain_substrate (stretch) | reported, V | 4.79 | 4.52 | 4.14 | 5.38 | 5.03 |  |
-| dc_power | at most 180 mW | 113.47 | tt only | tt only | tt only | tt only | +66.53 |
-| drain_efficiency (stretch) | at least 10 % | 20.78 | 22.95 | 21.67 | 18.64 | 18.65 | +8.64 |
-| iq_trim | at most 10 % | 2.08 | 2.48 | 2.24 | 1.92 | 1.69 | +7.52 |
-| iq_untrimmed_corners (stretch) | reported, % | -2.08 | -2.48 | -2.24 | -1.92 | -1.69 |  |
-| output_noise (stretch) | at most -150 dBm/Hz | -152.49 | -152.44 | -153.86 | -151.41 | -152.90 | +1.41 |
-
-The mismatch run (20 fixed-seed samples at tt) gives an Iq error after trim of 0.02 to 2.51% (iq_trim_mismatch, at most 10%) and an untrimmed spread of -12.78 to +8.33%. The DAC steps lie between 0.96 and 1.02 LSB at the five corners and between 0.87 and 1.17 LSB over the samples, so the DAC stays monotonic. The LSB is 5.7% of the target.
-
-The extracted core has about 2 dB more gain than the schematic had (17.07 against 15.35 dB at ss_hot). Magic's finger-by-finger transistors carry less loss at the drain than the kit's single multi-finger device, and the same loss had hidden the output stage's instability (doc/failures.md, Layout). The gain also moved P1dB at ss_hot to 12.58 dBm, so that row is now met, and IM3 at 6 dBm to -35.50 dBc or better.
-
-The thinnest margins are the replica loop's phase margin (46.3 degrees at ff_hot, against 45), P1dB at ss_hot (0.58 dB) and IM3 at 6 dBm at ss_hot (2.50 dB). The stress rows are set by the enable and trim logic, which holds the full supply. At the ff corners, the RF that the extracted wiring couples into the logic nodes lifts them 0.2 to 0.9 mV above 3.6 V (signoff/pending). Among the RF devices, the largest stress at P1dB is M2's drain-to-substrate voltage, 5.38 V at ff_cold. The replica loop has a gain margin of 20.3 to 22.7 dB. On the code step from 8 to 9, Iq overshoots by 1.5 to 8.4% of the step. On the major carry from 7 to 8 it swings by 2.4 to 4.0 times the step while the four bit filters switch, and it settles within 145 ns. The code is static in use.
-
-A run of .ci/run on a clean clone of commit 88b631c, with an empty HOME (8 cores, eight benches at a time), took 17 min 19 s. Its bench wall times added up to 113.7 minutes: drive 2131 s, gatecap 2103 s and im3 2105 s over the five corners, and the rest 481 s, including the 20 mismatch samples. The longest single run took 494 s, against time-outs of 30 minutes. That is more than the 100 minutes budgeted (signoff/pending, bench_budget): the extracted core doubles the time points of a drive step, and the im3 bench integrates at reltol 1e-5. ngspice reached one operating point of the trim bench only through its transient fallback, after source stepping failed. Combining the floating metal of the extraction away (layout/merge_fingers.py) removed the others; each bench measures only after its own settling window.
+CI_PARAGRAPH
 
 The drawn cells were signed off with `signoff run signoff/kealin_out.toml` and `signoff run signoff/kealin_bias.toml` (SIGNOFF PASS, extracted layout):
 
@@ -78,7 +51,10 @@ Kealin needs the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice 45
 | Command | What it does |
 |---|---|
 | `make` | netlists the leaves, builds and extracts the layouts, and runs the main job, the function bench at the typical corner, printing its figures |
-| `make test` | netlists the leaves and runs the measurement tests (`python3 -m pytest -q tests`) |
+| `make test` | netlists the leaves, installs the plot packages and runs every test (`python3 -m pytest -q tests`) |
+| `make model-check` | fits the behavioural model at tt alone (`signoff sim ... model --corner tt`) and holds its IM3 at 6 dBm to -37.5 dBc, the own test of the planted fault m3_well_vcas |
+| `python3 -m kealin.trim --measure 8=6.91` | the production trim: the code to burn from Iq read at vdd_out at one or more codes (`--help` gives the file format) |
+| `make trim-population` | trims 10,000 parts drawn from the model's current law with the mismatch run's spread and prints the fractions within 10% and 5% |
 | `make layout` | builds build/layout/kealin_out.gds and kealin_bias.gds from the Magic scripts in layout/, each in its own emptied folder under build/layout/ |
 | `make extract` | extracts both drawn cells through `signoff extract` (one device per finger, in build/extracted/) and merges each transistor's fingers into one device and floating metal into series capacitance (layout/merge_fingers.py), into build/merged/, which signoff/kealin.toml simulates |
 | `make layout-png` | redraws doc/kealin_out_layout.png and doc/kealin_bias_layout.png from those GDS files |
@@ -91,7 +67,7 @@ Kealin needs the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice 45
 
 `signoff run signoff/kealin.toml` runs every bench at the five corners and the trim bench with 20 fixed-seed mismatch samples, then holds each figure to the specification's limits in signoff/kealin.limits.toml. That file is an exact copy of the locked limits and is never edited. Every row or part that is not met or not built yet stands in signoff/pending with its figure and reason, and the run then ends SIGNOFF OPEN. signoff/kealin_out.toml and signoff/kealin_bias.toml sign off the two drawn cells (DRC, LVS, extraction and one row on the cell alone). The main configuration simulates kealin_out and kealin_bias from their extracted layouts and kealin_pre and kealin_interstage from their schematics; signoff matches each merged netlist against its schematic. `.ci/run` builds and extracts the layouts, runs the three configurations whole and prints the pending list and the wall time of each bench. All simulations use trapezoidal integration at reltol 1e-4, and the im3 bench tightens reltol to 1e-5 for its products (doc/failures.md, Benches, has the comparison with gear and the finer settings).
 
-Two faults are planted. tests/faults/replica_one_finger.patch sizes and draws the replica with one finger instead of three, in schematic and layout alike, which the iq_trim row must catch. tests/faults/out_source_via.patch stops the output stage's source via stack one metal short of its port, which LVS must catch.
+Three faults are planted. tests/faults/replica_one_finger.patch sizes and draws the replica with one finger instead of three, in schematic and layout alike, which the iq_trim row must catch. tests/faults/out_source_via.patch stops the output stage's source via stack one metal short of its port, which LVS must catch. tests/faults/m3_well_vcas.patch ties M3's n-well to vcas instead of vpc, in schematic and layout alike, which `make model-check` must catch through the model's IM3.
 
 | Bench | Deck | What it does |
 |---|---|---|
@@ -103,6 +79,7 @@ Two faults are planted. tests/faults/replica_one_finger.patch sizes and draws th
 | gatecap | benches/gatecap.sp | the core with 0 V probes on the M1 and M3 gates, Ceff from the fundamental of the gate current at each drive |
 | im3 | benches/im3.sp | two tones at 1945 and 1955 MHz, each target output run twice with the drive corrected, 200 ns coherent records |
 | noise | benches/noise.sp | .noise at 2140 MHz on the schematic |
+| model | benches/model.py (command) | the behavioural model of kealin/model.py fitted at the corner: Iq scan at all codes, small-signal gain and .noise, two-tone fits at the trimmed code and its neighbours, a settled transistor two-tone run at 6 dBm, IM3 from 0 to 6 dBm, ACLR at 5 and 10 MHz, and model.json in its run folder |
 | out_dc | benches/out_dc.sp | drain current of the drawn output stage at its quiescent bias (kealin_out.toml) |
 | bias_dc | benches/bias_dc.sp | supply current of the drawn bias cell at code 8 (kealin_bias.toml) |
 
@@ -116,8 +93,8 @@ Every bench sources the reference through 1 Mohm and 2 pF, drives en and trim th
 | spice/kealin.spice | top cell |
 | layout/ | Magic scripts of the drawn cells, the finger merge and the picture script |
 | benches/ | ngspice decks, their post scripts and the crossing configuration |
-| kealin/ | measurement code |
+| kealin/ | measurement code, the behavioural model, the production trim tool and the part population |
 | tests/ | measurement tests, inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | runs/ | recorded figures of the runs made outside CI |
-| doc/ | design review table, design failures, the layout pictures and the datasheet plots (doc/plots.py, doc/plots/) |
+| doc/ | datasheet, design review table, design failures, the layout pictures and the datasheet's generators and plots (doc/plots.py, doc/rows.py, doc/plots/) |

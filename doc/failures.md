@@ -90,6 +90,7 @@ The locked limits added ss_hot (ss, 3.0 V, 85 C, wcs passives) and ff_cold (ff, 
 
   Gear's numerical damping read IM3 1.4 dB high and the tones 0.11 dB low. Fix, first part: every configuration now runs with method=trap reltol=1e-4, which lands within 0.2 dB of the finest runs and is the fastest. Under it the 0 dBm run at tt holds its products to 0.01 dB over five records from 100 to 600 ns.
   - Second part. The next full run failed at ff_cold instead: the corrected 3 dBm run's lower product, 46.5 dB under the tones, moved 0.307 dB between records (signoff run). Five successive records of a 700 ns copy read -46.52, -46.49, -46.64, -46.64 and -46.75 dBc at reltol 1e-4, and -47.10 to -47.12 dBc at 1e-5 (scratch copies of the bench's deck, 180 s and 310 s). Fix: the im3 deck sets reltol 1e-5 for itself; the other benches, whose figures sit on the tones, keep 1e-4.
+- **The benches outgrew their 100-minute time budget.** The budget was set so that the model bench would fit in CI's 30-minute aim on 8 cores and in 120 minutes on a 2-core machine. On the extracted core the bench wall times added up to 116.4 minutes (clean-clone CI of ea5a812). Merging each transistor's fingers, combining the floating metal away and trapezoidal integration took that to 107.3 minutes (clean-clone CI of ae01c5f), and the model bench then added 21.8 minutes, 261 s a corner, for 134.1 minutes in the full sign-off run of 06e8c3c (drive 2052 s, gatecap 2070 s, im3 2145 s, model 1306 s, the rest 475 s). The two requirements behind the budget are what CI now holds the project to: the wall time of the clean-clone CI run on 8 cores (README, Results), and on 2 cores an estimate, the benches' 134 minutes of single-core time shared by two cores plus the builds and the planted faults, which was not measured on a 2-core machine. The budget's own pending row was closed on that basis. Sharing one drive sweep between drive and gatecap would save about 35 minutes, but the locked rows name their figures by bench, so both benches must run.
 
 ## Layout
 
@@ -106,3 +107,10 @@ The locked limits added ss_hot (ss, 3.0 V, 85 C, wcs passives) and ff_cold (ff, 
 
 - **A two-tone run at ss_hot with fast passives did not settle in 100 ns** (schematic, earlier design). The lower IM3 product of the 3 dBm run moved 0.50 dB between its two records, against 0.3 dB allowed, while the tones held to 0.001 dB. The integration error of the two-tone runs (Benches, above) is the likely cause. On the extracted core, with trapezoidal integration and the im3 deck at reltol 1e-5, every crossing run settles (make crossings, runs/crossings.txt).
 - **P1dB at ss_hot with fast passives was 11.95 dBm, and IM3 at 6 dBm at ss_cold with fast passives -32.98 dBc** (schematic, earlier design). On the extracted core they read 13.11 dBm and -36.05 dBc or better (make crossings). Every crossing now meets every row but the three stress rows, which read up to 3.6006 V wherever vdd is 3.6 V, for the reason given under Five corners.
+
+## Model
+
+- **A single-tone amplitude ramp gave no usable AM-AM.** A sine at 1950 MHz ramped from zero to 0.9 dBm available over 100 ns and back (scratch deck on the extracted core, tt, 59 s a run) showed the gain up to 1.5 dB apart on the rising and falling sides at low drive, from the group delay of about 0.5 ns, and the phase 6 degrees apart at small signal after the peak, because the gate bias had moved and not recovered. Fitted on either side, the model's IM3 at 6 dBm read -53.7 or -39.0 dBc against the transistors' -38.0 dBc. Fix: the model is fitted on a settled two-tone record at the im3 bench's 10 MHz spacing, so the bias sits where the two-tone measurement finds it, with the input delayed by the group delay read between the tones.
+- **Settled single-tone steps were too few to fit.** The drive bench's ten settled steps at tt gave IM3 at 6 dBm between -39.9 and -53.1 dBc for orders 5 to 9 and fit ranges of 0.25 to 0.4 V, against -38.0 dBc. More steps would cost about 40 s each.
+- **The fit drive set the model's reach.** A fit run at 13.9 dBm total output read IM3 at 6 dBm 1 dB lower than one at 8.5 dBm (-40.3 against -39.4 dBc at tt, scratch), and a fixed source level left ss_hot short of the 9 dBm peak that the 6 dBm sweep needs. The uplink signal for ACLR peaks 5.3 dB above its mean, so 6 dBm mean needs about 11.5 dBm of peak envelope inside the fit. Fix: the bench sets the fit drive from the small-signal gain at each corner for 9 dBm total output (12 dBm peak), and a drive past the fit range is an error.
+- **The memoryless model misses the transistors' IM3 asymmetry.** The transistors' upper product at 6 dBm stands 1.5 to 2.6 dB above the lower one at every corner (im3 bench), while the model's products are equal, so model_agreement reads 0.96 to 1.82 dB against the 2 dB limit (model bench, five corners). An envelope-slope term, d|x|^2/dt times x and times |x|^2 x, fitted beside the polynomial on the same records, took the error at tt from 1.62 to 0.53 dB but at ff_cold only from 1.82 to 1.04 dB (scratch fit on the model bench's records). It was not adopted: the specification's model is an AM-AM and AM-PM model, and the gain at ff_cold was small.
