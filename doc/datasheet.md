@@ -152,7 +152,7 @@ The trim bench runs 20 fixed-seed mismatch samples at tt. The Iq error after tri
 |---|---|---|
 | replica_one_finger | the replica drawn and sized with one finger instead of three | row iq_trim |
 | out_source_via | the output stage's source via stack one metal short of its port | LVS of kealin_out |
-| m3_well_vcas | M3's n-well tied to vcas instead of vpc, in schematic and layout alike, so LVS matches | `make model-check`: the model's IM3 at 6 dBm at tt must stay at or below -37.5 dBc. The fault raises it from -39.62 to -36.04 dBc and M3's AM-PM at the 9 dBm peak from 2.23 to 3.44 degrees, while gate_capacitance still passes (4.83% at tt). |
+| m3_well_vcas | M3's n-well tied to vcas instead of vpc, in schematic and layout alike, so LVS matches | `make model-check`: the model's IM3 at 6 dBm at tt must stay at or below -37.5 dBc. In the faults check of the sign-off run the fault raises it from -39.62 to -36.04 dBc and the model's AM-PM at the 9 dBm peak from 2.23 to 3.44 degrees, while gate_capacitance still passes (4.83% at tt, gatecap bench on a patched clone). |
 
 ## Not met
 
