@@ -38,10 +38,12 @@ def run_deck(folder, name, template, settings, options=""):
     lines = [title,
              f'.include "{os.environ["SIGNOFF_HEADER"]}"',
              f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
-             body[:-len(".end")],
-             ".param " + " ".join(f"{key}={value}" for key, value in settings.items()),
-             options,
-             ".end"]
+             body[:-len(".end")]]
+    # An empty ".param" line is never written: ngspice reads past its end
+    # when it looks for a function definition, and then stops at random.
+    if settings:
+        lines.append(".param " + " ".join(f"{key}={value}" for key, value in settings.items()))
+    lines += [options, ".end"]
     (place / "run.sp").write_text("\n".join(lines) + "\n")
     with open(place / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT)
