@@ -33,7 +33,7 @@ A Python behavioural model (kealin/model.py) holds, per corner, the AM-AM and AM
 
 doc/datasheet.md holds the specification table at the five corners, with every limit, value and margin, written by `make datasheet` from the full sign-off run of 2026-12-23 on the design of commit 06e8c3c, together with the plots, the trim procedure, the model's figures and what is not met. kealin_out and kealin_bias are simulated from their extracted layouts (Magic's capacitance extraction through signoff, fingers merged by `make extract`), and kealin_pre and kealin_interstage from their schematics, which are not drawn. signoff therefore labels each transistor row "on the schematic". The run ends SIGNOFF OPEN, because the three stress rows miss by 0.2 to 0.9 mV and stand in signoff/pending with their three recorded attempts. Every other binding row is met, model_agreement included.
 
-CI_PARAGRAPH
+Two runs of .ci/run on clean clones of commit 728cb20, each with an empty HOME and no ../shared, passed on 2026-12-23 with the same verdicts: kealin SIGNOFF OPEN, with only the three stress rows of signoff/pending unmet and both planted faults of its configuration caught (m3_well_vcas through `make model-check`, which printed "model IM3 too high: -36.04 dBc at 6 dBm against -37.5 dBc at tt"), and kealin_out and kealin_bias SIGNOFF PASS. Neither run compared the locked limits, since there was no ../shared/lock; signoff/kealin.limits.toml was compared with the locked copy by hand (cmp) and is the same. On all 8 cores of the machine the run took 34 min 32 s, and its bench wall times added up to 9563 s (159.4 minutes): drive 2345 s, gatecap 2371 s, im3 2506 s and model 1768 s over the five corners, and the rest 573 s, including the 20 mismatch samples; the longest single run took 573 s (im3 at ff_cold), against time-outs of 30 minutes. Pinned to two cores of the same machine with taskset, which signoff follows by running two benches at a time, the run took 84 min 31 s against the 120 minutes allowed, with bench wall times adding up to 8380 s (drive 2157 s, gatecap 2125 s, im3 2168 s, model 1440 s, the rest 490 s). The two-core figure is a pinned run on the 8-core machine, not a run on a 2-core machine. `python3 -m doc.rows` on the spec folder of either run writes the same table as doc/datasheet.md holds. ngspice reached one operating point of the trim bench only through its transient fallback, after source stepping failed; the bench measures only after its own settling window.
 
 The drawn cells were signed off with `signoff run signoff/kealin_out.toml` and `signoff run signoff/kealin_bias.toml` (SIGNOFF PASS, extracted layout):
 
