@@ -39,8 +39,8 @@ def run_deck(folder, name, template, settings, options=""):
              f'.include "{os.environ["SIGNOFF_HEADER"]}"',
              f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
              body[:-len(".end")]]
-    # An empty ".param" line is never written: ngspice reads past its end
-    # when it looks for a function definition, and then stops at random.
+    # An empty ".param" line is never written: ngspice took one for an empty
+    # ".func" in some runs and stopped before any analysis.
     if settings:
         lines.append(".param " + " ".join(f"{key}={value}" for key, value in settings.items()))
     lines += [options, ".end"]

@@ -114,4 +114,4 @@ The locked limits added ss_hot (ss, 3.0 V, 85 C, wcs passives) and ff_cold (ff, 
 - **Settled single-tone steps were too few to fit.** The drive bench's ten settled steps at tt gave IM3 at 6 dBm between -39.9 and -53.1 dBc for orders 5 to 9 and fit ranges of 0.25 to 0.4 V, against -38.0 dBc. More steps would cost about 40 s each.
 - **The fit drive set the model's reach.** A fit run at 13.9 dBm total output read IM3 at 6 dBm 1 dB lower than one at 8.5 dBm (-40.3 against -39.4 dBc at tt, scratch), and a fixed source level left ss_hot short of the 9 dBm peak that the 6 dBm sweep needs. The uplink signal for ACLR peaks 5.3 dB above its mean, so 6 dBm mean needs about 11.5 dBm of peak envelope inside the fit. Fix: the bench sets the fit drive from the small-signal gain at each corner for 9 dBm total output (12 dBm peak), and a drive past the fit range is an error.
 - **The memoryless model misses the transistors' IM3 asymmetry.** The transistors' upper product at 6 dBm stands 1.5 to 2.6 dB above the lower one at every corner (im3 bench), while the model's products are equal, so model_agreement reads 0.96 to 1.82 dB against the 2 dB limit (model bench, five corners). An envelope-slope term, d|x|^2/dt times x and times |x|^2 x, fitted beside the polynomial on the same records, took the error at tt from 1.62 to 0.53 dB but at ff_cold only from 1.82 to 1.04 dB (scratch fit on the model bench's records). It was not adopted: the specification's model is an AM-AM and AM-PM model, and the gain at ff_cold was small.
-- **The model bench stopped at random in its first deck.** Two clean-clone CI runs of eb4c8da failed in the quiescent-current scan, once at ff_hot and once at ss_hot, with ngspice's "failed to parse .func in: .func" before any analysis, while the same bench ran at all five corners in the full sign-off run of 06e8c3c. Cause: the scan deck takes no settings, and the bench still wrote a `.param` line with nothing on it; under the kit's HSPICE compatibility mode ngspice can take a bare `.param` for a function definition, and whether it does depended on the run. Fix: the bench writes the `.param` line only when it has settings. The model bench then ran at ff_hot (signoff sim, 286 s, model_agreement 1.23 dB), and the clean-clone CI run quoted in the README ran the bench at all five corners.
+- **The model bench stopped at random in its first deck.** Two clean-clone CI runs of eb4c8da failed in the quiescent-current scan, once at ff_hot and once at ss_hot, with ngspice's "failed to parse .func in: .func" before any analysis, while the same bench ran at all five corners in the full sign-off run of 06e8c3c. Cause: the scan deck takes no settings, and the bench still wrote a `.param` line with nothing on it, the only such line in the deck and its includes. ngspice, with no compatibility mode selected (run log), took it for an empty function definition in some runs and not in others; why it varied from run to run was not found. Fix: the bench writes the `.param` line only when it has settings. The model bench then ran at ff_hot (signoff sim, 286 s, model_agreement 1.23 dB), and both clean-clone CI runs of 728cb20 quoted in the README ran the bench at all five corners.
