@@ -5,6 +5,7 @@ from typing import NamedTuple
 import numpy as np
 
 from kealin.compression import am_pm_at, p1db, step_gain
+from kealin.gatecap import ceff, spread_pct
 from kealin.settle import RECORD_GAP, paired_files, read_pair, settled_tones
 from kealin.waveform import MeasurementError
 
@@ -90,7 +91,7 @@ DEVICES = {
     "M0R": ("vbias_pre", "vbias_pre", GROUND),
     "MBP_OFF": ("vbias_pre", "bias_en_n_filtered", GROUND),
 }
-MEASURED = ("source", "output", "idd", "iddo", "vref")
+MEASURED = ("source", "output", "idd", "iddo", "vref", "m1_current", "comp_current")
 NODES = (*MEASURED,
          *sorted({node for terminals in DEVICES.values() for node in terminals} - {GROUND, *MEASURED}))
 
@@ -115,7 +116,7 @@ def step_files(folder, bench="drive"):
     return [steps[index] for index in sorted(steps)]
 
 
-def device_stress(node, devices=DEVICES):
+def device_peaks(node, devices=DEVICES):
     def voltage(device, name):
         if name == GROUND:
             return 0.0
@@ -128,18 +129,24 @@ def device_stress(node, devices=DEVICES):
 
     if not devices:
         raise MeasurementError("no device to read the stress from")
-    worst = {}
+    peaks = {}
     for device, terminals in devices.items():
         drain, gate, source = (voltage(device, name) for name in terminals)
-        stress = {
-            "vgs": np.max(np.abs(gate - source)),
-            "vgd": np.max(np.abs(gate - drain)),
-            "vds": np.max(np.abs(drain - source)),
-            "vdsub": np.max(drain),
+        peaks[device] = {
+            "vgs": float(np.max(np.abs(gate - source))),
+            "vgd": float(np.max(np.abs(gate - drain))),
+            "vds": float(np.max(np.abs(drain - source))),
+            "vdsub": float(np.max(drain)),
         }
+    return peaks
+
+
+def device_stress(node, devices=DEVICES):
+    worst = {}
+    for device, stress in device_peaks(node, devices).items():
         for name in STRESS:
             if name not in worst or stress[name] > worst[name].volts:
-                worst[name] = Peak(float(stress[name]), device)
+                worst[name] = Peak(stress[name], device)
     return worst
 
 
@@ -165,6 +172,13 @@ def measure(early_path, late_path):
     return step, late, device_stress(late), settling
 
 
+def gate_capacitance(node):
+    # the M1 and M3 gates together, and M1 alone
+    time, gate, m1_current = node["time"], node["gate"], node["m1_current"]
+    return (ceff(time, gate, m1_current + node["comp_current"], FREQUENCY),
+            ceff(time, gate, m1_current, FREQUENCY))
+
+
 def through_p1db(steps, compression):
     # every step up to the P1dB drive, and the first one past it
     upto = [step for step in steps if step[0].input_dbm <= compression.input_dbm]
@@ -185,6 +199,26 @@ def interpolate(points, x):
     return float(np.interp(x, xs, ys))
 
 
+class DriveStep(NamedTuple):
+    step: object
+    stress: tuple
+    pdc: float
+    output_stage: float
+    settling: float
+    ceff: float
+    ceff_nmos: float
+    peaks: dict
+
+
+def highest(peaks, name, count=5):
+    # the devices nearest the limit of one stress row, over the steps given
+    largest = {}
+    for stress in peaks:
+        for device, values in stress.items():
+            largest[device] = max(largest.get(device, 0.0), values[name])
+    return sorted(largest.items(), key=lambda item: -item[1])[:count]
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     supply = float(os.environ.get("SIGNOFF_VDD", "nan"))
@@ -195,34 +229,42 @@ def main():
     for early_path, late_path in step_files(folder):
         step, node, stress, settling = measure(early_path, late_path)
         pdc = supply * (np.mean(node["idd"]) + np.mean(node["iddo"])) + np.mean(node["vref"]) * REFERENCE_CURRENT
-        output_stage = supply * np.mean(node["iddo"])
+        total, nmos = gate_capacitance(node)
         run = f"{late_path.stem.removesuffix('_late')} at {step.input_dbm:.2f} dBm"
-        steps.append((step, (run, stress), pdc, output_stage, settling))
+        steps.append(DriveStep(step, (run, stress), pdc, supply * np.mean(node["iddo"]), settling, total, nmos,
+                               device_peaks(node)))
         print(f"# step {late_path.stem}: in {step.input_dbm:7.2f} dBm  out {step.output_dbm:7.2f} dBm  "
               f"gain {step.gain_db:6.2f} dB  phase {step.phase_deg:8.2f} deg  pdc {pdc * 1e3:7.2f} mW  "
-              f"settle {settling:.4f} dB")
+              f"ceff {total * 1e15:7.1f} fF  M1 alone {nmos * 1e15:7.1f} fF  settle {settling:.4f} dB")
 
     late_start = node["time"][0]
-    largest = max(settling for *_, settling in steps)
+    largest = max(drive.settling for drive in steps)
     print(f"# largest tone difference between the records at {(late_start - RECORD_GAP) * 1e9:.0f} "
           f"and {late_start * 1e9:.0f} ns: {largest:.4f} dB")
 
-    compression = p1db([(step.input_dbm, step.output_dbm) for step, *_ in steps])
-    stress = stress_maximum(stress for _, stress, *_ in through_p1db(steps, compression))
+    compression = p1db([(drive.step.input_dbm, drive.step.output_dbm) for drive in steps])
+    upto = through_p1db(steps, compression)
+    stress = stress_maximum(drive.stress for drive in upto)
 
     print(f"op1db_dbm = {compression.output_dbm:.3f}")
     print(f"ip1db_dbm = {compression.input_dbm:.3f}")
     for name in STRESS:
         print(f"# {name}_max_v set by {stress[name].device} in {stress[name].step}")
+        nearest = "  ".join(f"{device} {volts:.3f}" for device, volts in highest([drive.peaks for drive in upto], name))
+        print(f"# {name} highest: {nearest}")
         print(f"{name}_max_v = {stress[name].volts:.4f}")
     print(f"settle_tone_db = {largest:.4f}")
 
-    power = [(step.output_dbm, pdc * 1e3) for step, _, pdc, *_ in steps]
+    print(f"ceff_var_pct = {spread_pct([(drive.step.output_dbm, drive.ceff) for drive in upto]):.3f}")
+    print(f"ceff_var_nmos_pct = {spread_pct([(drive.step.output_dbm, drive.ceff_nmos) for drive in upto]):.3f}")
+    print(f"ceff_quiescent_ff = {upto[0].ceff * 1e15:.2f}")
+
+    power = [(drive.step.output_dbm, drive.pdc * 1e3) for drive in steps]
     print(f"pdc_6dbm_mw = {interpolate(power, 6.0):.3f}")
-    efficiency = [(step.output_dbm, 100 * 1e-3 * 10 ** (step.output_dbm / 10) / stage)
-                  for step, _, _, stage, _ in steps]
+    efficiency = [(drive.step.output_dbm, 100 * 1e-3 * 10 ** (drive.step.output_dbm / 10) / drive.output_stage)
+                  for drive in steps]
     print(f"eff_10dbm_pct = {interpolate(efficiency, 10.0):.3f}")
-    print(f"ampm_9dbm_deg = {am_pm_at([(step.output_dbm, step.phase_deg) for step, *_ in steps], 9.0):.3f}")
+    print(f"ampm_9dbm_deg = {am_pm_at([(drive.step.output_dbm, drive.step.phase_deg) for drive in steps], 9.0):.3f}")
 
 
 if __name__ == "__main__":

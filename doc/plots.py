@@ -13,8 +13,8 @@ from matplotlib.figure import Figure
 from matplotlib.lines import Line2D
 from PIL import Image
 
-from benches import gatecap_post, im3_post
-from benches.drive_post import FREQUENCY, PERIODS, step_files
+from benches import im3_post
+from benches.drive_post import FREQUENCY, PERIODS, gate_capacitance, step_files
 from kealin.compression import am_pm, p1db, step_gain
 from kealin.settle import paired_files, read_record
 from kealin.waveform import MeasurementError, increasing, read_table
@@ -129,9 +129,10 @@ def read_drive(folder):
 
 def read_gatecap(folder):
     rows = []
-    for early, late in step_files(folder, "gatecap"):
-        step, total, alone, *_ = gatecap_post.measure(early, late)
-        rows.append((step.output_dbm, total, alone))
+    for _, late in step_files(folder):
+        node = read_record(late, ("source", "output", "gate", "m1_current", "comp_current"), FREQUENCY, PERIODS)
+        step = step_gain(node["time"], node["source"], node["output"], FREQUENCY)
+        rows.append((step.output_dbm, *gate_capacitance(node)))
     rows.sort()
     output, total, alone = (np.array(column) for column in zip(*rows))
     for name, capacitance in (("M1 and M3", total), ("M1 alone", alone)):
@@ -225,7 +226,7 @@ def read_plot(name, run, corner):
     if name == "drive":
         return read_drive(run_folder(run, "drive", corner))
     if name == "gatecap":
-        return read_gatecap(run_folder(run, "gatecap", corner))
+        return read_gatecap(run_folder(run, "drive", corner))
     if name == "im3":
         model = read_model(run_folder(run, "model", corner))
         return {"bench": read_im3(run_folder(run, "im3", corner)), "model": model}

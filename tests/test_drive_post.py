@@ -6,9 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import gatecap_post
-from benches.drive_post import (DEVICES, GROUND, NODES, STRESS, Peak, device_stress, interpolate, measure, step_files,
-                                stress_maximum, through_p1db)
+from benches.drive_post import (DEVICES, GROUND, NODES, STRESS, Peak, device_stress, gate_capacitance, highest,
+                                interpolate, measure, step_files, stress_maximum, through_p1db)
 from kealin.compression import Compression, Step
 from kealin.waveform import MeasurementError, dbm
 
@@ -210,6 +209,49 @@ def test_interpolate_garbled(points):
         interpolate(points, 4.0)
 
 
+# GATE CAPACITANCE
+
+def gate_record(gate, nmos, comp, phase=0.3):
+    omega = 2 * math.pi * FREQUENCY
+    time = SETTLE + np.arange(COUNT) * STEP
+    slope = -gate * omega * np.sin(omega * time + phase)
+    return {"time": time, "gate": 0.8 + gate * np.cos(omega * time + phase),
+            "m1_current": nmos * slope, "comp_current": comp * slope}
+
+
+@pytest.mark.parametrize("nmos, comp", [(1.5e-12, 0.6e-12), (0.6e-12, 1.5e-12)])
+def test_gate_capacitance_each_device(nmos, comp):
+    total, alone = gate_capacitance(gate_record(0.3, nmos, comp))
+    assert total == pytest.approx(nmos + comp, rel=1e-4)
+    assert alone == pytest.approx(nmos, rel=1e-4)
+
+
+def test_gate_capacitance_reversed_probe_reads_negative():
+    total, alone = gate_capacitance(gate_record(0.3, -1.5e-12, -0.6e-12))
+    assert total == pytest.approx(-2.1e-12, rel=1e-4)
+    assert alone < 0
+
+
+def test_gate_capacitance_no_gate_swing():
+    with pytest.raises(MeasurementError, match="no gate voltage"):
+        gate_capacitance(gate_record(0.0, 1.5e-12, 0.6e-12))
+
+
+@pytest.mark.parametrize("missing", ["gate", "m1_current", "comp_current"])
+def test_gate_capacitance_missing_column(missing):
+    record = gate_record(0.3, 1.5e-12, 0.6e-12)
+    del record[missing]
+    with pytest.raises(KeyError):
+        gate_capacitance(record)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_highest_devices_over_steps(order):
+    steps = [{"MA": {"vds": 2.0}, "MB": {"vds": 3.1}, "MC": {"vds": 0.5}},
+             {"MA": {"vds": 3.2}, "MB": {"vds": 1.0}, "MC": {"vds": 0.4}}]
+    assert highest([steps[index] for index in order], "vds", 2) == [("MA", 3.2), ("MB", 3.1)]
+
+
 # STEP FILES
 
 def write_step(folder, write_wrdata, index, early_amplitude, late_amplitude, late_drain=3.0,
@@ -273,11 +315,11 @@ def test_step_files_in_drive_order(tmp_path, write_wrdata):
     assert all(early.name == late.name.replace("late", "early") for early, late in pairs)
 
 
-def test_step_files_gatecap(tmp_path, write_wrdata):
+def test_step_files_other_bench(tmp_path, write_wrdata):
     for index in range(3):
-        write_step(tmp_path, write_wrdata, index, 1.0, 1.0, bench="gatecap")
+        write_step(tmp_path, write_wrdata, index, 1.0, 1.0, bench="enable")
     write_step(tmp_path, write_wrdata, 0, 1.0, 1.0, bench="drive")
-    assert len(step_files(tmp_path, "gatecap")) == 3
+    assert len(step_files(tmp_path, "enable")) == 3
 
 
 @pytest.mark.parametrize("removed, message", [
@@ -313,7 +355,6 @@ def written_vectors(deck):
 
 def test_deck_writes_what_the_post_reads():
     assert sorted(written_vectors("drive.sp")) == sorted(NODES)
-    assert sorted(written_vectors("gatecap.sp")) == sorted(gatecap_post.NODES)
 
 
 RECORD_LET = re.compile(r"let (\w+) = -?(\w\([\w.]+\))\[\$first,\$last\]")
@@ -335,9 +376,9 @@ def test_deck_saves_exactly_what_it_records():
 # TABLE AGAINST THE NETLISTS
 
 LEAVES = {
-    "kealin_pre": ("xdut", "xcore", "xpre"),
-    "kealin_out": ("xdut", "xcore", "xout"),
-    "kealin_bias": ("xdut", "xcore", "xbias"),
+    "kealin_pre": ("xdut", "xpre"),
+    "kealin_out": ("xdut", "xout"),
+    "kealin_bias": ("xdut", "xbias"),
 }
 
 
@@ -400,7 +441,7 @@ def test_table_holds_every_hv_device_of_the_leaves():
     cells = circuits([*paths, ROOT / "spice" / "kealin.spice", BENCHES / "drive.sp"])
     netlist = {}
     for leaf, path in LEAVES.items():
-        assert cells[""][1]["xdut"][1] == "kealin"
+        assert cells[""][1]["xdut"][1] == "kealin_core"
         for instance, (nets, cell) in cells[leaf][1].items():
             if cell.startswith("sg13_hv_"):
                 assert instance[1:] not in netlist, f"{instance} in two leaves"
@@ -411,6 +452,12 @@ def test_table_holds_every_hv_device_of_the_leaves():
     recorded = {column: vector[2:-1] for column, vector in recorded_vectors("drive.sp").items()
                 if vector.startswith("v(")}
     recorded[GROUND] = "0"
+
+    # nets joined by a 0 V probe in the deck are one node
+    for words in spice_lines(BENCHES / "drive.sp"):
+        if words[0].startswith("vprobe") and words[3:] == ["0"]:
+            netlist = {device: tuple(words[1] if net == words[2] else net for net in nets)
+                       for device, nets in netlist.items()}
     table = {device.lower(): tuple(recorded[column] for column in terminals)
              for device, terminals in DEVICES.items()}
     assert len(table) == len(DEVICES)

@@ -125,7 +125,7 @@ def test_gatecap_each_device(tmp_path, write_wrdata, m1, m3):
             slope = amplitude * omega * np.cos(carrier)
             return {"source": 0.2 * np.cos(carrier), "output": 2 * np.cos(carrier),
                     "gate": amplitude * np.sin(carrier), "m1_current": m1 * slope, "comp_current": m3 * slope}
-        write_pair(tmp_path, write_wrdata, f"gatecap_step_{index}", columns)
+        write_pair(tmp_path, write_wrdata, f"drive_step_{index}", columns)
 
     data = plots.read_gatecap(tmp_path)
     assert data["alone_ff"] == pytest.approx([m1 * 1e15] * 3, rel=1e-4)
@@ -139,7 +139,7 @@ def test_gatecap_reversed_probe(tmp_path, write_wrdata):
             slope = 0.1 * omega * np.cos(omega * time)
             return {"source": 0.2 * np.cos(omega * time), "output": 2 * np.cos(omega * time),
                     "gate": 0.1 * np.sin(omega * time), "m1_current": -1.2e-12 * slope, "comp_current": 0 * slope}
-        write_pair(tmp_path, write_wrdata, f"gatecap_step_{index}", columns)
+        write_pair(tmp_path, write_wrdata, f"drive_step_{index}", columns)
     with pytest.raises(DatasheetError, match="not positive"):
         plots.read_gatecap(tmp_path)
 
