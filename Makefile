@@ -9,7 +9,7 @@ PYTHON ?= python3
 # the plot script's own packages, which a new machine lacks
 PLOT_PACKAGES := matplotlib pillow
 
-.PHONY: all netlists function test model-check trim-population crossings envelope k-sweep datasheet layout extract layout-png clean
+.PHONY: all netlists function test model-check trim-population crossings envelope pins k-sweep datasheet layout extract layout-png clean
 
 all: function
 
@@ -37,6 +37,7 @@ build/layout/%.gds: layout/%.tcl
 	@# Magic exits 0 even when the script stops on an error
 	@test -s build/layout/$*/$*.gds || { echo "Magic wrote no build/layout/$*/$*.gds"; exit 1; }
 	cp build/layout/$*/$*.gds $@
+	@if grep -q rhigh layout/$*.tcl; then $(PYTHON_EXE) layout/rhigh_nsd.py $@; fi
 
 # Magic's extraction through signoff, one transistor a finger, then the
 # fingers merged into one device per transistor for the main benches
@@ -102,6 +103,15 @@ envelope: netlists extract
 		-j $(CROSSING_JOBS) --out build/envelope > build/envelope.txt 2>&1
 	grep -v '^Not a sign-off' build/envelope.txt > runs/envelope.txt
 	cat runs/envelope.txt
+
+# Pin thresholds and input currents at the five corners, outside CI, kept in
+# runs/pins.txt for the datasheet's pin table
+pins: netlists extract
+	@mkdir -p runs
+	signoff sim $(CROSSING_CONFIG) pins --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 \
+		-j $(CROSSING_JOBS) --out build/pins > build/pins.txt 2>&1
+	grep -v '^Not a sign-off' build/pins.txt > runs/pins.txt
+	cat runs/pins.txt
 
 # Rollett K and mu with Ld and Cc moved by 15% each way, outside CI, kept in
 # runs/k_sweep.txt. The netlists are scratch copies under build/k_sweep.

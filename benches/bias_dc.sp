@@ -2,7 +2,7 @@ Kealin bias cell DC levels
 * The cell alone at trim code 8 with en high from the start, loop_out fed back
 * to loop_in and the gate loads of the two stages on vbias_out and vcas.
 
-xbias iref en trim3 trim2 trim1 trim0 vbias_out vbias_pre vcas vcas_pre vpc vdd 0 loop_out loop_in kealin_bias
+xbias iref en trim3 trim2 trim1 trim0 vbias_out vbias_pre vcas vcas_pre vpc vdd 0 loop_out loop_in pre_sink kealin_bias
 
 * SUPPLY AND PINS
 vvdd vdd 0 {vdd}

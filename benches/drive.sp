@@ -4,13 +4,16 @@ Kealin single-tone drive at 1950 MHz
 * post script compares to prove the step settled. The leaves are wired by the
 * core cell with a 0 V probe on each output gate, M1 and the M3 compensation
 * device, so the same records give the effective gate capacitance.
+* A last run lets en fall under -2 dBm available, at or past the P1dB drive
+* at every corner: records of 20 ns tile the 400 ns from the edge, and a pair
+* 100 ns apart at the end of 700 ns proves the off state settled.
 
 .include spice/kealin.spice
 .include benches/harness.inc
 
 .param emf=0.01
 
-xdut rfin rfout vdd vdd_out 0 iref en trim3 trim2 trim1 trim0 out_gate m1_gate comp replica replica kealin_core
+xdut rfin rfout vdd vdd_out 0 iref en trim3 trim2 trim1 trim0 out_gate m1_gate comp loop loop kealin_core
 vprobe_m1 out_gate m1_gate 0
 vprobe_comp out_gate comp 0
 vsrc src 0 dc 0 sin(0 {rf_on*emf} 1.95g)
@@ -22,30 +25,58 @@ rload rfout 0 50
 .control
 set settle_ns = 30
 set drive_dbm = ( -25 -12 -7 -5 -4 -3 -2 -1 0 1 )
-
-* run length and first sample of the early record, 10 ps a sample
-let stop_vector = ($settle_ns + 120) * 1e-9
-set stop = $&stop_vector
-let first_vector = $settle_ns * 100
-set early_first = $&first_vector
+set fall_dbm = -2
+set fall_ns = 130
+set off_ns = 700
 
 set wr_singlescale
 set wr_vecnames
 set numdgt = 12
+set step_count = $#drive_dbm
 set step_index = 0
-foreach level $drive_dbm
+foreach level $drive_dbm $fall_dbm
   let emf_vector = 2 * sqrt(2 * 50 * 1e-3 * 10^($level / 10))
   alterparam emf = $&emf_vector
+
+  * first sample of each early record, 10 ps a sample, and the run length
+  if $step_index < $step_count
+    let first_vector = $settle_ns * 100
+    set pair_firsts = ( $&first_vector )
+    let stop_vector = ($settle_ns + 120) * 1e-9
+  else
+    * ten pairs tile 400 ns from 10 ns before the edge, each early record
+    * followed by its late one 100 ns on
+    let first_vector = ($fall_ns - 10) * 100
+    set pair_firsts = ( $&first_vector )
+    let pair = 1
+    while pair < 10
+      let first_vector = ($fall_ns - 10 + 20 * (pair - 5 * floor(pair / 5)) + 200 * floor(pair / 5)) * 100
+      set pair_firsts = ( $pair_firsts $&first_vector )
+      let pair = pair + 1
+    end
+    let first_vector = ($fall_ns + $off_ns - 120) * 100
+    set pair_firsts = ( $pair_firsts $&first_vector )
+    let stop_vector = ($fall_ns + $off_ns) * 1e-9
+    let fall_vector = $fall_ns * 1e-9
+    alterparam tfall = $&fall_vector
+  end
+  set stop = $&stop_vector
   reset
   save v(src) v(rfout) i(vvdd) i(vvddo) v(iref) v(out_gate) i(vprobe_m1) i(vprobe_comp) v(xdut.pre_gate) v(xdut.pre_source) v(xdut.xpre.mid) v(xdut.pre_drain) v(xdut.vcas_pre) v(xdut.xout.mid) v(xdut.out_source) v(xdut.out_drain) v(xdut.vcas) v(xdut.xout.vcas_g) v(xdut.vpc)
-  save v(vdd) v(en) v(trim3) v(trim2) v(trim1) v(trim0) v(xdut.vbias_pre) v(replica)
-  save v(xdut.xbias.en_n) v(xdut.xbias.en_p) v(xdut.xbias.en_n_f) v(xdut.xbias.en_p_f) v(xdut.xbias.trim3_f) v(xdut.xbias.trim2_f) v(xdut.xbias.trim1_f) v(xdut.xbias.trim0_f) v(xdut.xbias.trim3_n) v(xdut.xbias.trim2_n) v(xdut.xbias.trim1_n) v(xdut.xbias.trim0_n) v(xdut.xbias.ref_mid) v(xdut.xbias.feed_low) v(xdut.xbias.feed_sw) v(xdut.xbias.cas_low) v(xdut.xbias.cas_sw) v(xdut.xbias.caspre_low) v(xdut.xbias.caspre_sw) v(xdut.xbias.pgate) v(xdut.xbias.dac_base) v(xdut.xbias.dac_b0) v(xdut.xbias.dac_b1) v(xdut.xbias.dac_b2) v(xdut.xbias.dac_b3) v(xdut.xbias.x) v(xdut.xbias.y) v(xdut.xbias.n) v(xdut.xbias.gv)
+  save v(vdd) v(xdut.vbias_pre) v(loop)
+  save v(xdut.xbias.en_n) v(xdut.xbias.ref_mid) v(xdut.xbias.feed_low) v(xdut.xbias.feed_sw) v(xdut.xbias.cas_low) v(xdut.xbias.cas_sw) v(xdut.xbias.caspre_low) v(xdut.xbias.caspre_sw) v(xdut.xbias.pgate) v(xdut.xbias.dac_base) v(xdut.xbias.dac_b0) v(xdut.xbias.dac_b1) v(xdut.xbias.dac_b2) v(xdut.xbias.dac_b3) v(xdut.xbias.x) v(xdut.xbias.y) v(xdut.xbias.n) v(xdut.xbias.gv) v(xdut.xbias.amp_mid) v(xdut.xbias.en_d) v(xdut.xbias.en_n_mid) v(xdut.xbias.en_pg) v(xdut.xbias.en_sw) v(xdut.xbias.fix_mid) v(xdut.xbias.foot) v(xdut.xbias.pg_mid) v(xdut.xbias.pre_mid_src) v(xdut.xbias.trim0_d) v(xdut.xbias.trim0_g) v(xdut.xbias.trim0_m) v(xdut.xbias.trim1_d) v(xdut.xbias.trim1_g) v(xdut.xbias.trim1_m) v(xdut.xbias.trim2_d) v(xdut.xbias.trim2_g) v(xdut.xbias.trim2_m) v(xdut.xbias.trim3_d) v(xdut.xbias.trim3_g) v(xdut.xbias.trim3_m) v(xdut.xbias.vpc_mid) v(xdut.xbias.trim0_s) v(xdut.xbias.trim1_s) v(xdut.xbias.trim2_s) v(xdut.xbias.trim3_s) v(xdut.pre_sink)
   tran 10p $stop 0 10p
   linearize
 
   * early and late records, 100 ns apart
   set full_plot = $curplot
-  set first = $early_first
+  set pair_index = 0
+  foreach first $pair_firsts
+  if $step_index < $step_count
+    set stem = drive_step_{$step_index}
+  else
+    set stem = enable_step_{$pair_index}
+  end
   foreach record early late
     setplot $full_plot
     let last_vector = $first + 1999
@@ -72,27 +103,11 @@ foreach level $drive_dbm
     let out_vcas_g = v(xdut.xout.vcas_g)[$first,$last]
     let vpc = v(xdut.vpc)[$first,$last]
     let vbias_pre = v(xdut.vbias_pre)[$first,$last]
-    let replica = v(replica)[$first,$last]
+    let replica = v(loop)[$first,$last]
 
     * pins and bias cell
     let supply = v(vdd)[$first,$last]
-    let enable = v(en)[$first,$last]
-    let trim_bit3 = v(trim3)[$first,$last]
-    let trim_bit2 = v(trim2)[$first,$last]
-    let trim_bit1 = v(trim1)[$first,$last]
-    let trim_bit0 = v(trim0)[$first,$last]
     let bias_en_n = v(xdut.xbias.en_n)[$first,$last]
-    let bias_en_p = v(xdut.xbias.en_p)[$first,$last]
-    let bias_en_n_filtered = v(xdut.xbias.en_n_f)[$first,$last]
-    let bias_en_p_filtered = v(xdut.xbias.en_p_f)[$first,$last]
-    let bias_trim3_filtered = v(xdut.xbias.trim3_f)[$first,$last]
-    let bias_trim2_filtered = v(xdut.xbias.trim2_f)[$first,$last]
-    let bias_trim1_filtered = v(xdut.xbias.trim1_f)[$first,$last]
-    let bias_trim0_filtered = v(xdut.xbias.trim0_f)[$first,$last]
-    let bias_trim3_n = v(xdut.xbias.trim3_n)[$first,$last]
-    let bias_trim2_n = v(xdut.xbias.trim2_n)[$first,$last]
-    let bias_trim1_n = v(xdut.xbias.trim1_n)[$first,$last]
-    let bias_trim0_n = v(xdut.xbias.trim0_n)[$first,$last]
     let bias_ref_mid = v(xdut.xbias.ref_mid)[$first,$last]
     let bias_feed_low = v(xdut.xbias.feed_low)[$first,$last]
     let bias_feed_sw = v(xdut.xbias.feed_sw)[$first,$last]
@@ -110,19 +125,49 @@ foreach level $drive_dbm
     let bias_y = v(xdut.xbias.y)[$first,$last]
     let bias_n = v(xdut.xbias.n)[$first,$last]
     let bias_gv = v(xdut.xbias.gv)[$first,$last]
+    let bias_amp_mid = v(xdut.xbias.amp_mid)[$first,$last]
+    let bias_en_d = v(xdut.xbias.en_d)[$first,$last]
+    let bias_en_n_mid = v(xdut.xbias.en_n_mid)[$first,$last]
+    let bias_en_pg = v(xdut.xbias.en_pg)[$first,$last]
+    let bias_en_sw = v(xdut.xbias.en_sw)[$first,$last]
+    let bias_fix_mid = v(xdut.xbias.fix_mid)[$first,$last]
+    let bias_foot = v(xdut.xbias.foot)[$first,$last]
+    let bias_pg_mid = v(xdut.xbias.pg_mid)[$first,$last]
+    let bias_pre_mid_src = v(xdut.xbias.pre_mid_src)[$first,$last]
+    let bias_trim0_d = v(xdut.xbias.trim0_d)[$first,$last]
+    let bias_trim0_g = v(xdut.xbias.trim0_g)[$first,$last]
+    let bias_trim0_m = v(xdut.xbias.trim0_m)[$first,$last]
+    let bias_trim1_d = v(xdut.xbias.trim1_d)[$first,$last]
+    let bias_trim1_g = v(xdut.xbias.trim1_g)[$first,$last]
+    let bias_trim1_m = v(xdut.xbias.trim1_m)[$first,$last]
+    let bias_trim2_d = v(xdut.xbias.trim2_d)[$first,$last]
+    let bias_trim2_g = v(xdut.xbias.trim2_g)[$first,$last]
+    let bias_trim2_m = v(xdut.xbias.trim2_m)[$first,$last]
+    let bias_trim3_d = v(xdut.xbias.trim3_d)[$first,$last]
+    let bias_trim3_g = v(xdut.xbias.trim3_g)[$first,$last]
+    let bias_trim3_m = v(xdut.xbias.trim3_m)[$first,$last]
+    let bias_vpc_mid = v(xdut.xbias.vpc_mid)[$first,$last]
+    let bias_trim0_s = v(xdut.xbias.trim0_s)[$first,$last]
+    let bias_trim1_s = v(xdut.xbias.trim1_s)[$first,$last]
+    let bias_trim2_s = v(xdut.xbias.trim2_s)[$first,$last]
+    let bias_trim3_s = v(xdut.xbias.trim3_s)[$first,$last]
+    let pre_sink = v(xdut.pre_sink)[$first,$last]
     let record_time = time[$first,$last]
 
     setplot new
     let time = {$full_plot}.record_time
     setscale time
-    foreach name source output idd iddo vref gate m1_current comp_current pre_gate pre_source pre_mid pre_drain vcas_pre out_mid out_source out_drain vcas out_vcas_g vpc vbias_pre replica supply enable trim_bit3 trim_bit2 trim_bit1 trim_bit0 bias_en_n bias_en_p bias_en_n_filtered bias_en_p_filtered bias_trim3_filtered bias_trim2_filtered bias_trim1_filtered bias_trim0_filtered bias_trim3_n bias_trim2_n bias_trim1_n bias_trim0_n bias_ref_mid bias_feed_low bias_feed_sw bias_cas_low bias_cas_sw bias_caspre_low bias_caspre_sw bias_pgate bias_dac_base bias_dac_b0 bias_dac_b1 bias_dac_b2 bias_dac_b3 bias_x bias_y bias_n bias_gv
+    foreach name source output idd iddo vref gate m1_current comp_current pre_gate pre_source pre_mid pre_drain vcas_pre out_mid out_source out_drain vcas out_vcas_g vpc vbias_pre replica supply bias_en_n bias_ref_mid bias_feed_low bias_feed_sw bias_cas_low bias_cas_sw bias_caspre_low bias_caspre_sw bias_pgate bias_dac_base bias_dac_b0 bias_dac_b1 bias_dac_b2 bias_dac_b3 bias_x bias_y bias_n bias_gv bias_amp_mid bias_en_d bias_en_n_mid bias_en_pg bias_en_sw bias_fix_mid bias_foot bias_pg_mid bias_pre_mid_src bias_trim0_d bias_trim0_g bias_trim0_m bias_trim1_d bias_trim1_g bias_trim1_m bias_trim2_d bias_trim2_g bias_trim2_m bias_trim3_d bias_trim3_g bias_trim3_m bias_vpc_mid bias_trim0_s bias_trim1_s bias_trim2_s bias_trim3_s pre_sink
       let $name = {$full_plot}.$name
     end
-    wrdata drive_step_{$step_index}_{$record}.txt source output idd iddo vref gate m1_current comp_current pre_gate pre_source pre_mid pre_drain vcas_pre out_mid out_source out_drain vcas out_vcas_g vpc vbias_pre replica supply enable trim_bit3 trim_bit2 trim_bit1 trim_bit0 bias_en_n bias_en_p bias_en_n_filtered bias_en_p_filtered bias_trim3_filtered bias_trim2_filtered bias_trim1_filtered bias_trim0_filtered bias_trim3_n bias_trim2_n bias_trim1_n bias_trim0_n bias_ref_mid bias_feed_low bias_feed_sw bias_cas_low bias_cas_sw bias_caspre_low bias_caspre_sw bias_pgate bias_dac_base bias_dac_b0 bias_dac_b1 bias_dac_b2 bias_dac_b3 bias_x bias_y bias_n bias_gv
+    wrdata {$stem}_{$record}.txt source output idd iddo vref gate m1_current comp_current pre_gate pre_source pre_mid pre_drain vcas_pre out_mid out_source out_drain vcas out_vcas_g vpc vbias_pre replica supply bias_en_n bias_ref_mid bias_feed_low bias_feed_sw bias_cas_low bias_cas_sw bias_caspre_low bias_caspre_sw bias_pgate bias_dac_base bias_dac_b0 bias_dac_b1 bias_dac_b2 bias_dac_b3 bias_x bias_y bias_n bias_gv bias_amp_mid bias_en_d bias_en_n_mid bias_en_pg bias_en_sw bias_fix_mid bias_foot bias_pg_mid bias_pre_mid_src bias_trim0_d bias_trim0_g bias_trim0_m bias_trim1_d bias_trim1_g bias_trim1_m bias_trim2_d bias_trim2_g bias_trim2_m bias_trim3_d bias_trim3_g bias_trim3_m bias_vpc_mid bias_trim0_s bias_trim1_s bias_trim2_s bias_trim3_s pre_sink
     let first_vector = $first + 10000
     set first = $&first_vector
   end
-  echo drive step $step_index at $level dBm written
+  let next_pair = $pair_index + 1
+  set pair_index = $&next_pair
+  end
+  echo drive run $step_index at $level dBm written
   let next_index = $step_index + 1
   set step_index = $&next_index
 end

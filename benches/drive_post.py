@@ -13,6 +13,8 @@ FREQUENCY = 1.95e9
 PERIODS = 39
 REFERENCE_CURRENT = 100e-6
 STRESS = ("vgs", "vgd", "vds", "vdsub")
+TERMINAL = ("vgs", "vgd", "vds")
+OFF_TOLERANCE_V = 0.02  # largest change of any device's peak between the two off records
 GROUND = "ground"  # vss and the substrate, read as 0 V and never recorded
 
 # TERMINALS
@@ -29,67 +31,78 @@ DEVICES = {
     "M2": ("out_drain", "out_vcas_g", "out_mid"),  # gate behind RG2
     "M3": ("vpc", "gate", "vpc"),
 
-    # enable and trim inverters
-    "MN_EN1": ("bias_en_n", "enable", GROUND),
-    "MP_EN1": ("bias_en_n", "enable", "supply"),
-    "MN_EN2": ("bias_en_p", "bias_en_n", GROUND),
-    "MP_EN2": ("bias_en_p", "bias_en_n", "supply"),
-    "MN_TRIM3": ("bias_trim3_n", "trim_bit3", GROUND),
-    "MP_TRIM3": ("bias_trim3_n", "trim_bit3", "supply"),
-    "MN_TRIM2": ("bias_trim2_n", "trim_bit2", GROUND),
-    "MP_TRIM2": ("bias_trim2_n", "trim_bit2", "supply"),
-    "MN_TRIM1": ("bias_trim1_n", "trim_bit1", GROUND),
-    "MP_TRIM1": ("bias_trim1_n", "trim_bit1", "supply"),
-    "MN_TRIM0": ("bias_trim0_n", "trim_bit0", GROUND),
-    "MP_TRIM0": ("bias_trim0_n", "trim_bit0", "supply"),
+    # trim pin pass devices on iref
+    **{f"MTP{bit}": (f"bias_trim{bit}_s", "vref", f"bias_trim{bit}_d") for bit in range(4)},
+
+    # switch gate pull-downs on the shared foot
+    "MFOOT": ("bias_foot", "bias_en_d", GROUND),
+    "MPC_BASE": ("bias_en_sw", "vref", "bias_foot"),
+    **{f"MPC{bit}": (f"bias_trim{bit}_g", "vref", f"bias_trim{bit}_m") for bit in range(4)},
+    **{f"MPD{bit}": (f"bias_trim{bit}_m", f"bias_trim{bit}_d", "bias_foot") for bit in range(4)},
+
+    # off levels from the reference
+    "MNCS": ("bias_en_n_mid", "bias_ref_mid", "supply"),
+    "MNCAS": ("bias_en_n", "bias_ref_mid", "bias_en_n_mid"),
+    "MNDIODE": ("bias_en_n", "bias_en_n", GROUND),
+    "MNPD": ("bias_en_n", "bias_en_d", GROUND),
+    "MPGDIODE": ("bias_en_pg", "bias_en_pg", "supply"),
+    "MPGC": ("bias_en_pg", "vref", "bias_pg_mid"),
+    "MPGX": ("bias_pg_mid", "bias_en_n", GROUND),
+    "MPRE_SINK": ("pre_sink", "bias_en_n", GROUND),
+    "MN_OFF": ("bias_n", "bias_en_n", GROUND),
+    "MVPC_OFF": ("vpc", "bias_en_n", GROUND),
 
     # reference mirror and its cascoded legs
     "MREF_CAS": ("vref", "vref", "bias_ref_mid"),
     "MREF": ("bias_ref_mid", "bias_ref_mid", GROUND),
-    "MFEED": ("bias_feed_low", "bias_ref_mid", GROUND),
-    "MFEED_CAS": ("bias_feed_sw", "vref", "bias_feed_low"),
-    "MFEED_EN": ("bias_pgate", "bias_en_p_filtered", "bias_feed_sw"),
+    "MFEED": ("bias_feed_low", "bias_ref_mid", "bias_feed_sw"),
+    "MFEED_CAS": ("bias_pgate", "vref", "bias_feed_low"),
+    "MFEED_EN": ("bias_feed_sw", "bias_en_d", GROUND),
     "MCAS": ("bias_cas_low", "bias_ref_mid", "bias_cas_sw"),
     "MCAS_CAS": ("vcas", "vref", "bias_cas_low"),
-    "MCAS_EN": ("bias_cas_sw", "bias_en_p_filtered", GROUND),
+    "MCAS_EN": ("bias_cas_sw", "bias_en_d", GROUND),
     "MCASPRE": ("bias_caspre_low", "bias_ref_mid", "bias_caspre_sw"),
     "MCASPRE_CAS": ("vcas_pre", "vref", "bias_caspre_low"),
-    "MCASPRE_EN": ("bias_caspre_sw", "bias_en_p_filtered", GROUND),
+    "MCASPRE_EN": ("bias_caspre_sw", "bias_en_d", GROUND),
 
     # PMOS diode and current DAC
     "MPDIODE": ("bias_pgate", "bias_pgate", "supply"),
-    "MPGATE_OFF": ("bias_pgate", "bias_en_p_filtered", "supply"),
+    "MPGATE_OFF": ("bias_pgate", "bias_en_pg", "supply"),
     "MDAC_BASE": ("bias_dac_base", "bias_pgate", "supply"),
-    "MSW_BASE": ("bias_x", "bias_en_n_filtered", "bias_dac_base"),
+    "MSW_BASE": ("bias_x", "bias_en_sw", "bias_dac_base"),
     "MDAC_B0": ("bias_dac_b0", "bias_pgate", "supply"),
-    "MSW_B0": ("bias_x", "bias_trim0_filtered", "bias_dac_b0"),
+    "MSW_B0": ("bias_x", "bias_trim0_g", "bias_dac_b0"),
     "MDAC_B1": ("bias_dac_b1", "bias_pgate", "supply"),
-    "MSW_B1": ("bias_x", "bias_trim1_filtered", "bias_dac_b1"),
+    "MSW_B1": ("bias_x", "bias_trim1_g", "bias_dac_b1"),
     "MDAC_B2": ("bias_dac_b2", "bias_pgate", "supply"),
-    "MSW_B2": ("bias_x", "bias_trim2_filtered", "bias_dac_b2"),
+    "MSW_B2": ("bias_x", "bias_trim2_g", "bias_dac_b2"),
     "MDAC_B3": ("bias_dac_b3", "bias_pgate", "supply"),
-    "MSW_B3": ("bias_x", "bias_trim3_filtered", "bias_dac_b3"),
+    "MSW_B3": ("bias_x", "bias_trim3_g", "bias_dac_b3"),
 
     # replica and loop amplifier
     "M1R": ("bias_y", "replica", GROUND),
     "M2R": ("bias_x", "vcas", "bias_y"),
-    "MAMP": ("bias_n", "bias_x", "supply"),
-    "MX_OFF": ("bias_x", "bias_en_p_filtered", "supply"),
+    "MAMP": ("bias_amp_mid", "bias_x", "supply"),
+    "MAMP_CAS": ("bias_n", "bias_ref_mid", "bias_amp_mid"),
+    "MX_OFF": ("bias_x", "bias_en_pg", "supply"),
     "MLOAD": ("bias_n", "bias_n", GROUND),
     "MSINK": ("replica", "bias_n", GROUND),
-    "MFIX": ("replica", "bias_pgate", "supply"),
+    "MFIX": ("bias_fix_mid", "bias_pgate", "supply"),
+    "MFIX_CAS": ("replica", "bias_ref_mid", "bias_fix_mid"),
     "MGATE": ("replica", "replica", GROUND),
-    "MG_OFF": ("replica", "bias_en_n_filtered", GROUND),
+    "MG_OFF": ("replica", "bias_en_n", GROUND),
 
     # vpc follower
-    "MVPC_SRC": ("vpc", "bias_pgate", "supply"),
+    "MVPC_SRC": ("bias_vpc_mid", "bias_pgate", "supply"),
+    "MVPC_SRC_CAS": ("vpc", "bias_ref_mid", "bias_vpc_mid"),
     "MVPC": (GROUND, "bias_gv", "vpc"),
     "MVPC_SINK": ("bias_gv", "bias_ref_mid", GROUND),
 
     # pre-amplifier gate diode
-    "MPRE_SRC": ("vbias_pre", "bias_pgate", "supply"),
+    "MPRE_SRC": ("bias_pre_mid_src", "bias_pgate", "supply"),
+    "MPRE_SRC_CAS": ("vbias_pre", "bias_ref_mid", "bias_pre_mid_src"),
     "M0R": ("vbias_pre", "vbias_pre", GROUND),
-    "MBP_OFF": ("vbias_pre", "bias_en_n_filtered", GROUND),
+    "MBP_OFF": ("vbias_pre", "bias_en_n", GROUND),
 }
 MEASURED = ("source", "output", "idd", "iddo", "vref", "m1_current", "comp_current")
 NODES = (*MEASURED,
@@ -199,6 +212,37 @@ def interpolate(points, x):
     return float(np.interp(x, xs, ys))
 
 
+def terminal_peak(peaks):
+    # the largest |Vgs|, |Vgd| or |Vds| of any device in one record
+    device, values = max(peaks.items(), key=lambda item: max(item[1][name] for name in TERMINAL))
+    name = max(TERMINAL, key=lambda name: values[name])
+    return Peak(values[name], f"{device} {name}")
+
+
+def fall_drive(input_dbm, p1db_input_dbm):
+    # the en-fall run must hold the drive at or past P1dB
+    if not input_dbm >= p1db_input_dbm - 0.05:
+        raise MeasurementError(f"en falls under {input_dbm:.2f} dBm available, below the P1dB drive of "
+                               f"{p1db_input_dbm:.2f} dBm")
+    return input_dbm
+
+
+def enable_fall(pairs):
+    # pairs of (early, late) device peaks in time order; the last pair is the
+    # settled off state, 100 ns apart
+    if len(pairs) < 2:
+        raise MeasurementError(f"{len(pairs)} en-fall record pairs, need the edge and the off state")
+    edge = max((terminal_peak(peaks) for pair in pairs for peaks in pair), key=lambda peak: peak.volts)
+    early, late = pairs[-1]
+    if set(early) != set(late):
+        raise MeasurementError("the two off records hold different devices")
+    change = max(abs(late[device][name] - early[device][name]) for device in late for name in TERMINAL)
+    if change > OFF_TOLERANCE_V:
+        raise MeasurementError(f"off state not settled: a device peak moved {change:.3f} V between its records, "
+                               f"more than {OFF_TOLERANCE_V} V")
+    return edge, terminal_peak(late), change
+
+
 class DriveStep(NamedTuple):
     step: object
     stress: tuple
@@ -265,6 +309,28 @@ def main():
                   for drive in steps]
     print(f"eff_10dbm_pct = {interpolate(efficiency, 10.0):.3f}")
     print(f"ampm_9dbm_deg = {am_pm_at([(drive.step.output_dbm, drive.step.phase_deg) for drive in steps], 9.0):.3f}")
+
+    # A failed en-fall reading leaves its two rows without a value, which
+    # fails them, while the drive rows above keep theirs.
+    try:
+        report_enable_fall(folder, compression)
+    except MeasurementError as error:
+        print(f"# en falling under drive not measured: {error}")
+
+
+def report_enable_fall(folder, compression):
+    pairs = []
+    for early_path, late_path in step_files(folder, "enable"):
+        early, late = read_pair(early_path, late_path, NODES, FREQUENCY, PERIODS)
+        pairs.append((device_peaks(early), device_peaks(late)))
+        if len(pairs) == 1:
+            level = fall_drive(step_gain(early["time"], early["source"], early["output"], FREQUENCY).input_dbm,
+                               compression.input_dbm)
+    edge, off, change = enable_fall(pairs)
+    print(f"# en falling under {level:.2f} dBm: edge set by {edge.device}, off state by {off.device}, "
+          f"off records {change * 1e3:.1f} mV apart at most")
+    print(f"enable_edge_max_v = {edge.volts:.4f}")
+    print(f"enable_off_max_v = {off.volts:.4f}")
 
 
 if __name__ == "__main__":

@@ -19,14 +19,18 @@ rload rfout 0 50
 .control
 alterparam cold_start = 1
 reset
-save i(vvdd) i(vvddo) v(src) v(rfout)
+save i(vvdd) i(vvddo) i(ven) i(vt3) i(vt2) i(vt1) i(vt0) v(src) v(rfout)
 tran 10p 0.6u 0 10p
 
-* en low, the reference aside
+* en low with the code on the trim pins, the reference aside
 meas tran idd_off_average avg i(vvdd) from=60n to=95n
 meas tran iddo_off_average avg i(vvddo) from=60n to=95n
-let idd_off_vector = -1e6 * (idd_off_average + iddo_off_average)
+let pins_vector = i(ven) + i(vt3) + i(vt2) + i(vt1) + i(vt0)
+meas tran pins_off_average avg pins_vector from=60n to=95n
+let idd_off_vector = -1e6 * (idd_off_average + iddo_off_average + pins_off_average)
+let pins_off_vector = -1e6 * pins_off_average
 echo idd_off_ua = $&idd_off_vector
+echo pins_off_ua = $&pins_off_vector
 
 * record window for the post script
 linearize v(src) v(rfout)

@@ -2,7 +2,7 @@
 
 .param vsup={vdd}
 .param b3=1 b2=0 b1=0 b0=0
-.param cold_start=0 ten=100n
+.param cold_start=0 ten=100n tfall=1 ten_edge=1n trim_edge=1n
 * rf_on = 0 silences the RF sources of a deck during the trim search
 .param rf_on=1
 .option noinit
@@ -22,11 +22,13 @@ cref iref 0 2p
 * PINS
 * With cold_start = 1 the pins start low: trim settles at 10 ns, en rises at ten.
 * With cold_start = 0 they hold their levels from the operating point on.
-ven en_drive 0 pwl(0 {(1-cold_start)*vsup} {ten} {(1-cold_start)*vsup} {ten+1n} {vsup})
-vt3 t3_drive 0 pwl(0 {(1-cold_start)*b3*vsup} 10n {(1-cold_start)*b3*vsup} 11n {b3*vsup})
-vt2 t2_drive 0 pwl(0 {(1-cold_start)*b2*vsup} 10n {(1-cold_start)*b2*vsup} 11n {b2*vsup})
-vt1 t1_drive 0 pwl(0 {(1-cold_start)*b1*vsup} 10n {(1-cold_start)*b1*vsup} 11n {b1*vsup})
-vt0 t0_drive 0 pwl(0 {(1-cold_start)*b0*vsup} 10n {(1-cold_start)*b0*vsup} 11n {b0*vsup})
+* en falls at tfall, which must lie after ten. ten_edge and trim_edge set the
+* rising edges.
+ven en_drive 0 pwl(0 {(1-cold_start)*vsup} {ten} {(1-cold_start)*vsup} {ten+ten_edge} {vsup} {tfall} {vsup} {tfall+1n} 0)
+vt3 t3_drive 0 pwl(0 {(1-cold_start)*b3*vsup} 10n {(1-cold_start)*b3*vsup} {10n+trim_edge} {b3*vsup})
+vt2 t2_drive 0 pwl(0 {(1-cold_start)*b2*vsup} 10n {(1-cold_start)*b2*vsup} {10n+trim_edge} {b2*vsup})
+vt1 t1_drive 0 pwl(0 {(1-cold_start)*b1*vsup} 10n {(1-cold_start)*b1*vsup} {10n+trim_edge} {b1*vsup})
+vt0 t0_drive 0 pwl(0 {(1-cold_start)*b0*vsup} 10n {(1-cold_start)*b0*vsup} {10n+trim_edge} {b0*vsup})
 ren en_drive en 1k
 rt3 t3_drive trim3 1k
 rt2 t2_drive trim2 1k

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was broken by reviewers who had only the specification and the plan. The first review found R1 to R10. A later change moved the output stage onto a supply pin of its own (vdd_out) and made every bench trim at 27 C and 3.3 V before measuring at the corner. That change was reviewed again in the same way and gave C1 to C4. S1 and S2 came from a second reading of the plan. V1 to V12 came from measurements on the first build at the two new corners and with settled records. The rebuilt bias cell and operating point were then reviewed by a fresh reviewer with only the specification and the changed plan, which gave D1 to D4. E1 to E3 came from the extracted core, and M1 from the model bench. Every case below held for the plan it was found in. The last column names the bench row or run that covers it, and says where that run has not been made yet.
+The plan was broken by reviewers who had only the specification and the plan. The first review found R1 to R10. A later change moved the output stage onto a supply pin of its own (vdd_out) and made every bench trim at 27 C and 3.3 V before measuring at the corner. That change was reviewed again in the same way and gave C1 to C4. S1 and S2 came from a second reading of the plan. V1 to V12 came from measurements on the first build at the two new corners and with settled records. The rebuilt bias cell and operating point were then reviewed by a fresh reviewer with only the specification and the changed plan, which gave D1 to D4. E1 to E3 came from the extracted core, and M1 from the model bench. W1 to W9 came from a review of the landed design (netlists, layouts, benches and run folders of a clean-clone sign-off run), and P1 to P5 from a fresh reviewer's reading of the plan changed to answer them. The pin and enable logic built for W1 was then reviewed by one more fresh reviewer, who had only the specification, the plan and a note of the change and worked by hand calculation, which gave L1 to L8. Every case below held for the plan it was found in. The last column names the bench row or run that covers it, and says where that run has not been made yet.
 
 .. list-table::
    :header-rows: 1
@@ -197,3 +197,98 @@ The plan was broken by reviewers who had only the specification and the plan. Th
      - Erodes model_agreement
      - None in the model. It is compared with the worse product, as the im3 rows are, and reads 0.96 to 1.82 dB against 2 dB. An envelope-slope term was tried and not adopted (doc/failures.md, Model).
      - model row model_agreement at the five corners.
+   * - W1
+     - ff_cold and ff_hot at P1dB drive, and every crossing at 3.6 V. Every inverter of the enable and trim logic and every switch gated from en_p_f held exactly vdd, so any ripple read above 3.6 V (3.6009 V).
+     - Blocks stress_vgs, stress_vgd and stress_vds
+     - The pins stay CMOS levels. en enters through a 1:3 rhigh divider and each trim pin through a series rhigh and an NMOS pass device on iref. The switch gates have rhigh pull-ups and NMOS pull-downs cascoded on iref, the foot switches take the divided en, and the PMOS sources that hold vdd with en low are cascoded on ref_mid.
+     - drive rows stress_vgs, stress_vgd and stress_vds at the five corners, with the binding device printed, and the crossings of `make crossings` (runs/crossings.txt). The drive bench's en-fall run gives the project's rows enable_edge and enable_off, and the function bench the row off_current.
+   * - W2
+     - Two-tone runs at every corner. The upper IM3 product stands 2 to 5 dB above the lower one at 0 and 3 dBm, a memory effect of the 1.5 kohm gate feed at the envelope frequency.
+     - Erodes every IM3 row and model_agreement
+     - Open. The envelope termination of the gate bias is the work that follows this change.
+     - Not covered yet. The im3 bench prints the asymmetry at the five corners.
+   * - W3
+     - The memoryless model is optimistic against the transistors' worse product at 0 and 3 dBm by up to 3.8 dB, and model_agreement holds 6 dBm alone with 0.18 dB of margin at ff_cold.
+     - Erodes model_agreement
+     - Open, with W2.
+     - Not covered yet. model row model_agreement at the five corners.
+   * - W4
+     - Every corner. The M1 gate straps are 0.16 um Metal1 fed from one end, and the M3 and CPC branch reaches vss through a 195 um Metal4 line. Capacitance-only extraction leaves their resistance out of every figure.
+     - Erodes gain and p1db
+     - Open. Straps on upper metal fed from both ends and a wide CPC plate, with the branch resistances added in a make target.
+     - Not covered yet.
+   * - W5
+     - M1R sits in kealin_bias as three isolated one-finger devices, far from M1, so the replica is not matched to M1 as the specification asks.
+     - Voids the matching claim
+     - Open. M1R and M2R move into the M1 and M2 arrays of kealin_out.
+     - Not covered yet. signoff/pending lists it.
+   * - W6
+     - ff corners. Only the last bus band of the bias cell had its vss shield, vcas and vcas_pre were not treated as RF nets, and the cell is 500 by 164 um with devices on 12% of it.
+     - Erodes the stress rows and the gate feed
+     - In part. vcas, vcas_pre and en_pg now run with the shielded nets. The cell has not been compacted.
+     - Extraction of kealin_bias through `signoff run signoff/kealin_bias.toml`, and the stress rows.
+   * - W7
+     - bias_loop_stability held 46.3 degrees at ff_hot against 45, and the code step 7 to 8 swings Iq by three to four times the step.
+     - Thin margin on a locked row
+     - In part. CX grew from 30 to 40 um square, which gave 50.1 degrees at ff_hot against the 55 degrees aimed for. The loop bench is not yet in the crossings, and the carry's charge dump is not addressed.
+     - loop row bias_loop_stability at the five corners.
+   * - W8
+     - CI took 37 min 37 s, and drive and gatecap repeated one sweep.
+     - Erodes the CI budget
+     - The drive bench wires the leaves with 0 V probes on the M1 and M3 gates and prints ceff_var_pct and ceff_var_nmos_pct. The gatecap bench is gone.
+     - gate_capacitance rows read from drive; the wall times printed by .ci/run.
+   * - W9
+     - Documents. Sizing comments that no longer match the circuit, the datasheet's asymmetry and settling claims, stale review lines on P1dB, and no results table in the README.
+     - Misleads a reader
+     - The README opens with its own results table. The remaining comment corrections are open.
+     - Reading.
+   * - P2
+     - Moving the replica into kealin_out leaves bias_dc with nothing to sink the DAC current, puts RF from M1's source bar on the replica, and takes the loop's nets across the cells.
+     - Breaks the bias cell's sign-off, AM-AM through the replica
+     - Open, with W5.
+     - Not covered yet.
+   * - P4
+     - With the logic off the rail the RF devices bind, slow process at 3.6 V is worse for M2, a settled en-low row at 3.6 V could not fail, and the off current missed the pin dividers.
+     - Weakens the stress margin, a row that cannot fail
+     - The en-fall run reads the edge against 3.6 V and the settled off state against 3.3 V. The off current adds the current of every pin source. A high trim pin draws no current, because its input is a series resistor into a pass device's drain.
+     - drive rows enable_edge and enable_off, function row off_current, and the stress rows at the ss crossing at 3.6 V (runs/crossings.txt).
+   * - L1
+     - Off current at ff, 3.6 V, -40 C. The PMOS source that sets en_n follows (vdd - ref_mid - Vtp) squared, estimated at 6.8 uA, and the en_pg leg mirrors it, so the two legs could draw 13.6 uA against 10 uA.
+     - Can block off_current
+     - MNCS lengthened from 20 to 40 um. The en_pg leg mirrors MNDIODE one to one.
+     - function row off_current at the five corners.
+   * - L2
+     - enable_edge at 1 dBm available, 8 to 10 dB past P1dB, where M2's Vds is 3.61 V by the plan's own formula before en falls.
+     - Blocks enable_edge
+     - The en-fall run drives -2 dBm, at or past P1dB at every corner, and the post script fails when the drive is below P1dB.
+     - drive rows enable_edge and enable_off; tests/test_drive_post.py.
+   * - L3
+     - Stress rows with 0.3 V of margin at ss, 3.6 V, -40 C. M2's Vds is estimated at 3.37 V.
+     - Blocks the 0.3 V margin
+     - None before the crossing run. The limits stay the specification's 3.6 V and the margin is printed.
+     - `make crossings` (runs/crossings.txt), ss at 3.6 V.
+   * - L4
+     - en low. The DAC unit drain node between an off unit and an off switch has no defined level, so a switch could hold more than 3.3 V.
+     - Can block enable_off
+     - None needed. Both devices are PMOS in wells at vdd, so their leakage holds the node near vdd (3.4 to 3.9 V in the drive bench's off records).
+     - drive row enable_off.
+   * - L5
+     - The trimmed current drifts with vdd, because MFEED_EN at the foot degenerates the feed mirror and its gate is 0.75 of vdd.
+     - Erodes a margin
+     - None. Iq held after trim moves from 6.89 to 6.95 mA over 3.0 to 3.6 V at tt.
+     - trim bench, iq_held_30dv_ma to iq_held_36dv_ma.
+   * - L6
+     - The edge records covered only 190 ns after the edge while the off state was read from 400 ns, so the last switching events were not looked at.
+     - Minor
+     - The edge records tile the 400 ns after the edge, and the off pair ends the 500 ns run.
+     - drive rows enable_edge and enable_off.
+   * - L7
+     - Pin and pull-up currents. One high pin draws 13 to 35 uA, and the five pull-ups up to 185 uA at code 15, which the bias budget did not count.
+     - Minor
+     - Counted. The trim pins now draw no current, en draws 12 to 31 uA, and the datasheet gives both.
+     - `make pins` (runs/pins.txt).
+   * - L8
+     - MPDk's gate sat at the pin level with en low, and at the falling edge its source starts at 0 V, so its Vgs could approach 3.6 V.
+     - Minor
+     - Each trim pin reaches MPDk through an NMOS pass device on iref, so the gate stays below iref less a threshold.
+     - drive row enable_edge.

@@ -22,9 +22,12 @@ proc via {layer x y {half 0.1}} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-set ports {iref en trim3 trim2 trim1 trim0 vbias_out vbias_pre vcas vcas_pre vpc vdd vss loop_out loop_in}
-set rf_nets {vbias_out loop_out vpc}
-set trunk_nets [concat $ports {en_n en_p en_p_f en_n_f trim3_f trim2_f trim1_f trim0_f ref_mid pgate x}]
+set ports {iref en trim3 trim2 trim1 trim0 vbias_out vbias_pre vcas vcas_pre vpc vdd vss loop_out loop_in pre_sink}
+# en_pg rests at vdd through a diode alone, so it runs with the shielded nets,
+# and its trunk stands between ref_mid and en_d, away from the switch gates
+# that swing the full rail when en falls.
+set rf_nets {vbias_out loop_out vpc vcas vcas_pre en_pg}
+set trunk_nets [concat $ports {ref_mid en_pg en_d en_n en_sw trim3_g trim2_g trim1_g trim0_g pgate x}]
 set row_start [expr {0.8 * [llength $trunk_nets] + 4.0}]
 set risers {}
 set row_y 0.0
@@ -142,11 +145,11 @@ proc mos {type name w l nf nets} {
 proc nmos {args} {mos nmos {*}$args}
 proc pmos {args} {mos pmos {*}$args}
 
-# rppd, nets are the upper and the lower end
+# rppd or rhigh, nets are the upper and the lower end
 set extblock {}
-proc res {name w l nets} {
+proc res {name w l nets {model rppd}} {
     global extblock
-    set bounds [place rppd $name [list w $w l $l bar 0 guard 0]]
+    set bounds [place $model $name [list w $w l $l bar 0 guard 0]]
     lassign $bounds x1 y1 x2 y2
     set cx [expr {($x1 + $x2) / 2.0}]
     set cy [expr {($y1 + $y2) / 2.0}]
@@ -154,6 +157,8 @@ proc res {name w l nets} {
     set end [expr {$l / 2.0 + 0.24}]
     foreach net $nets sign {1 -1} riser {0 1} {
         set y [expr {$cy + $sign * $end}]
+        # rhigh's own metal2 over its contact is below the M2.d area
+        rect metal2 [expr {$cx - 0.2}] [expr {$y - 0.2}] [expr {$cx + 0.2}] [expr {$y + 0.2}]
         via via2 $cx $y
         run_out $net $cx $y [expr {$x + 0.6 * $riser}]
     }
@@ -190,18 +195,33 @@ proc cap {name w nets} {
     lappend risers [list $top $xt $y metal5]
 }
 
-# INVERTERS AND RC FILTERS
-foreach {input output} {en en_n en_n en_p trim3 trim3_n trim2 trim2_n trim1 trim1_n trim0 trim0_n} {
-    set suffix [string toupper [string map {en_n EN2 en EN1 trim TRIM} $input]]
-    nmos MN_$suffix 1 0.45 1 [list $output $input vss vss]
-    pmos MP_$suffix 2 0.45 1 [list $output $input vdd vdd]
+# PIN INPUTS AND SWITCH GATE LOGIC
+# en enters through a 1:3 rhigh divider, each trim pin through a series rhigh
+# and an NMOS pass device on iref, and every node that must reach vdd sits
+# above an NMOS cascode on iref, so no device holds the full rail.
+res REN_TOP 0.5 13.4 {en en_d} rhigh
+res REN_BOT 0.5 40.5 {en_d vss} rhigh
+foreach bit {3 2 1 0} {
+    res RT$bit 0.5 13.4 [list trim$bit trim${bit}_s] rhigh
+    nmos MTP$bit 1 0.45 1 [list trim${bit}_s iref trim${bit}_d vss]
 }
-foreach {suffix net} {ENP en_p ENN en_n TRIM3 trim3_n TRIM2 trim2_n TRIM1 trim1_n TRIM0 trim0_n} {
-    set filtered [string map {_n _f en_p en_p_f} $net]
-    if {$net eq "en_n"} {set filtered en_n_f}
-    res R$suffix 1 38 [list $net $filtered]
-    cap C$suffix 18 [list $filtered vss]
+nmos MFOOT 2 0.45 2 {foot en_d vss vss}
+res RPU_BASE 0.5 50.6 {vdd en_sw} rhigh
+nmos MPC_BASE 1 0.45 1 {en_sw iref foot vss}
+foreach bit {3 2 1 0} {
+    res RPU$bit 0.5 50.6 [list vdd trim${bit}_g] rhigh
+    nmos MPC$bit 1 0.45 1 [list trim${bit}_g iref trim${bit}_m vss]
+    nmos MPD$bit 4 0.45 1 [list trim${bit}_m trim${bit}_d foot vss]
 }
+pmos MNCS 1 40 1 {en_n_mid ref_mid vdd vdd}
+pmos MNCAS 4 0.45 1 {en_n ref_mid en_n_mid vdd}
+nmos MNDIODE 1 10 1 {en_n en_n vss vss}
+nmos MNPD 1 0.45 1 {en_n en_d vss vss}
+pmos MPGDIODE 1 1 1 {en_pg en_pg vdd vdd}
+nmos MPGC 1 0.45 1 {en_pg iref pg_mid vss}
+nmos MPGX 1 10 1 {pg_mid en_n vss vss}
+nmos MPRE_SINK 1 10 1 {pre_sink en_n vss vss}
+cap CKICK 7 {en_sw en_n}
 
 end_row
 
@@ -213,10 +233,10 @@ set legs {
     MCAS    9 {cas_low cas_sw}
     MCASPRE 9 {caspre_low caspre_sw}
     MCAS    9 {cas_low cas_sw}
-    R 1 {ref_mid vss}  F 1 {feed_low vss}  R 1 {ref_mid vss}  F 1 {feed_low vss}
-    R 1 {ref_mid vss}  F 1 {feed_low vss}  R 1 {ref_mid vss}  R 1 {ref_mid vss}
-    F 1 {feed_low vss}  R 1 {ref_mid vss}  F 1 {feed_low vss}  R 1 {ref_mid vss}
-    F 1 {feed_low vss}  R 1 {ref_mid vss}  F 1 {feed_low vss}  R 1 {ref_mid vss}
+    R 1 {ref_mid vss}  F 1 {feed_low feed_sw}  R 1 {ref_mid vss}  F 1 {feed_low feed_sw}
+    R 1 {ref_mid vss}  F 1 {feed_low feed_sw}  R 1 {ref_mid vss}  R 1 {ref_mid vss}
+    F 1 {feed_low feed_sw}  R 1 {ref_mid vss}  F 1 {feed_low feed_sw}  R 1 {ref_mid vss}
+    F 1 {feed_low feed_sw}  R 1 {ref_mid vss}  F 1 {feed_low feed_sw}  R 1 {ref_mid vss}
     MCAS    9 {cas_low cas_sw}
     MCASPRE 9 {caspre_low caspre_sw}
     MCAS    9 {cas_low cas_sw}
@@ -230,12 +250,12 @@ foreach {leg fingers nets} $legs {
     incr index
 }
 nmos MREF_CAS 2 0.45 9 {iref iref ref_mid vss}
-nmos MFEED_CAS 2 0.45 7 {feed_sw iref feed_low vss}
-nmos MFEED_EN 2 0.45 7 {pgate en_p_f feed_sw vss}
+nmos MFEED_CAS 2 0.45 7 {pgate iref feed_low vss}
+nmos MFEED_EN 2 0.45 11 {feed_sw en_d vss vss}
 nmos MCAS_CAS 2 0.45 45 {vcas iref cas_low vss}
-nmos MCAS_EN 2 0.45 45 {cas_sw en_p_f vss vss}
+nmos MCAS_EN 2 0.45 68 {cas_sw en_d vss vss}
 nmos MCASPRE_CAS 2 0.45 27 {vcas_pre iref caspre_low vss}
-nmos MCASPRE_EN 2 0.45 27 {caspre_sw en_p_f vss vss}
+nmos MCASPRE_EN 2 0.45 41 {caspre_sw en_d vss vss}
 res RCAS 2 7.6 {vdd vcas}
 res RCASPRE 1 4.43 {vdd vcas_pre}
 
@@ -255,15 +275,18 @@ foreach unit $array {
     pmos MDAC_$index 4 1 1 [list $drain $gate vdd vdd]
     incr index
 }
-pmos MPGATE_OFF 1 0.45 1 {pgate en_p_f vdd vdd}
-pmos MSW_BASE 2 0.45 9 {x en_n_f dac_base vdd}
-pmos MSW_B0 2 0.45 1 {x trim0_f dac_b0 vdd}
-pmos MSW_B1 2 0.45 2 {x trim1_f dac_b1 vdd}
-pmos MSW_B2 2 0.45 4 {x trim2_f dac_b2 vdd}
-pmos MSW_B3 2 0.45 8 {x trim3_f dac_b3 vdd}
-pmos MFIX 4 1 16 {loop_out pgate vdd vdd}
-pmos MVPC_SRC 4 1 9 {vpc pgate vdd vdd}
-pmos MPRE_SRC 4 1 28 {vbias_pre pgate vdd vdd}
+pmos MPGATE_OFF 4 0.45 4 {pgate en_pg vdd vdd}
+pmos MSW_BASE 2 0.45 9 {x en_sw dac_base vdd}
+pmos MSW_B0 2 0.45 1 {x trim0_g dac_b0 vdd}
+pmos MSW_B1 2 0.45 2 {x trim1_g dac_b1 vdd}
+pmos MSW_B2 2 0.45 4 {x trim2_g dac_b2 vdd}
+pmos MSW_B3 2 0.45 8 {x trim3_g dac_b3 vdd}
+pmos MFIX 4 1 16 {fix_mid pgate vdd vdd}
+pmos MFIX_CAS 4 0.45 16 {loop_out ref_mid fix_mid vdd}
+pmos MVPC_SRC 4 1 9 {vpc_mid pgate vdd vdd}
+pmos MVPC_SRC_CAS 4 0.45 9 {vpc ref_mid vpc_mid vdd}
+pmos MPRE_SRC 4 1 28 {pre_mid_src pgate vdd vdd}
+pmos MPRE_SRC_CAS 4 0.45 28 {vbias_pre ref_mid pre_mid_src vdd}
 
 end_row
 
@@ -280,13 +303,15 @@ foreach finger {2 2 1 2 2 1 2 2 1 2 2} {
 }
 
 # LOOP AMPLIFIER AND GATE FEED
-pmos MAMP 4 1 1 {n x vdd vdd}
-pmos MX_OFF 1 0.45 1 {x en_p_f vdd vdd}
-cap CX 30 {vdd x}
+pmos MAMP 4 1 1 {amp_mid x vdd vdd}
+pmos MAMP_CAS 4 0.45 1 {n ref_mid amp_mid vdd}
+pmos MX_OFF 4 0.45 4 {x en_pg vdd vdd}
+cap CX 40 {vdd x}
 nmos MLOAD 2 1 1 {n n vss vss}
 nmos MSINK 2 1 4 {loop_out n vss vss}
 nmos MGATE 5 0.45 2 {loop_out loop_out vss vss}
-nmos MG_OFF 1 0.45 1 {loop_out en_n_f vss vss}
+nmos MG_OFF 1 0.45 1 {loop_out en_n vss vss}
+nmos MN_OFF 1 0.45 1 {n en_n vss vss}
 cap CG 25 {loop_out vss}
 res RFEED 1 5.7 {loop_out vbias_out}
 
@@ -294,10 +319,11 @@ res RFEED 1 5.7 {loop_out vbias_out}
 res RVPC 1 38 {loop_out gv}
 nmos MVPC_SINK 2 4 1 {gv ref_mid vss vss}
 pmos MVPC 5 0.45 176 {vss gv vpc vpc}
+nmos MVPC_OFF 2 0.45 1 {vpc en_n vss vss}
 
 # PRE-AMPLIFIER GATE
 nmos M0R 5 0.45 1 {vbias_pre vbias_pre vss vss}
-nmos MBP_OFF 2 0.45 1 {vbias_pre en_n_f vss vss}
+nmos MBP_OFF 2 0.45 1 {vbias_pre en_n vss vss}
 cap CPRE 36.5 {vbias_pre vss}
 
 end_row
@@ -339,7 +365,7 @@ foreach net $ports {
     incr index
 }
 
-# rppd gets no EXTBlock from Magic's GDS output, so it is added as a mask hint
+# rppd and rhigh get no EXTBlock from Magic's GDS output, so it is added as a mask hint
 select top cell
 property MASKHINTS_EXTBLOCK $extblock
 

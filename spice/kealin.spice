@@ -14,10 +14,10 @@ R1 x b {2*3.14159265*1.95e9*l/10}
 * the replica loop.
 .subckt kealin_core rfin rfout vdd vdd_out vss iref en trim3 trim2 trim1 trim0 gate m1_gate comp loop_out loop_in
 
-xbias iref en trim3 trim2 trim1 trim0 gate vbias_pre vcas vcas_pre vpc vdd vss loop_out loop_in kealin_bias
+xbias iref en trim3 trim2 trim1 trim0 gate vbias_pre vcas vcas_pre vpc vdd vss loop_out loop_in pre_sink kealin_bias
 
 xlg rfin pre_in kealin_coil l=8n
-xpre pre_in pre_gate pre_drain pre_source vbias_pre vcas_pre vdd vss kealin_pre
+xpre pre_in pre_gate pre_drain pre_source vbias_pre vcas_pre vdd vss pre_sink kealin_pre
 xls pre_source vss kealin_coil l=0.5n
 * Ld tunes the gate node below the band on purpose. The lower tank resistance
 * in band trades 0.7 dB of gain for less AM-PM from the gate capacitance.

@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches.drive_post import (DEVICES, GROUND, NODES, STRESS, Peak, device_stress, gate_capacitance, highest,
-                                interpolate, measure, step_files, stress_maximum, through_p1db)
+from benches.drive_post import (DEVICES, GROUND, NODES, STRESS, Peak, device_stress, enable_fall, fall_drive, gate_capacitance,
+                                highest, interpolate, measure, step_files, stress_maximum, terminal_peak, through_p1db)
 from kealin.compression import Compression, Step
 from kealin.waveform import MeasurementError, dbm
 
@@ -51,10 +51,10 @@ def test_stress_negative_swing_counts():
 
 
 def test_stress_pmos_reads_positive():
-    # MP_EN1 pulling its output high, then low
-    node = {"bias_en_n": np.array([3.3, 0.2]), "enable": np.array([0.0, 3.3]), "supply": np.array([3.3, 3.3])}
-    stress = device_stress(node, {"MP_EN1": DEVICES["MP_EN1"]})
-    assert volts(stress) == pytest.approx({"vgs": 3.3, "vgd": 3.3, "vds": 3.1, "vdsub": 3.3})
+    # MPGATE_OFF off, then pulling pgate up
+    node = {"bias_pgate": np.array([2.3, 3.2]), "bias_en_pg": np.array([3.3, 2.5]), "supply": np.array([3.3, 3.3])}
+    stress = device_stress(node, {"MPGATE_OFF": DEVICES["MPGATE_OFF"]})
+    assert volts(stress) == pytest.approx({"vgs": 0.8, "vgd": 1.0, "vds": 1.0, "vdsub": 3.2})
 
 
 def test_stress_pmos_below_its_well():
@@ -64,9 +64,9 @@ def test_stress_pmos_below_its_well():
 
 
 def test_stress_ground_terminal():
-    node = {"bias_en_n": np.array([0.1, 3.2]), "enable": np.array([3.3, 0.0])}
-    stress = device_stress(node, {"MN_EN1": DEVICES["MN_EN1"]})
-    assert volts(stress) == pytest.approx({"vgs": 3.3, "vgd": 3.2, "vds": 3.2, "vdsub": 3.2})
+    node = {"bias_foot": np.array([0.1, 1.2]), "bias_en_d": np.array([2.7, 0.0])}
+    stress = device_stress(node, {"MFOOT": DEVICES["MFOOT"]})
+    assert volts(stress) == pytest.approx({"vgs": 2.7, "vgd": 2.6, "vds": 1.2, "vdsub": 1.2})
 
 
 @pytest.mark.parametrize("missing", ["d", "g", "s"])
@@ -250,6 +250,77 @@ def test_highest_devices_over_steps(order):
     steps = [{"MA": {"vds": 2.0}, "MB": {"vds": 3.1}, "MC": {"vds": 0.5}},
              {"MA": {"vds": 3.2}, "MB": {"vds": 1.0}, "MC": {"vds": 0.4}}]
     assert highest([steps[index] for index in order], "vds", 2) == [("MA", 3.2), ("MB", 3.1)]
+
+
+# EN FALLING
+
+def peaks(**devices):
+    # device=(vgs, vgd, vds)
+    return {device: dict(zip(("vgs", "vgd", "vds", "vdsub"), (*values, 0.0))) for device, values in devices.items()}
+
+
+def test_terminal_peak_names_device_and_terminal_pair():
+    assert terminal_peak(peaks(MA=(1.0, 2.9, 2.0), MB=(3.1, 0.5, 0.4))) == Peak(3.1, "MB vgs")
+    assert terminal_peak(peaks(MA=(1.0, 2.9, 3.2), MB=(3.1, 0.5, 0.4))) == Peak(3.2, "MA vds")
+
+
+def test_terminal_peak_leaves_drain_to_substrate_out():
+    record = peaks(MA=(1.0, 1.0, 1.0))
+    record["MA"]["vdsub"] = 5.0
+    assert terminal_peak(record).volts == 1.0
+
+
+OFF = peaks(MA=(1.0, 2.1, 2.0), MB=(0.2, 3.05, 3.0))
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_enable_edge_largest_anywhere(order):
+    edge = [(peaks(MA=(1.0, 1.0, 1.0), MB=(1.0, 1.0, 1.0)), peaks(MA=(3.45, 1.0, 1.0), MB=(1.0, 1.0, 1.0))),
+            (peaks(MA=(1.0, 1.0, 1.0), MB=(1.0, 3.5, 1.0)), peaks(MA=(1.0, 1.0, 1.0), MB=(1.0, 1.0, 1.0)))]
+    result_edge, off, change = enable_fall([edge[index] for index in order] + [(OFF, OFF)])
+    assert result_edge == Peak(3.5, "MB vgd")
+    assert off == Peak(3.05, "MB vgd")
+    assert change == 0.0
+
+
+def test_enable_edge_counts_the_off_records():
+    edge, off, _ = enable_fall([(OFF, OFF), (OFF, peaks(MA=(1.0, 2.1, 2.0), MB=(0.2, 3.06, 3.0)))])
+    assert edge == Peak(3.06, "MB vgd")
+    assert off == Peak(3.06, "MB vgd")
+
+
+@pytest.mark.parametrize("shift", [0.03, -0.03])
+def test_enable_off_not_settled(shift):
+    late = peaks(MA=(1.0, 2.1, 2.0 + shift), MB=(0.2, 3.05, 3.0))
+    with pytest.raises(MeasurementError, match="off state not settled: a device peak moved 0.030 V"):
+        enable_fall([(OFF, OFF), (OFF, late)])
+
+
+def test_enable_off_small_change_settles():
+    late = peaks(MA=(1.0, 2.1, 2.01), MB=(0.2, 3.05, 3.0))
+    _, _, change = enable_fall([(OFF, OFF), (OFF, late)])
+    assert change == pytest.approx(0.01)
+
+
+@pytest.mark.parametrize("level, p1db", [(-3.0, -4.5), (-4.5, -4.5), (-4.52, -4.5)])
+def test_fall_drive_at_or_past_p1db(level, p1db):
+    assert fall_drive(level, p1db) == level
+
+
+@pytest.mark.parametrize("level, p1db", [(-5.0, -4.5), (-3.0, 3.0), (float("nan"), -4.5)])
+def test_fall_drive_below_p1db(level, p1db):
+    with pytest.raises(MeasurementError, match="below the P1dB drive"):
+        fall_drive(level, p1db)
+
+
+def test_enable_needs_edge_and_off():
+    with pytest.raises(MeasurementError, match="1 en-fall record pairs"):
+        enable_fall([(OFF, OFF)])
+
+
+def test_enable_off_records_with_other_devices():
+    with pytest.raises(MeasurementError, match="different devices"):
+        enable_fall([(OFF, OFF), (OFF, peaks(MA=(1.0, 2.1, 2.0)))])
 
 
 # STEP FILES

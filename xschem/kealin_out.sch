@@ -16,7 +16,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=source}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {128 x 5 um, 6 mA idle sits low in density so the stage expands before it compresses, 12 dBm P1dB at 3.0 V} 40 45 0 0 0.2 0.2 {}
+T {128 x 5 um, 7 mA idle after trim sits low in density so the stage expands before it compresses, 12 dBm P1dB at 3.0 V} 40 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 0 0 0 {name=M2 l=0.45u w=1600u ng=320 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 -30 0 1 {name=l5 sig_type=std_logic lab=drain}
 C {devices/lab_pin.sym} 400 0 0 0 {name=l6 sig_type=std_logic lab=vcas_g}

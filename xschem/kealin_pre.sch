@@ -12,6 +12,7 @@ C {devices/iopin.sym} -300 160 0 0 {name=p5 lab=vbias}
 C {devices/iopin.sym} -300 200 0 0 {name=p6 lab=vcas}
 C {devices/iopin.sym} -300 240 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -300 280 0 0 {name=p8 lab=vss}
+C {devices/iopin.sym} -300 320 0 0 {name=p9 lab=sink}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CIN model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=gate_l}
@@ -29,7 +30,7 @@ C {devices/lab_pin.sym} 1280 -30 0 1 {name=l7 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 1240 0 0 0 {name=l8 sig_type=std_logic lab=gate_l}
 C {devices/lab_pin.sym} 1280 30 0 1 {name=l9 sig_type=std_logic lab=source}
 C {devices/lab_pin.sym} 1280 0 0 1 {name=l10 sig_type=std_logic lab=vss}
-T {80 x 5 um, 15 mA class A at about 37 uA/um} 1300 45 0 0 0.2 0.2 {}
+T {80 x 5 um, about 22 mA class A (55 uA/um), gm for the gain at ss_hot} 1300 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 260 0 0 {name=M0C l=0.45u w=800u ng=160 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l11 sig_type=std_logic lab=drain}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l12 sig_type=std_logic lab=vcas}
@@ -56,3 +57,7 @@ C {sg13g2_pr/cap_cpara.sym} 420 520 0 0 {name=CW3 model=cparasitic C=30f spicepr
 C {devices/lab_pin.sym} 420 490 0 1 {name=l40 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 420 550 0 1 {name=l41 sig_type=std_logic lab=vss}
 T {wire load, cascode mid node} 460 565 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 840 520 0 0 {name=RSINK w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 840 490 0 1 {name=l41 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 840 550 0 1 {name=l42 sig_type=std_logic lab=sink}
+T {20 kohm, keeps the cascode mid node's RF off the sink wire to the bias cell} 880 565 0 0 0.2 0.2 {}

@@ -34,3 +34,6 @@ T {vdd} 125 -6 0 1 0.2 0.2 {}
 L 4 130 40 150 40 {}
 B 5 147.5 37.5 152.5 42.5 {name=vss dir=inout sim_pinnumber=8}
 T {vss} 125 34 0 1 0.2 0.2 {}
+L 4 130 80 150 80 {}
+B 5 147.5 77.5 152.5 82.5 {name=sink dir=inout sim_pinnumber=9}
+T {sink} 125 74 0 1 0.2 0.2 {}

@@ -14,20 +14,24 @@ The top cell `kealin` (spice/kealin.spice) is hand-written SPICE. It joins the f
 
 The bias loop drives the replica gate node loop_out directly, and the M1 gate is fed from it through 1.5 kohm, so the gate bias settles in about 30 ns after a drive step and looks like 1.4 to 1.9 kohm at the 10 MHz tone spacing (make envelope, runs/envelope.txt, extracted core). The cascode gates sit 0.5 V (vcas) and 0.35 V (vcas_pre) below the rail, fed with 500 and 300 uA. The pre-amplifier tank is tuned below the band on purpose, because a lower tank resistance in band halves the AM-PM that the gate capacitance causes. kealin_out and kealin_bias are drawn (layout/), each passes DRC, LVS and extraction on its own configuration, and the main benches simulate their extraction.
 
+The bias cell keeps every device inside the 3.6 V rule with the pins at any level from vss to vdd. en enters through a 1:3 rhigh divider, whose level (0.75 of the pin) drives the NMOS foot switches of the reference legs and of the switch gate logic. Each trim pin enters through 40 kohm into the drain of an NMOS pass device whose gate is on iref, so the pull-down behind it never sees more than iref less a threshold. The PMOS DAC switch gates have 150 kohm rhigh pull-ups and NMOS pull-downs cascoded on iref, so no single device stands between vdd and ground. With en low the reference still flows, and about 1.5 uA taken from it holds the off levels: en_n near 1.1 V for the NMOS pull-downs of loop_out, vbias_pre, vpc and the loop amplifier's load, and en_pg one PMOS Vgs below vdd for the PMOS off switches of the mirror gate and the loop amplifier's input. The PMOS sources that would otherwise hold vdd across them with en low are cascoded on ref_mid, and MPRE_SINK draws about 1 uA from the pre-amplifier's cascode mid node through RSINK, so that RF still at the M0 gate after en falls stays inside the rule.
+
 A Python behavioural model (kealin/model.py) holds, per corner, the AM-AM and AM-PM polynomials of the whole amplifier at the trimmed code and its two neighbours, Iq against code and the output noise at 2140 MHz. The model bench fits it in every sign-off run from transistor runs at the same corner, compares its IM3 at 6 dBm with a settled transistor two-tone run, and gives ACLR for a 3.84 Mcps uplink signal, a record too long for the transistors. The production trim tool (kealin/trim.py) picks the code to burn from Iq read at vdd_out.
 
 ## Pins
 
-| Pin | Direction | Function |
-|---|---|---|
-| rfin | in | RF input, 50 ohm, DC blocked inside |
-| rfout | out | RF output into 50 ohm, DC blocked |
-| vdd | supply | pre-amplifier, bias and pin logic, 3.0 to 3.6 V |
-| vdd_out | supply | output stage through Lload, same rail as vdd |
-| vss | ground | |
-| iref | in | 100 uA sourced into an NMOS diode |
-| en | in | enable, CMOS level referred to vdd |
-| trim3 to trim0 | in | bias trim code, trim3 the MSB, CMOS levels |
+| Pin | Direction | Function | Range | VIL | VIH | Input current at vdd |
+|---|---|---|---|---|---|---|
+| rfin | in | RF input, 50 ohm, DC blocked inside | | | | |
+| rfout | out | RF output into 50 ohm, DC blocked | | | | |
+| vdd | supply | pre-amplifier, bias and pin logic | 3.0 to 3.6 V | | | |
+| vdd_out | supply | output stage through Lload, same rail as vdd | 3.0 to 3.6 V | | | |
+| vss | ground | | | | | |
+| iref | in | 100 uA sourced into an NMOS diode | | | | |
+| en | in | enable, active high, through a 40 over 120 kohm rhigh divider | vss to vdd | 0.8 V | 1.5 V | 12 to 31 uA, none with en low |
+| trim3 to trim0 | in | bias trim code, trim3 the MSB, each through 40 kohm into an NMOS pass device's drain | vss to vdd | 0.6 V | 1.0 V | below 1 nA |
+
+The levels come from `make pins` (runs/pins.txt, extracted bias cell, five corners): en switches the part between 0.94 and 1.23 V and a trim pin switches its bit between 0.72 and 0.82 V, each with a band under 0.05 V wide. No sg13_hv device has its gate on a pin, so the pins may sit anywhere from vss to vdd in every state.
 
 ## Results
 
@@ -59,24 +63,24 @@ Kealin needs the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice 45
 | `make extract` | extracts both drawn cells through `signoff extract` (one device per finger, in build/extracted/) and merges each transistor's fingers into one device and floating metal into series capacitance (layout/merge_fingers.py), into build/merged/, which signoff/kealin.toml simulates |
 | `make layout-png` | redraws doc/kealin_out_layout.png and doc/kealin_bias_layout.png from those GDS files |
 | `make crossings` | runs trim, sparam, drive and im3 outside CI at the supply and passive crossings, and keeps the figures in runs/crossings.txt |
+| `make pins` | runs benches/pins.sp outside CI at the five corners: the en and trim3 levels at which the part switches and the current each pin draws at vdd, kept in runs/pins.txt |
 | `make envelope` | prints the impedance at the M1 gate at 10 and 20 MHz and the gate bias after a drive step, per corner, into runs/envelope.txt |
 | `make k-sweep` | runs the sparam deck outside CI on scratch copies of the netlists under build/k_sweep, with Ld or the Cc area moved by -15% and +15% at tt, ss_cold and ff_hot, and keeps K, mu, gain and S11 in runs/k_sweep.txt |
-| `make datasheet` | draws the datasheet plots into doc/plots from the bench folders of a sign-off run (DATASHEET_RUN, default build/signoff/kealin/spec), all of them or those named in DATASHEET_PLOTS (sparam, drive, im3, gatecap, iq), and fails when a folder, record or key is missing |
+| `make datasheet` | draws the datasheet plots into doc/plots from the bench folders of a sign-off run (DATASHEET_RUN, default build/signoff/kealin/spec), all of them or those named in DATASHEET_PLOTS (sparam, drive, im3, gatecap, iq; gatecap reads the drive folders), and fails when a folder, record or key is missing |
 
 ## Sign-off
 
-`signoff run signoff/kealin.toml` runs every bench at the five corners and the trim bench with 20 fixed-seed mismatch samples, then holds each figure to the specification's limits in signoff/kealin.limits.toml. That file is an exact copy of the locked limits and is never edited. Every row or part that is not met or not built yet stands in signoff/pending with its figure and reason, and the run then ends SIGNOFF OPEN. signoff/kealin_out.toml and signoff/kealin_bias.toml sign off the two drawn cells (DRC, LVS, extraction and one row on the cell alone). The main configuration simulates kealin_out and kealin_bias from their extracted layouts and kealin_pre and kealin_interstage from their schematics; signoff matches each merged netlist against its schematic. `.ci/run` builds and extracts the layouts, runs the three configurations whole and prints the pending list and the wall time of each bench. All simulations use trapezoidal integration at reltol 1e-4, and the im3 bench tightens reltol to 1e-5 for its products (doc/failures.md, Benches, has the comparison with gear and the finer settings).
+`signoff run signoff/kealin.toml` runs every bench at the five corners and the trim bench with 20 fixed-seed mismatch samples, then holds each figure to the specification's limits in signoff/kealin.limits.toml. That file is an exact copy of the locked limits and is never edited. Every row or part that is not met or not built yet stands in signoff/pending with its figure and reason, and the run then ends SIGNOFF OPEN. signoff/kealin_out.toml and signoff/kealin_bias.toml sign off the two drawn cells (DRC, LVS, extraction and one row on the cell alone). The main configuration simulates kealin_out and kealin_bias from their extracted layouts and kealin_pre and kealin_interstage from their schematics; signoff matches each merged netlist against its schematic. `.ci/run` builds and extracts the layouts, runs the three configurations whole and prints the pending list and the wall time of each bench. All simulations use trapezoidal integration at reltol 1e-4 with a 1 Tohm shunt from every node to ground (rshunt), which the en-low operating point needs, and the im3 bench tightens reltol to 1e-5 for its products (doc/failures.md, Benches, has the comparison with gear and the finer settings).
 
 Three faults are planted. tests/faults/replica_one_finger.patch sizes and draws the replica with one finger instead of three, in schematic and layout alike, which the iq_trim row must catch. tests/faults/out_source_via.patch stops the output stage's source via stack one metal short of its port, which LVS must catch. tests/faults/m3_well_vcas.patch ties M3's n-well to vcas instead of vpc, in schematic and layout alike, which `make model-check` must catch through the model's IM3.
 
 | Bench | Deck | What it does |
 |---|---|---|
 | trim | benches/trim.sp | Iq at the corner with the code chosen at 27 C and 3.3 V held, Iq over 3.0 to 3.6 V, the untrimmed Iq at code 8, and the DAC's smallest and largest step in LSB over all 16 codes |
-| function | benches/function.sp | whole circuit in one transient: en low, then en and the code raised on the pins, then 1950 MHz at -25 dBm available |
+| function | benches/function.sp | whole circuit in one transient: en low with the code on the pins and the off current (supplies and pins), then en raised, then 1950 MHz at -25 dBm available |
 | sparam | benches/sparam.sp | 13-point linear sweep over the band, log sweep from 100 MHz to 10 GHz for K and mu, both written to the run folder for the datasheet plots |
 | loop | benches/loop.sp | replica loop broken between loop_out and loop_in by double injection, loop gain, phase and gain margin, and the Iq overshoot on code steps 7 to 8 to 9 |
-| drive | benches/drive.sp | ten drive steps, P1dB, stress of every sg13_hv device at P1dB, DC power, drain efficiency and AM-PM at 9 dBm |
-| gatecap | benches/gatecap.sp | the core with 0 V probes on the M1 and M3 gates, Ceff from the fundamental of the gate current at each drive |
+| drive | benches/drive.sp | the core with 0 V probes on the M1 and M3 gates: ten drive steps, P1dB, stress of every sg13_hv device at P1dB with the device that binds, Ceff from the fundamental of the gate current at each drive, DC power, drain efficiency and AM-PM at 9 dBm, then en falling under -2 dBm available with the stress through the edge and in the settled off state |
 | im3 | benches/im3.sp | two tones at 1945 and 1955 MHz, each target output run twice with the drive corrected, 200 ns coherent records |
 | noise | benches/noise.sp | .noise at 2140 MHz on the schematic |
 | model | benches/model.py (command) | the behavioural model of kealin/model.py fitted at the corner: Iq scan at all codes, small-signal gain and .noise, two-tone fits at the trimmed code and its neighbours, a settled transistor two-tone run at 6 dBm, IM3 from 0 to 6 dBm, ACLR at 5 and 10 MHz, and model.json in its run folder |
