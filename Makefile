@@ -9,7 +9,7 @@ PYTHON ?= python3
 # the plot script's own packages, which a new machine lacks
 PLOT_PACKAGES := matplotlib pillow
 
-.PHONY: all netlists function test model-check trim-population crossings envelope k-sweep datasheet layout extract layout-png clean
+.PHONY: all netlists function test model-check trim-population crossings envelope k-sweep gate-resistance datasheet layout extract layout-png clean
 
 all: function
 
@@ -121,6 +121,36 @@ k-sweep: netlists extract
 	$(PYTHON) -m benches.k_sweep table build/k_sweep/runs > build/k_sweep/k_sweep.txt
 	cp build/k_sweep/k_sweep.txt runs/k_sweep.txt
 	cat runs/k_sweep.txt
+
+# Gain and P1dB with kealin_out's gate branch resistances, outside CI, kept in
+# runs/gate_resistance.txt. Extraction is capacitance only, so each branch is
+# added as one lumped resistor to a scratch copy of the merged netlist under
+# build/gate_resistance. The ohms are computed from the drawn widths and
+# lengths with every finger drawing an equal share of the current, at the
+# typical sheet resistances of the ngspice style of the kit's Magic
+# extraction rules (Metal1 0.110, Metal2 to Metal5 0.088, TopMetal1 0.018
+# and TopMetal2 0.011 ohm/sq; 9 ohm a Via1 to Via4 cut, 2.2 a TopVia1, 1.1 a
+# TopVia2, 15 a contact) and the gate poly of the kit's sg13_hv model cards
+# (rshg 20 ohm/sq NMOS and 40 PMOS, contacted at both ends), which our runs
+# leave off:
+#   m1   0.76  gate port to M1: Metal4 to TopMetal1 feed, four 0.8 um Metal3 straps fed at both ends
+#   m2   0.61  RG2 to M2: four 0.8 um Metal3 and Metal4 straps on risers stacked up to TopMetal1,
+#              the far end through TopMetal2 below the drain bar
+#   m3   0.61  comp port to M3: four 1 um Metal4 bands over the Metal2 and Metal3 rows
+#   vpc  0.35  M3 strips to CPC's top plate through the Metal3 plates and TopMetal1
+#   cpc  0.31  CPC's bottom plate to the vss port through the Metal4 and TopMetal2 plates
+GATE_OHMS := m1=0.76 m2=0.61 m3=0.61 vpc=0.35 cpc=0.31
+
+gate-resistance: netlists extract
+	@rm -rf build/gate_resistance; mkdir -p build/gate_resistance runs
+	$(PYTHON) -m benches.gate_resistance netlist build/gate_resistance/kealin_out.spice $(GATE_OHMS)
+	signoff sim signoff/kealin.toml sparam drive -D out_extracted=build/gate_resistance/kealin_out.spice \
+		--corner tt,ss_hot --samples 0 -j 3 \
+		--out build/gate_resistance/runs > build/gate_resistance/sim.txt 2>&1 \
+		|| { cat build/gate_resistance/sim.txt; exit 1; }
+	$(PYTHON) -m benches.gate_resistance table build/gate_resistance/runs $(GATE_OHMS) > build/gate_resistance/table.txt
+	cp build/gate_resistance/table.txt runs/gate_resistance.txt
+	cat runs/gate_resistance.txt
 
 # Datasheet plots in doc/plots from the bench folders of a sign-off run. The
 # model plots need the model bench's folders, and fail without them.

@@ -82,13 +82,13 @@ def write_netlists(folder):
 
 # FIGURES
 
-def read_figures(path):
+def read_figures(path, names=FIGURES):
     path = Path(path)
     if not path.is_file():
         raise SweepError(f"{path}: no such file")
     text = path.read_text()
     figures = {}
-    for name in FIGURES:
+    for name in names:
         found = re.findall(rf"^{name} = (\S+)\s*$", text, re.M)
         if len(found) != 1:
             raise SweepError(f"{path}: {name} printed {len(found)} times, need exactly 1")

@@ -5,9 +5,10 @@ load kealin_out
 
 set p 0.83 ;# finger pitch of a 0.45 um gate
 set half 2.47 ;# half height of a finger's metal2 strip
+set row 2.72 ;# gate contact row, from the device centre
+set edge 3.7 ;# bar edge, from the device centre, clear of the gate straps
 # Magic grows ThickGateOx around a device and its ring apart, and closes only
-# gaps under 0.86 um (TGO.f), which limits the ring gap widened for the gate
-# pads to 1.25 um.
+# gaps under 0.86 um (TGO.f), which limits the ring gap to 1.25 um.
 set gap 1.25
 
 # HELPERS
@@ -26,6 +27,13 @@ proc stack {x1 y1 x2 y2 lo hi} {
         rect via$k [expr {$x1 + $d}] [expr {$y1 + $d}] [expr {$x2 - $d}] [expr {$y2 - $d}]
     }
 }
+# A bar is full height on Metal2, where the strips land, and from Metal3 up
+# it keeps 0.8 um further from each side that faces a gate strap (b, t), to
+# keep the straps' coupling to drain, mid and source small.
+proc bar {x1 y1 x2 y2 hi b t} {
+    rect m2 $x1 $y1 $x2 $y2
+    stack $x1 [expr {$y1 + $b}] $x2 [expr {$y2 - $t}] 2 $hi
+}
 proc place {cell inst x y} {
     box values ${x}um ${y}um ${x}um ${y}um
     getcell $cell child 0 0
@@ -37,13 +45,14 @@ proc mos {type nf inst x y args} {
         set_x_to_guard $::gap doports 0 {*}$args]
     place $cell $inst $x $y
 }
+proc xof {x0 nf k} { expr {$x0 + ($k - $nf / 2.0) * $::p} }
 # every second strip from k0, out to the bar edge at yb, over the length
 # reach of the finger counted from the bar's side
 proc fingers {x0 y0 nf k0 yb {reach 0}} {
-    global p half
+    global half
     if {$reach == 0} {set reach [expr {2 * $half}]}
     for {set k $k0} {$k <= $nf} {incr k 2} {
-        set x [expr {$x0 + ($k - $nf / 2.0) * $p}]
+        set x [xof $x0 $nf $k]
         if {$yb > $y0} {
             rect m2 [expr {$x - 0.18}] [expr {$y0 + $half - $reach}] [expr {$x + 0.18}] [expr {$yb + 0.1}]
         } else {
@@ -51,45 +60,57 @@ proc fingers {x0 y0 nf k0 yb {reach 0}} {
         }
     }
 }
-# The gate leaves on metal3 because metal2 carries the vias on the guard
-# ring's side. The widened ring gap leaves room for the pad, and the
-# pad is kept under 1 um tall to keep the narrow M1.e space to the first strip.
-proc gatefeed {x0 y0 nf side xt} {
-    global p
-    set xr [expr {$x0 + $side * ($nf / 2.0 * $p + 0.41)}]
-    set a [expr {$xr + $side * 0.02}]
-    set b [expr {$xr + $side * 0.78}]
-    rect m1 [expr {min($a,$b)}] [expr {$y0 - 0.45}] [expr {max($a,$b)}] [expr {$y0 + 0.45}]
-    set a [expr {$xr + $side * 0.32}]
-    set b [expr {$xr + $side * 0.74}]
-    set v [list [expr {min($a,$b)}] [expr {$y0 - 0.4}] [expr {max($a,$b)}] [expr {$y0 + 0.4}]]
-    rect via1 {*}$v
-    rect via2 {*}$v
-    rect m3 [expr {min($a,$xt)}] [expr {$y0 - 0.4}] [expr {max($a,$xt)}] [expr {$y0 + 0.4}]
+# Gate strap of an NMOS row: the Metal1 contact row is lifted through a
+# Via1 and Via2 island at every second strip position from k0, where no
+# strip crosses the row, onto a Metal3 strap over the row from x1 to x2.
+# The Metal1 row is widened to 0.21 um under each island to enclose Via1,
+# and the island is 0.74 um long for the Metal2 area rule (M2.d). With hi 4
+# the strap is doubled on Metal4, its Via3 kept 1.5 um inside the ends so
+# its cuts do not crowd those of the riser it ends on (V3.b).
+proc strap {x0 y0 nf k0 side x1 x2 {hi 3}} {
+    set yr [expr {$y0 + $side * $::row}]
+    for {set k $k0} {$k <= $nf} {incr k 2} {
+        set x [xof $x0 $nf $k]
+        rect m1 [expr {$x - 0.355}] [expr {$yr - 0.105}] [expr {$x + 0.355}] [expr {$yr + 0.105}]
+        rect m2 [expr {$x - 0.37}] [expr {$yr - 0.1}] [expr {$x + 0.37}] [expr {$yr + 0.1}]
+        rect via1 [expr {$x - 0.31}] [expr {$yr - 0.1}] [expr {$x + 0.31}] [expr {$yr + 0.1}]
+        rect via2 [expr {$x - 0.31}] [expr {$yr - 0.1}] [expr {$x + 0.31}] [expr {$yr + 0.1}]
+    }
+    set a [expr {$y0 + $side * 2.45}]
+    set b [expr {$y0 + $side * 3.25}]
+    set lo [expr {min($a,$b)}]
+    set hi_y [expr {max($a,$b)}]
+    for {set k 3} {$k <= $hi} {incr k} { rect m$k $x1 $lo $x2 $hi_y }
+    if {$hi > 3} { rect via3 [expr {$x1 + 1.5}] [expr {$lo + 0.1}] [expr {$x2 - 1.5}] [expr {$hi_y - 0.1}] }
 }
 
 # DEVICES
 set yM2b 0.0
-set yM1b 9.5
-set yM1a 19.0
-set yM2a 28.5
+set yM1b 11.4
+set yM1a 22.8
+set yM2a 34.2
 # The cascode's drain and source vias cover only the 40% of each finger on
 # the side of their bar, so its drain and mid strips on metal2 do not run
 # side by side: their coupling bypasses the cascode and gives the drain a
 # negative conductance above the band.
+# M1's vias stop short of the far gate row to leave room for its straps.
 mos sg13_hv_nmos 160 M2b 0 $yM2b viagr 100 viadrn +40 viasrc -40
-mos sg13_hv_nmos 64  M1b 0 $yM1b viagr 50 ;# clear of the mid bars
-mos sg13_hv_nmos 64  M1a 0 $yM1a viagr 50
+mos sg13_hv_nmos 64  M1b 0 $yM1b viagr 50 viadrn +90 viasrc -90
+mos sg13_hv_nmos 64  M1a 0 $yM1a viagr 50 viadrn -90 viasrc +90
 mos sg13_hv_nmos 160 M2a 0 $yM2a viagr 100 viadrn -40 viasrc +40
+# M3's gate rows carry Via1 and a Metal2 strap from the generator, and its
+# n-well ring is contacted on its left and right sides, clear of them.
 set xM3 -116.0
-mos sg13_hv_pmos 93 M3b $xM3 $yM1b viagt 100 viagb 100
-mos sg13_hv_pmos 93 M3a $xM3 $yM1a viagt 100 viagb 100
+set m3args {viagate 100 viasrc 90 viadrn 90 viagl 100 viagr 100}
+mos sg13_hv_pmos 93 M3b $xM3 $yM1b {*}$m3args
+mos sg13_hv_pmos 93 M3a $xM3 $yM1a {*}$m3args
 
 # A MIM plate may not exceed 5625 um2 (MIM.g), so each 80 x 80 um capacitor
 # is drawn as two 80 x 40 um plates in parallel with the same area.
 set ccell [magic::gencell_makecell sg13g2::cap_cmim w 80 l 40 nx 1 ny 2 \
     wmax 80 lmax 80 bconnect 1 tconnect 1 doports 0]
-place $ccell CCAS 116 14
+set up 7.0 ;# rise of everything above the M2 rows
+place $ccell CCAS 116 [expr {14 + $up}]
 place $ccell CPC $xM3 70
 
 # FINGERS
@@ -97,98 +118,159 @@ place $ccell CPC $xM3 70
 # between them, so the mid node is one bar on each side of the source bar.
 set e1 [expr {32 * $p + 0.3}]
 set e2 [expr {80 * $p + 0.3}]
-fingers 0 $yM2b 160 0 -2.75 2.25 ;# M2b drains down to DRNb
-fingers 0 $yM2b 160 1  2.75 2.25 ;# M2b sources up to MIDb
-fingers 0 $yM1b 64  0  6.75   ;# M1b drains down to MIDb
-fingers 0 $yM1b 64  1 12.25   ;# M1b sources up to SRC
-fingers 0 $yM1a 64  1 16.25   ;# M1a sources down to SRC
-fingers 0 $yM1a 64  0 21.75   ;# M1a drains up to MIDa
-fingers 0 $yM2a 160 1 25.75 2.25 ;# M2a sources down to MIDa
-fingers 0 $yM2a 160 0 31.25 2.25 ;# M2a drains up to DRNa
+set reach1 4.45 ;# 90% of the finger
+fingers 0 $yM2b 160 0 [expr {$yM2b - $edge}] 2.25 ;# M2b drains down to DRNb
+fingers 0 $yM2b 160 1 [expr {$yM2b + $edge}] 2.25 ;# M2b sources up to MIDb
+fingers 0 $yM1b 64  0 [expr {$yM1b - $edge}] $reach1 ;# M1b drains down to MIDb
+fingers 0 $yM1b 64  1 [expr {$yM1b + $edge}] $reach1 ;# M1b sources up to SRC
+fingers 0 $yM1a 64  1 [expr {$yM1a - $edge}] $reach1 ;# M1a sources down to SRC
+fingers 0 $yM1a 64  0 [expr {$yM1a + $edge}] $reach1 ;# M1a drains up to MIDa
+fingers 0 $yM2a 160 1 [expr {$yM2a - $edge}] 2.25 ;# M2a sources down to MIDa
+fingers 0 $yM2a 160 0 [expr {$yM2a + $edge}] 2.25 ;# M2a drains up to DRNa
 
 # BARS
-stack -$e2 -8.75 $e2 -2.75 2 7   ;# DRNb
-stack -$e2 31.25 $e2 37.25 2 7   ;# DRNa
-stack -$e2 2.75 $e2 6.75 2 3     ;# MIDb
-stack -$e2 21.75 $e2 25.75 2 3   ;# MIDa
-stack -$e1 12.25 $e1 16.25 2 6   ;# SRC, wide on TopMetal1
+set ySRC [expr {($yM1b + $yM1a) / 2.0}]
+bar -$e2 [expr {$yM2b - $edge - 6}] $e2 [expr {$yM2b - $edge}] 7 0 0.8 ;# DRNb
+bar -$e2 [expr {$yM2a + $edge}] $e2 [expr {$yM2a + $edge + 6}] 7 0.8 0 ;# DRNa
+bar -$e2 [expr {$yM2b + $edge}] $e2 [expr {$yM1b - $edge}] 3 0.8 0.8 ;# MIDb
+bar -$e2 [expr {$yM1a + $edge}] $e2 [expr {$yM2a - $edge}] 3 0.8 0.8 ;# MIDa
+bar -$e1 [expr {$yM1b + $edge}] $e1 [expr {$yM1a - $edge}] 6 0.8 0.8 ;# SRC, wide on TopMetal1
 # mid bars joined at both ends
-rect m3 -64 4 -60 24.5
-rect m3 60 4 64 24.5
+rect m3 -64 [expr {$yM2b + $edge + 0.8}] -60 [expr {$yM2a - $edge - 0.8}]
+rect m3 60 [expr {$yM2b + $edge + 0.8}] 64 [expr {$yM2a - $edge - 0.8}]
 # drain bars joined on TopMetal2
-rect m7 -$e2 -8.75 -50 37.25
-rect m7 50 -8.75 $e2 37.25
+rect m7 -$e2 [expr {$yM2b - $edge - 6}] -50 [expr {$yM2a + $edge + 6}]
+rect m7 50 [expr {$yM2b - $edge - 6}] $e2 [expr {$yM2a + $edge + 6}]
 
 # GATE
-set xg1 [expr {-(32 * $p) - 4.0}]
-gatefeed 0 $yM1b 64 -1 $xg1
-gatefeed 0 $yM1a 64 -1 $xg1
-rect m3 $xg1 [expr {$yM1b - 0.9}] [expr {$xg1 + 1.0}] [expr {$yM1a + 0.9}]
-rect via3 $xg1 13.5 [expr {$xg1 + 1.0}] 15.0
-rect m4 -72.0 13.5 [expr {$xg1 + 1.0}] 15.0
+# Four Metal3 straps, one over each contact row of M1, end on a riser at
+# each end of the array. The risers are joined over the source bar on
+# TopMetal2, so the straps are fed from both ends.
+set xg1 29.2
+strap 0 $yM1b 64 1 -1 -[expr {$xg1 + 1.0}] [expr {$xg1 + 1.0}]
+strap 0 $yM1b 64 0  1 -[expr {$xg1 + 1.0}] [expr {$xg1 + 1.0}]
+strap 0 $yM1a 64 0 -1 -[expr {$xg1 + 1.0}] [expr {$xg1 + 1.0}]
+strap 0 $yM1a 64 1  1 -[expr {$xg1 + 1.0}] [expr {$xg1 + 1.0}]
+foreach side {-1 1} {
+    set a [expr {$side * $xg1}]
+    set b [expr {$side * ($xg1 + 3.0)}]
+    rect m3 [expr {min($a,$b)}] [expr {$yM1b - 3.25}] [expr {max($a,$b)}] [expr {$yM1a + 3.25}]
+    set b [expr {$side * ($xg1 + 12.0)}]
+    stack [expr {min($a,$b)}] [expr {$yM1b + $edge}] [expr {max($a,$b)}] [expr {$yM1a - $edge}] 3 7
+}
+rect m7 -[expr {$xg1 + 12.0}] [expr {$ySRC - 1.5}] [expr {$xg1 + 12.0}] [expr {$ySRC + 1.5}]
+stack -66.0 [expr {$ySRC - 2.0}] -$xg1 [expr {$ySRC + 2.0}] 4 6
 
 # VCAS
+# M2's straps, doubled on Metal4, end on a riser at each end, and the risers
+# are joined below the drain bar on TopMetal2. The cascode gate is the most
+# sensitive of the three to series resistance (P1dB at ss_hot), so its
+# risers are full stacks up to TopMetal1.
 set xvc [expr {80 * $p + 3.0}]
-gatefeed 0 $yM2b 160 1 [expr {$xvc + 1.0}]
-gatefeed 0 $yM2a 160 1 [expr {$xvc + 1.0}]
-rect m3 $xvc [expr {$yM2b - 0.9}] [expr {$xvc + 1.0}] [expr {$yM2a + 0.9}]
-stack $xvc 24.0 [expr {$xvc + 2.6}] 29.4 3 6
+set yvl [expr {$yM2b - $edge - 6 - 8.2}] ;# 5 um from the wide drain bar (TM2.bR)
+strap 0 $yM2b 160 1 -1 -[expr {$xvc + 1.0}] [expr {$xvc + 1.0}] 4
+strap 0 $yM2b 160 0  1 -[expr {$xvc + 1.0}] [expr {$xvc + 1.0}] 4
+strap 0 $yM2a 160 0 -1 -[expr {$xvc + 1.0}] [expr {$xvc + 1.0}] 4
+strap 0 $yM2a 160 1  1 -[expr {$xvc + 1.0}] [expr {$xvc + 1.0}] 4
+foreach side {-1 1} {
+    set a [expr {$side * $xvc}]
+    set b [expr {$side * ($xvc + 2.5)}]
+    rect m3 [expr {min($a,$b)}] [expr {$yvl - 6.0}] [expr {max($a,$b)}] [expr {$yM2a + 3.25}]
+    stack [expr {min($a,$b)}] [expr {$yM2b - 3.25}] [expr {max($a,$b)}] [expr {$yM2a + 3.25}] 3 6
+    set b [expr {$side * ($xvc + 3.0)}]
+    stack [expr {min($a,$b)}] [expr {$yvl - 6.0}] [expr {max($a,$b)}] [expr {$yvl + 8.0}] 3 7
+}
+rect m7 -[expr {$xvc + 3.0}] [expr {$yvl - 6.0}] [expr {$xvc + 3.0}] [expr {$yvl + 3.0}]
 # RG2 stands between the gates (vcas_g, below it) and CCAS (above it); its
 # ends are the metal2 heads 3.7 um either side of its centre.
 set xr [expr {$xvc + 1.3}]
-set yr 50.0
+set yr [expr {50.0 + $up}]
 place [magic::gencell_makecell sg13g2::rsil w 2 l 7 bar 0 guard 0 doports 0] RG2 $xr $yr
 stack [expr {$xr - 0.93}] [expr {$yr - 5.2}] [expr {$xr + 0.93}] [expr {$yr - 3.555}] 2 6
 stack [expr {$xr - 0.93}] [expr {$yr + 3.555}] [expr {$xr + 0.93}] [expr {$yr + 5.2}] 2 6
-rect m6 $xvc 24.0 [expr {$xvc + 2.6}] [expr {$yr - 3.555}]
-rect m6 [expr {$xr - 0.93}] [expr {$yr + 3.555}] [expr {$xr + 0.93}] 59.0
-rect m6 $xvc 56.5 116.82 59.0
-rect m6 115.18 55.5 116.82 59.0 ;# onto the top plate's tab
+rect m6 $xvc 24.0 [expr {$xvc + 2.5}] [expr {$yr - 3.555}]
+rect m6 [expr {$xr - 0.93}] [expr {$yr + 3.555}] [expr {$xr + 0.93}] [expr {59.0 + $up}]
+rect m6 $xvc [expr {56.5 + $up}] 116.82 [expr {59.0 + $up}]
+rect m6 115.18 [expr {55.5 + $up}] 116.82 [expr {59.0 + $up}] ;# onto the top plate's tab
 
 # COMP
-set xc3 [expr {$xM3 + 46.5 * $p + 3.0}]
-gatefeed $xM3 $yM1b 93 1 [expr {$xc3 + 1.0}]
-gatefeed $xM3 $yM1a 93 1 [expr {$xc3 + 1.0}]
-rect m3 $xc3 [expr {$yM1b - 0.9}] [expr {$xc3 + 1.0}] [expr {$yM1a + 0.9}]
+# The generator's Metal2 row over each contact row of M3 is widened and
+# doubled on Metal3 and strapped on a wide Metal4 band, which ends on a
+# riser at each end; the risers are joined on Metal5 between the rows.
+set e3 [expr {46.5 * $p}]
+set xc3 [expr {$xM3 + $e3 + 3.0}]
+set xc0 [expr {$xM3 - $e3 - 4.0}]
+foreach y0 [list $yM1b $yM1a] {
+    foreach side {-1 1} {
+        set a [expr {$y0 + $side * 2.575}]
+        set b [expr {$y0 + $side * 2.865}]
+        set lo [expr {min($a,$b)}]
+        set hi [expr {max($a,$b)}]
+        rect m2 [expr {$xM3 - $e3 + 0.1}] $lo [expr {$xM3 + $e3 - 0.1}] $hi
+        rect m3 [expr {$xM3 - $e3 + 0.1}] $lo [expr {$xM3 + $e3 - 0.1}] $hi
+        rect via2 [expr {$xM3 - $e3 + 0.2}] [expr {$lo + 0.045}] [expr {$xM3 + $e3 - 0.2}] [expr {$hi - 0.045}]
+        rect via3 [expr {$xM3 - $e3 + 0.2}] [expr {$lo + 0.045}] [expr {$xM3 + $e3 - 0.2}] [expr {$hi - 0.045}]
+        set a [expr {$y0 + $side * 2.5}]
+        set b [expr {$y0 + $side * 3.5}]
+        rect m4 $xc0 [expr {min($a,$b)}] [expr {$xc3 + 2.0}] [expr {max($a,$b)}]
+    }
+}
+foreach x [list $xc0 $xc3] {
+    rect m4 $x [expr {$yM1b - 3.5}] [expr {$x + 2.0}] [expr {$yM1a + 3.5}]
+    rect via4 $x [expr {$ySRC - 2.0}] [expr {$x + 2.0}] [expr {$ySRC + 2.0}]
+}
+rect m5 $xc0 [expr {$ySRC - 2.0}] [expr {$xc3 + 2.0}] [expr {$ySRC + 2.0}]
 
 # VPC
-# Source, drain and the n-well ring of M3 all sit on vpc.
-set e3 [expr {46.5 * $p + 0.3}]
-for {set k 0} {$k <= 1} {incr k} {
-    fingers $xM3 $yM1b 93 $k 6.75
-    fingers $xM3 $yM1b 93 $k 12.25
-    fingers $xM3 $yM1a 93 $k 16.25
-    fingers $xM3 $yM1a 93 $k 21.75
+# Source, drain and the n-well ring of M3 all sit on vpc. Every strip rises
+# to a Metal3 plate over its row, and the plates reach the ring's sides.
+set xw [expr {$e3 + 0.41 + $gap}]
+foreach y0 [list $yM1b $yM1a] {
+    for {set k 0} {$k <= 93} {incr k} {
+        set x [xof $xM3 93 $k]
+        rect m2 [expr {$x - 0.18}] [expr {$y0 - 2.2}] [expr {$x + 0.18}] [expr {$y0 + 2.2}]
+        rect via2 [expr {$x - 0.1}] [expr {$y0 - 1.4}] [expr {$x + 0.1}] [expr {$y0 + 1.4}]
+    }
+    rect m3 [expr {$xM3 - $xw - 0.3}] [expr {$y0 - 1.5}] [expr {$xM3 + $xw + 0.3}] [expr {$y0 + 1.5}]
+    foreach x [list [expr {$xM3 - $xw}] [expr {$xM3 + $xw}]] {
+        rect via2 [expr {$x - 0.1}] [expr {$y0 - 1.4}] [expr {$x + 0.1}] [expr {$y0 + 1.4}]
+    }
+    stack [expr {$xM3 - 4.0}] [expr {$y0 - 1.5}] [expr {$xM3 + 4.0}] [expr {$y0 + 1.5}] 3 6
 }
-foreach {y1 y2} {2.75 6.75 12.25 16.25 21.75 25.75} {
-    stack [expr {$xM3 - $e3}] $y1 [expr {$xM3 + $e3}] $y2 2 2
-}
-stack [expr {$xM3 - 2.0}] 21.75 [expr {$xM3 + 2.0}] 25.75 2 6
-rect m6 [expr {$xM3 - 0.82}] 25.0 [expr {$xM3 + 0.82}] 28.4
+rect m6 [expr {$xM3 - 0.82}] [expr {$yM1b - 1.5}] [expr {$xM3 + 0.82}] 28.4 ;# onto CPC's top plate
 
 # VSS
-# guard rings and capacitor bottom plates
+# M1 and M2 guard rings and CCAS's bottom plate, up to a Metal4 line above
+# the array
 set xr1 [expr {32 * $p + 0.41 + $gap}]
 set xr2 [expr {80 * $p + 0.41 + $gap}]
-rect m2 [expr {$xr1 - 0.2}] 7.5 [expr {$xr1 + 0.2}] 21.0
+set yv [expr {$yM1b - 2.0}]
+set yt [expr {40.0 + $up}]
+rect m2 [expr {$xr1 - 0.2}] $yv [expr {$xr1 + 0.2}] [expr {$yM1a + 1.5}]
 rect m2 [expr {$xr2 - 0.2}] [expr {$yM2b - 3.2}] [expr {$xr2 + 0.2}] [expr {$yM2a + 3.2}]
-rect m2 [expr {$xr1 - 0.2}] 7.5 74.6 8.5
-stack 72.6 7.0 74.6 10.0 2 5
-rect m5 72.6 7.0 75.8 10.0
-rect m4 72.6 7.0 74.6 42.0
-rect m4 -120.0 40.0 74.6 42.0
-rect via4 -120.0 40.0 -100.0 42.0
+rect m2 [expr {$xr1 - 0.2}] $yv 74.6 [expr {$yv + 1.0}]
+stack 72.6 [expr {$yv - 0.5}] 74.6 [expr {$yv + 2.5}] 2 5
+rect m5 72.6 [expr {$yv - 0.5}] 75.8 [expr {$yv + 2.5}]
+stack 72.6 $yv 74.6 [expr {$yt + 2.0}] 4 5
+rect m4 -90.0 $yt 74.6 [expr {$yt + 2.0}]
+# CPC's bottom plate sits on a wide Metal4 plate, and a TopMetal2 plate
+# beside the Metal4 line joins it to the port.
+rect m4 -150.0 30.0 -82.0 [expr {$yt + 2.0}]
+rect via4 -148.0 32.0 -84.0 $yt
+stack -73.5 $yt -62.0 [expr {$yt + 5.0}] 4 7
+stack 64.0 $yt 67.0 [expr {$yt + 5.0}] 4 7
+rect m7 -73.5 [expr {$yt + 2.0}] 67.0 [expr {$yt + 10.0}]
 
 # PORTS
 set n 0
 foreach {name layer x1 y1 x2 y2} [list \
-    gate   m4 -72.0 13.5 -70.0 15.0 \
-    comp   m3 $xc3 13.0 [expr {$xc3 + 1.0}] 15.5 \
-    drain  m7 -60.0 -8.0 -56.0 36.5 \
-    source m6 -4.0 12.5 4.0 16.0 \
-    vcas   m6 80.0 56.5 84.0 59.0 \
-    vpc    m2 [expr {$xM3 - 6.0}] 22.0 [expr {$xM3 - 3.0}] 25.5 \
-    vss    m2 40.0 7.5 44.0 8.5] {
+    gate   m6 -66.0 [expr {$ySRC - 2.0}] -62.0 [expr {$ySRC + 2.0}] \
+    comp   m4 $xc3 [expr {$ySRC - 1.0}] [expr {$xc3 + 2.0}] [expr {$ySRC + 1.0}] \
+    drain  m7 -60.0 [expr {$yM2b - $edge - 5}] -56.0 [expr {$yM2a + $edge + 5}] \
+    source m6 -4.0 [expr {$ySRC - 1.5}] 4.0 [expr {$ySRC + 1.5}] \
+    vcas   m6 80.0 [expr {56.5 + $up}] 84.0 [expr {59.0 + $up}] \
+    vpc    m6 [expr {$xM3 - 0.82}] 26.5 [expr {$xM3 + 0.82}] 28.0 \
+    vss    m7 40.0 [expr {$yt + 3.0}] 44.0 [expr {$yt + 9.0}]] {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     label $name c $layer
     select area label
