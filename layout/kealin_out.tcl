@@ -143,18 +143,18 @@ rect m7 -$e2 [expr {$yM2b - $edge - 6}] -50 [expr {$yM2a + $edge + 6}]
 rect m7 50 [expr {$yM2b - $edge - 6}] $e2 [expr {$yM2a + $edge + 6}]
 
 # GATE
-# Four Metal3 straps, one over each contact row of M1, end on a riser at
-# each end of the array. The risers are joined over the source bar on
-# TopMetal2, so the straps are fed from both ends.
+# A Metal3 strap over the contact row of each M1 row on the source bar's
+# side ends on a riser at each end of the array. The risers are joined over
+# the source bar on TopMetal2, so the straps are fed from both ends. The rows
+# on the mid side are left to the fingers and the generator's gate ring,
+# because a strap there adds gate to mid capacitance across M1.
 set xg1 29.2
-strap 0 $yM1b 64 1 -1 -[expr {$xg1 + 1.0}] [expr {$xg1 + 1.0}]
 strap 0 $yM1b 64 0  1 -[expr {$xg1 + 1.0}] [expr {$xg1 + 1.0}]
 strap 0 $yM1a 64 0 -1 -[expr {$xg1 + 1.0}] [expr {$xg1 + 1.0}]
-strap 0 $yM1a 64 1  1 -[expr {$xg1 + 1.0}] [expr {$xg1 + 1.0}]
 foreach side {-1 1} {
     set a [expr {$side * $xg1}]
     set b [expr {$side * ($xg1 + 3.0)}]
-    rect m3 [expr {min($a,$b)}] [expr {$yM1b - 3.25}] [expr {max($a,$b)}] [expr {$yM1a + 3.25}]
+    rect m3 [expr {min($a,$b)}] [expr {$yM1b + 2.45}] [expr {max($a,$b)}] [expr {$yM1a - 2.45}]
     set b [expr {$side * ($xg1 + 12.0)}]
     stack [expr {min($a,$b)}] [expr {$yM1b + $edge}] [expr {max($a,$b)}] [expr {$yM1a - $edge}] 3 7
 }
@@ -162,16 +162,16 @@ rect m7 -[expr {$xg1 + 12.0}] [expr {$ySRC - 1.5}] [expr {$xg1 + 12.0}] [expr {$
 stack -66.0 [expr {$ySRC - 2.0}] -$xg1 [expr {$ySRC + 2.0}] 4 6
 
 # VCAS
-# M2's straps, doubled on Metal4, end on a riser at each end, and the risers
-# are joined below the drain bar on TopMetal2. The cascode gate is the most
+# M2's straps, doubled on Metal4 over the contact rows on the mid side, end
+# on a riser at each end, and the risers are joined below the drain bar on
+# TopMetal2. A strap over a drain-side row would couple the drain to the
+# cascode gate. The cascode gate is the most
 # sensitive of the three to series resistance (P1dB at ss_hot), so its
 # risers are full stacks up to TopMetal1.
 set xvc [expr {80 * $p + 3.0}]
 set yvl [expr {$yM2b - $edge - 6 - 8.2}] ;# 5 um from the wide drain bar (TM2.bR)
-strap 0 $yM2b 160 1 -1 -[expr {$xvc + 1.0}] [expr {$xvc + 1.0}] 4
 strap 0 $yM2b 160 0  1 -[expr {$xvc + 1.0}] [expr {$xvc + 1.0}] 4
 strap 0 $yM2a 160 0 -1 -[expr {$xvc + 1.0}] [expr {$xvc + 1.0}] 4
-strap 0 $yM2a 160 1  1 -[expr {$xvc + 1.0}] [expr {$xvc + 1.0}] 4
 foreach side {-1 1} {
     set a [expr {$side * $xvc}]
     set b [expr {$side * ($xvc + 2.5)}]
