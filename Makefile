@@ -73,12 +73,12 @@ model-check: netlists extract
 trim-population:
 	$(PYTHON) -m kealin.population --parts 10000 --seed 1
 
-# Crossings outside CI: slow process at the top of the supply range and fast
+# Crossings outside CI, the replica loop among them: slow process at the top of the supply range and fast
 # process at the bottom, each at both temperature ends, then slow transistors
 # with fast passives and fast transistors with slow passives. The printed
 # figures are kept in runs/crossings.txt.
 CROSSING_CONFIG := benches/crossings.toml
-CROSSING_BENCHES := trim sparam drive im3
+CROSSING_BENCHES := trim sparam loop drive im3
 CROSSING_JOBS ?= 4
 
 crossings: netlists extract

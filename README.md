@@ -62,7 +62,7 @@ Kealin needs the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice 45
 | `make layout` | builds build/layout/kealin_out.gds and kealin_bias.gds from the Magic scripts in layout/, each in its own emptied folder under build/layout/ |
 | `make extract` | extracts both drawn cells through `signoff extract` (one device per finger, in build/extracted/) and merges each transistor's fingers into one device and floating metal into series capacitance (layout/merge_fingers.py), into build/merged/, which signoff/kealin.toml simulates |
 | `make layout-png` | redraws doc/kealin_out_layout.png and doc/kealin_bias_layout.png from those GDS files |
-| `make crossings` | runs trim, sparam, drive and im3 outside CI at the supply and passive crossings, and keeps the figures in runs/crossings.txt |
+| `make crossings` | runs trim, sparam, loop, drive and im3 outside CI at the supply and passive crossings, and keeps the figures in runs/crossings.txt |
 | `make pins` | runs benches/pins.sp outside CI at the five corners: the en and trim3 levels at which the part switches and the current each pin draws at vdd, kept in runs/pins.txt |
 | `make envelope` | prints the impedance at the M1 gate at 10 and 20 MHz and the gate bias after a drive step, per corner, into runs/envelope.txt |
 | `make gate-resistance` | adds kealin_out's gate branch resistances as lumped resistors to a scratch copy of its merged extraction, runs sparam and drive at tt and ss_hot, and keeps gain and P1dB with their margins in runs/gate_resistance.txt |
