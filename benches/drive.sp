@@ -4,8 +4,8 @@ Kealin single-tone drive at 1950 MHz
 * post script compares to prove the step settled. The leaves are wired by the
 * core cell with a 0 V probe on each output gate, M1 and the M3 compensation
 * device, so the same records give the effective gate capacitance.
-* A last run lets en fall under -2 dBm available, at or past the P1dB drive
-* at every corner: records of 20 ns tile the 400 ns from the edge, and a pair
+* A last run lets en fall under -1 dBm available, past the P1dB drive at
+* every corner: records of 20 ns tile the 400 ns from the edge, and a pair
 * 100 ns apart at the end of 700 ns proves the off state settled.
 
 .include spice/kealin.spice
@@ -25,7 +25,7 @@ rload rfout 0 50
 .control
 set settle_ns = 30
 set drive_dbm = ( -25 -12 -7 -5 -4 -3 -2 -1 0 1 )
-set fall_dbm = -2
+set fall_dbm = -1
 set fall_ns = 130
 set off_ns = 700
 

@@ -260,7 +260,7 @@ The plan was broken by reviewers who had only the specification and the plan. Th
    * - L2
      - enable_edge at 1 dBm available, 8 to 10 dB past P1dB, where M2's Vds is 3.61 V by the plan's own formula before en falls.
      - Blocks enable_edge
-     - The en-fall run drives -2 dBm, at or past P1dB at every corner, and the post script fails when the drive is below P1dB.
+     - The en-fall run drives -1 dBm, past P1dB at every corner (-1.72 dBm at ff_hot is the highest P1dB input), and the post script fails when the drive is below P1dB.
      - drive rows enable_edge and enable_off; tests/test_drive_post.py.
    * - L3
      - Stress rows with 0.3 V of margin at ss, 3.6 V, -40 C. M2's Vds is estimated at 3.37 V.

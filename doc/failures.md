@@ -62,7 +62,7 @@ The locked limits added ss_hot (ss, 3.0 V, 85 C, wcs passives) and ff_cold (ff, 
 - **rhigh read back as rppd.** Magic writes rhigh without its nSD layer, so LVS found 19 rppd and no rhigh (signoff run of kealin_bias.toml). Fix: layout/rhigh_nsd.py draws nSD over every rhigh body of the GDS after Magic writes it. Each rhigh end also gets its own metal2 pad, because the PCell's metal2 over the contact is below the M2.d area.
 - **The en-low operating point stopped the function bench at tt.** Dynamic gmin stepping failed and the first time point of the trim search transient then failed with "timestep too small" (signoff sim function at tt, extracted bias). With en low the logic nodes hang on leakage. Fix: every configuration runs with rshunt=1e12, a 1 Tohm path from every node to ground.
 - **A record vector replaced its own node.** The drive deck named the replica gate net replica and recorded it under the same name, so the late record indexed a 2000-point copy ("upper limit 14999 should be 1999"). Fix: the net is called loop in the deck.
-- **En falling under 1 dBm drive.** With the top drive level still at the input, M1's Vgd reached 3.66 V through the edge and M0's 3.54 V in the off state at ff_cold (drive bench with the en-fall run, extracted bias). At 1 dBm available the stage is 5 dB past P1dB. The run now drives -2 dBm, which is at or past P1dB at the five corners (P1dB input -4.7 dBm at ff_cold to -2.26 dBm at ff_hot), and the post script fails when the drive is below P1dB.
+- **En falling under 1 dBm drive.** With the top drive level still at the input, M1's Vgd reached 3.66 V through the edge and M0's 3.54 V in the off state at ff_cold (drive bench with the en-fall run, extracted bias). At 1 dBm available the stage is 5 dB past P1dB. The run then drove -2 dBm, but with the gate straps of the output stage the P1dB input at ff_hot rose to -1.72 dBm (clean-clone CI run of b373125). The run now drives -1 dBm, past P1dB at the five corners, and the post script fails when the drive is below P1dB.
 - **M0's Vgd in the off state.** With en low the pre-amplifier cascode gate sits at vdd, so M0's drain rests near 2.86 V while the RF at its gate swings to -0.54 V at -3 dBm available (3.40 V at ff_cold, scratch run of the first logic cut). Fix: MPRE_SINK draws about 1 uA from the cascode mid node through RSINK (20 kohm, in kealin_pre) with en low, which lowers the node and gave 3.18 V (drive bench, ff_cold, -3 dBm).
 - **en_pg rose above vdd when en fell.** The switch gate buses swing the full rail at the edge and lifted en_pg, which rests on a PMOS diode alone, to 4.07 V. MPGATE_OFF and MX_OFF then stayed off and the off state had not settled 500 ns after the edge (0.52 V change between the two off records at ff_cold). Fix: en_pg runs with the shielded nets, its trunk stands between ref_mid and en_d, MPGX mirrors MNDIODE one to one, and the two off switches are 4 um wide.
 - **The off state took longer than the en-fall run.** en_n is charged by MNCS alone, about 1 uA into some 200 fF of gate load, and en_pg, pgate and x follow it, so 500 ns after the edge en_n read 0.84 V at tt and x was still rising (0.9 V change between the off records, drive bench at tt). The loop amplifier's load node and vpc decayed on leakage. Devices of 0.5 um width at the long gates cut the load but failed DRC (M2.d, M2.b and V2.c1 at their contacts). Fix: CKICK (75 fF) lifts en_n from the rising en_sw at the edge, MN_OFF and MVPC_OFF pull the loop amplifier's load and vpc to vss with en low, MX_OFF and MPGATE_OFF are 16 um wide, and the off pair ends 700 ns after the edge.
