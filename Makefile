@@ -96,22 +96,23 @@ crossings: netlists extract
 	cat runs/crossings.txt; \
 	exit $$status
 
-# Output gate bias at envelope frequencies, outside CI, kept in runs/envelope.txt
-envelope: netlists extract
+# One bench of the crossing configuration at the five corners, its printed
+# figures kept in runs/BENCH.txt
+define five_corners
 	@mkdir -p runs
-	signoff sim $(CROSSING_CONFIG) envelope --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 \
-		-j $(CROSSING_JOBS) --out build/envelope > build/envelope.txt 2>&1
-	grep -v '^Not a sign-off' build/envelope.txt > runs/envelope.txt
-	cat runs/envelope.txt
+	signoff sim $(CROSSING_CONFIG) $(1) --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 \
+		-j $(CROSSING_JOBS) --out build/$(1) > build/$(1).txt 2>&1
+	grep -v '^Not a sign-off' build/$(1).txt > runs/$(1).txt
+	cat runs/$(1).txt
+endef
 
-# Pin thresholds and input currents at the five corners, outside CI, kept in
-# runs/pins.txt for the datasheet's pin table
+# Output gate bias at envelope frequencies, outside CI
+envelope: netlists extract
+	$(call five_corners,envelope)
+
+# Pin thresholds and input currents, outside CI, for the datasheet's pin table
 pins: netlists extract
-	@mkdir -p runs
-	signoff sim $(CROSSING_CONFIG) pins --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 \
-		-j $(CROSSING_JOBS) --out build/pins > build/pins.txt 2>&1
-	grep -v '^Not a sign-off' build/pins.txt > runs/pins.txt
-	cat runs/pins.txt
+	$(call five_corners,pins)
 
 # Rollett K and mu with Ld and Cc moved by 15% each way, outside CI, kept in
 # runs/k_sweep.txt. The netlists are scratch copies under build/k_sweep.

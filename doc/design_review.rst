@@ -106,7 +106,7 @@ The plan was broken by reviewers who had only the specification and the plan. Th
      - ss_hot and ff_cold, the two corners added to the limits. The first build gave 14.43 dB gain and 7.85 dBm P1dB at ss_hot.
      - Blocks gain and p1db
      - Tanks centred, Iq 7 mA, cascode gates raised, M0 at 22 mA (doc/failures.md, attempts 1 to 13).
-     - Every row at five corners. P1dB at ss_hot is still 11.47 dBm and stands in signoff/pending.
+     - Every row at five corners. P1dB at ss_hot is now met, 12.53 dBm on the extracted core (clean-clone CI run of ba28e0f).
    * - V4
      - tt two-tone. The IM3 dip sat near 10 dBm, so the 6 dBm row sat on the hump before it.
      - Erodes im3_6dbm
@@ -161,7 +161,7 @@ The plan was broken by reviewers who had only the specification and the plan. Th
      - ss_hot at P1dB drive. The reviewer estimated that 12 dBm needs a pre-amplifier drain swing of 1.16 to 1.27 V, which vcas_pre at vdd - 0.35 V leaves little room for, and proposed vdd - 0.65 V.
      - Blocks p1db
      - Not taken as proposed. Simulation showed the opposite trend: raising vcas_pre together with vcas raised P1dB at ss_hot from 8.39 to 10.84 dBm (attempt 2 of doc/failures.md) and from 9.12 to 10.04 dBm (attempt 8), because M0 entered triode first. The row stays open.
-     - drive row p1db at ss_hot; signoff/pending.
+     - drive row p1db at ss_hot, met at 12.53 dBm (clean-clone CI run of ba28e0f).
    * - D2
      - Every corner. Ld of 5 nH cannot centre the drain node, which holds about 2.2 pF, so the tank sits near 1.5 GHz.
      - Erodes p1db and gain flatness
@@ -230,7 +230,7 @@ The plan was broken by reviewers who had only the specification and the plan. Th
    * - W7
      - bias_loop_stability held 46.3 degrees at ff_hot against 45, and the code step 7 to 8 swings Iq by three to four times the step.
      - Thin margin on a locked row
-     - In part. CX grew from 30 to 40 um square, which gave 50.1 degrees at ff_hot against the 55 degrees aimed for. The loop bench is not yet in the crossings, and the carry's charge dump is not addressed.
+     - In part. CX grew from 30 to 40 um square, which gave 48.9 degrees at ff_hot (clean-clone CI run of ba28e0f) against the 55 degrees aimed for. The loop bench is not yet in the crossings, and the carry's charge dump is not addressed.
      - loop row bias_loop_stability at the five corners.
    * - W8
      - CI took 37 min 37 s, and drive and gatecap repeated one sweep.
@@ -265,8 +265,8 @@ The plan was broken by reviewers who had only the specification and the plan. Th
    * - L3
      - Stress rows with 0.3 V of margin at ss, 3.6 V, -40 C. M2's Vds is estimated at 3.37 V.
      - Blocks the 0.3 V margin
-     - None before the crossing run. The limits stay the specification's 3.6 V and the margin is printed.
-     - `make crossings` (runs/crossings.txt), ss at 3.6 V.
+     - None before the crossing run. The limits stay the specification's 3.6 V and the margin is printed. At the five corners every device keeps at least 0.58 V (CI run of ba28e0f).
+     - `make crossings` (runs/crossings.txt), ss at 3.6 V, not yet rerun on this design.
    * - L4
      - en low. The DAC unit drain node between an off unit and an off switch has no defined level, so a switch could hold more than 3.3 V.
      - Can block enable_off

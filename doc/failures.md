@@ -66,6 +66,9 @@ The locked limits added ss_hot (ss, 3.0 V, 85 C, wcs passives) and ff_cold (ff, 
 - **M0's Vgd in the off state.** With en low the pre-amplifier cascode gate sits at vdd, so M0's drain rests near 2.86 V while the RF at its gate swings to -0.54 V at -3 dBm available (3.40 V at ff_cold, scratch run of the first logic cut). Fix: MPRE_SINK draws about 1 uA from the cascode mid node through RSINK (20 kohm, in kealin_pre) with en low, which lowers the node and gave 3.18 V (drive bench, ff_cold, -3 dBm).
 - **en_pg rose above vdd when en fell.** The switch gate buses swing the full rail at the edge and lifted en_pg, which rests on a PMOS diode alone, to 4.07 V. MPGATE_OFF and MX_OFF then stayed off and the off state had not settled 500 ns after the edge (0.52 V change between the two off records at ff_cold). Fix: en_pg runs with the shielded nets, its trunk stands between ref_mid and en_d, MPGX mirrors MNDIODE one to one, and the two off switches are 4 um wide.
 - **The off state took longer than the en-fall run.** en_n is charged by MNCS alone, about 1 uA into some 200 fF of gate load, and en_pg, pgate and x follow it, so 500 ns after the edge en_n read 0.84 V at tt and x was still rising (0.9 V change between the off records, drive bench at tt). The loop amplifier's load node and vpc decayed on leakage. Devices of 0.5 um width at the long gates cut the load but failed DRC (M2.d, M2.b and V2.c1 at their contacts). Fix: CKICK (75 fF) lifts en_n from the rising en_sw at the edge, MN_OFF and MVPC_OFF pull the loop amplifier's load and vpc to vss with en low, MX_OFF and MPGATE_OFF are 16 um wide, and the off pair ends 700 ns after the edge.
+- **model_agreement missed at ff_cold after the logic change.** The clean-clone CI run of b373125 read 2.29 dB against 2 dB at ff_cold (1.82 dB before). The transistors' products improved by 0.4 dB, the model by 0.9 dB. Two scratch clones ran the model bench at ff_cold: CX back at 30 um gave 2.02 dB and 43.7 degrees of loop margin at ff_hot, and the output stage without its gate straps gave 2.47 dB. Neither is a fix. The row stands on the pending list until the gate bias is terminated at the envelope frequency (design review W2 and W3).
+- **The settled off state missed 3.3 V at -1 dBm.** With en falling under -1 dBm available, M0's Vgd read 3.36 V at ff_hot and 3.32 V at ff_cold (scratch drive deck with three drive steps and the en-fall run, build/scratch/df1). The row stands on the pending list.
+- **The off state at 3.0 V settles later than the run.** At ss_hot the loop amplifier's input x was still rising 700 ns after the edge (0.47 V between the off records), because MX_OFF has little gate drive there. x rising only lowers the stress, and the en-fall rows are held at the 3.6 V corners. `make gate-resistance` runs drive at ss_hot, so it now stops on the two en-fall rows there, and runs/gate_resistance.txt is the record made before the logic change.
 - **The replica loop's phase margin fell to 45.18 degrees at ff_hot** with the cascoded loop amplifier (signoff sim loop). Fix: CX, the dominant pole, from 30 to 40 um square.
 
 ## Bias
