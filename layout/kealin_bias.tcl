@@ -22,12 +22,12 @@ proc via {layer x y {half 0.1}} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-set ports {iref en trim3 trim2 trim1 trim0 vbias_out vbias_pre vcas vcas_pre vpc vdd vss loop_out loop_in pre_sink}
+set ports {iref en trim3 trim2 trim1 trim0 vbias_out vbias_pre vcas vcas_pre vpc vdd vss loop_out rep_drain pre_sink}
 # en_pg rests at vdd through a diode alone, so it runs with the shielded nets,
 # and its trunk stands between ref_mid and en_d, away from the switch gates
 # that swing the full rail when en falls.
 set rf_nets {vbias_out loop_out vpc vcas vcas_pre en_pg}
-set trunk_nets [concat $ports {ref_mid en_pg en_d en_n en_sw trim3_g trim2_g trim1_g trim0_g pgate x}]
+set trunk_nets [concat $ports {ref_mid en_pg en_d en_n en_sw trim3_g trim2_g trim1_g trim0_g pgate}]
 set row_start [expr {0.8 * [llength $trunk_nets] + 4.0}]
 set risers {}
 set row_y 0.0
@@ -276,11 +276,11 @@ foreach unit $array {
     incr index
 }
 pmos MPGATE_OFF 4 0.45 4 {pgate en_pg vdd vdd}
-pmos MSW_BASE 2 0.45 9 {x en_sw dac_base vdd}
-pmos MSW_B0 2 0.45 1 {x trim0_g dac_b0 vdd}
-pmos MSW_B1 2 0.45 2 {x trim1_g dac_b1 vdd}
-pmos MSW_B2 2 0.45 4 {x trim2_g dac_b2 vdd}
-pmos MSW_B3 2 0.45 8 {x trim3_g dac_b3 vdd}
+pmos MSW_BASE 2 0.45 9 {rep_drain en_sw dac_base vdd}
+pmos MSW_B0 2 0.45 1 {rep_drain trim0_g dac_b0 vdd}
+pmos MSW_B1 2 0.45 2 {rep_drain trim1_g dac_b1 vdd}
+pmos MSW_B2 2 0.45 4 {rep_drain trim2_g dac_b2 vdd}
+pmos MSW_B3 2 0.45 8 {rep_drain trim3_g dac_b3 vdd}
 pmos MFIX 4 1 16 {fix_mid pgate vdd vdd}
 pmos MFIX_CAS 4 0.45 16 {loop_out ref_mid fix_mid vdd}
 pmos MVPC_SRC 4 1 9 {vpc_mid pgate vdd vdd}
@@ -290,23 +290,11 @@ pmos MPRE_SRC_CAS 4 0.45 28 {vbias_pre ref_mid pre_mid_src vdd}
 
 end_row
 
-# REPLICA
-# M1R and M2R fingers interleaved as M2R M2R M1R M2R M2R M1R M2R M2R M1R M2R M2R
-set index 0
-foreach finger {2 2 1 2 2 1 2 2 1 2 2} {
-    if {$finger == 1} {
-        nmos M1R_$index 5 0.45 1 {y loop_in vss vss}
-    } else {
-        nmos M2R_$index 5 0.45 1 {x vcas y vss}
-    }
-    incr index
-}
-
 # LOOP AMPLIFIER AND GATE FEED
-pmos MAMP 4 1 1 {amp_mid x vdd vdd}
+pmos MAMP 4 1 1 {amp_mid rep_drain vdd vdd}
 pmos MAMP_CAS 4 0.45 1 {n ref_mid amp_mid vdd}
-pmos MX_OFF 4 0.45 4 {x en_pg vdd vdd}
-cap CX 40 {vdd x}
+pmos MX_OFF 4 0.45 4 {rep_drain en_pg vdd vdd}
+cap CX 40 {vdd rep_drain}
 nmos MLOAD 2 1 1 {n n vss vss}
 nmos MSINK 2 1 4 {loop_out n vss vss}
 nmos MGATE 5 0.45 2 {loop_out loop_out vss vss}

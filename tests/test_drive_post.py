@@ -351,7 +351,7 @@ def test_step_read_from_late_record(tmp_path, write_wrdata):
     assert stress["vdsub"].device == "M2"
 
 
-@pytest.mark.parametrize("column", ["bias_x", "supply", "replica"])
+@pytest.mark.parametrize("column", ["rep_drain", "supply", "replica"])
 def test_step_record_without_a_device_column(tmp_path, write_wrdata, column):
     early, late = write_step(tmp_path, write_wrdata, 0, 1.0, 1.0)
     for path in (early, late):

@@ -18,7 +18,7 @@ C {devices/iopin.sym} -400 400 0 0 {name=p11 lab=vpc}
 C {devices/iopin.sym} -400 440 0 0 {name=p12 lab=vdd}
 C {devices/iopin.sym} -400 480 0 0 {name=p13 lab=vss}
 C {devices/iopin.sym} -400 520 0 0 {name=p14 lab=loop_out}
-C {devices/iopin.sym} -400 560 0 0 {name=p15 lab=loop_in}
+C {devices/iopin.sym} -400 560 0 0 {name=p15 lab=rep_drain}
 C {devices/iopin.sym} -400 600 0 0 {name=p16 lab=pre_sink}
 T {PIN DIVIDERS} 0 7000 0 0 0.5 0.5 {}
 C {sg13g2_pr/rhigh.sym} 60 7120 0 0 {name=REN_TOP w=0.5e-6 l=13.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -293,7 +293,7 @@ T {9 units of 4u, 87 uA, L=1u for matching} 20 3540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 3480 0 0 {name=MSW_BASE l=0.45u w=18u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 3450 0 1 {name=l137 sig_type=std_logic lab=dac_base}
 C {devices/lab_pin.sym} 380 3480 0 0 {name=l138 sig_type=std_logic lab=en_sw}
-C {devices/lab_pin.sym} 420 3510 0 1 {name=l139 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 420 3510 0 1 {name=l139 sig_type=std_logic lab=rep_drain}
 C {devices/lab_pin.sym} 420 3480 0 1 {name=l140 sig_type=std_logic lab=vdd}
 T {opens with en low, one 2u finger per unit} 360 3540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 740 3480 0 0 {name=MDAC_B0 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -305,7 +305,7 @@ T {1 unit, 10 uA} 700 3540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1080 3480 0 0 {name=MSW_B0 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1100 3450 0 1 {name=l145 sig_type=std_logic lab=dac_b0}
 C {devices/lab_pin.sym} 1060 3480 0 0 {name=l146 sig_type=std_logic lab=trim0_g}
-C {devices/lab_pin.sym} 1100 3510 0 1 {name=l147 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 1100 3510 0 1 {name=l147 sig_type=std_logic lab=rep_drain}
 C {devices/lab_pin.sym} 1100 3480 0 1 {name=l148 sig_type=std_logic lab=vdd}
 T {one 2u finger per unit} 1040 3540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1420 3480 0 0 {name=MDAC_B1 l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -317,7 +317,7 @@ T {2 units, 19 uA} 1380 3540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1760 3480 0 0 {name=MSW_B1 l=0.45u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1780 3450 0 1 {name=l153 sig_type=std_logic lab=dac_b1}
 C {devices/lab_pin.sym} 1740 3480 0 0 {name=l154 sig_type=std_logic lab=trim1_g}
-C {devices/lab_pin.sym} 1780 3510 0 1 {name=l155 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 1780 3510 0 1 {name=l155 sig_type=std_logic lab=rep_drain}
 C {devices/lab_pin.sym} 1780 3480 0 1 {name=l156 sig_type=std_logic lab=vdd}
 T {one 2u finger per unit} 1720 3540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 60 3740 0 0 {name=MDAC_B2 l=1u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -329,7 +329,7 @@ T {4 units, 39 uA} 20 3800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 3740 0 0 {name=MSW_B2 l=0.45u w=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 3710 0 1 {name=l161 sig_type=std_logic lab=dac_b2}
 C {devices/lab_pin.sym} 380 3740 0 0 {name=l162 sig_type=std_logic lab=trim2_g}
-C {devices/lab_pin.sym} 420 3770 0 1 {name=l163 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 420 3770 0 1 {name=l163 sig_type=std_logic lab=rep_drain}
 C {devices/lab_pin.sym} 420 3740 0 1 {name=l164 sig_type=std_logic lab=vdd}
 T {one 2u finger per unit} 360 3800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 740 3740 0 0 {name=MDAC_B3 l=1u w=32u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -341,37 +341,25 @@ T {8 units, 78 uA} 700 3800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1080 3740 0 0 {name=MSW_B3 l=0.45u w=16u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1100 3710 0 1 {name=l169 sig_type=std_logic lab=dac_b3}
 C {devices/lab_pin.sym} 1060 3740 0 0 {name=l170 sig_type=std_logic lab=trim3_g}
-C {devices/lab_pin.sym} 1100 3770 0 1 {name=l171 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 1100 3770 0 1 {name=l171 sig_type=std_logic lab=rep_drain}
 C {devices/lab_pin.sym} 1100 3740 0 1 {name=l172 sig_type=std_logic lab=vdd}
 T {one 2u finger per unit} 1040 3800 0 0 0.2 0.2 {}
 T {REPLICA LOOP} 0 4200 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 60 4320 0 0 {name=M1R l=0.45u w=15u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 80 4290 0 1 {name=l173 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 40 4320 0 0 {name=l174 sig_type=std_logic lab=loop_in}
-C {devices/lab_pin.sym} 80 4350 0 1 {name=l175 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 80 4320 0 1 {name=l176 sig_type=std_logic lab=vss}
-T {3 fingers of M1, 1/42.7 of it, Iq 7 mA at code 8} 20 4380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 4320 0 0 {name=M2R l=0.45u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 4290 0 1 {name=l177 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 380 4320 0 0 {name=l178 sig_type=std_logic lab=vcas}
-C {devices/lab_pin.sym} 420 4350 0 1 {name=l179 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 420 4320 0 1 {name=l180 sig_type=std_logic lab=vss}
-T {8 fingers of M2, holds M1R at the Vds of M1} 360 4380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1420 4320 0 0 {name=MAMP l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1440 4290 0 1 {name=l185 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1400 4320 0 0 {name=l186 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 1400 4320 0 0 {name=l186 sig_type=std_logic lab=rep_drain}
 C {devices/lab_pin.sym} 1440 4350 0 1 {name=l187 sig_type=std_logic lab=amp_mid}
 C {devices/lab_pin.sym} 1440 4320 0 1 {name=l188 sig_type=std_logic lab=vdd}
-T {holds x one PMOS Vgs below vdd} 1380 4380 0 0 0.2 0.2 {}
+T {holds rep_drain one PMOS Vgs below vdd} 1380 4380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1760 4320 0 0 {name=MX_OFF l=0.45u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1780 4290 0 1 {name=l189 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1740 4320 0 0 {name=l190 sig_type=std_logic lab=en_pg}
-C {devices/lab_pin.sym} 1780 4350 0 1 {name=l191 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 1780 4350 0 1 {name=l191 sig_type=std_logic lab=rep_drain}
 C {devices/lab_pin.sym} 1780 4320 0 1 {name=l192 sig_type=std_logic lab=vdd}
 T {MAMP off with en low} 1720 4380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 60 4580 0 0 {name=CX model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 60 4550 0 1 {name=l193 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 60 4610 0 1 {name=l194 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 60 4610 0 1 {name=l194 sig_type=std_logic lab=rep_drain}
 T {dominant pole, 40 um for 50 degrees or more at ff_hot} 20 4640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 4580 0 0 {name=MLOAD l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 4550 0 1 {name=l195 sig_type=std_logic lab=n}

@@ -53,8 +53,8 @@ L 4 130 120 150 120 {}
 B 5 147.5 117.5 152.5 122.5 {name=loop_out dir=inout sim_pinnumber=14}
 T {loop_out} 125 114 0 1 0.2 0.2 {}
 L 4 -150 140 -130 140 {}
-B 5 -152.5 137.5 -147.5 142.5 {name=loop_in dir=inout sim_pinnumber=15}
-T {loop_in} -125 134 0 0 0.2 0.2 {}
+B 5 -152.5 137.5 -147.5 142.5 {name=rep_drain dir=inout sim_pinnumber=15}
+T {rep_drain} -125 134 0 0 0.2 0.2 {}
 L 4 130 -120 150 -120 {}
 B 5 147.5 -122.5 152.5 -117.5 {name=pre_sink dir=inout sim_pinnumber=16}
 T {pre_sink} 125 -126 0 1 0.2 0.2 {}

@@ -11,6 +11,8 @@ C {devices/iopin.sym} -300 120 0 0 {name=p4 lab=source}
 C {devices/iopin.sym} -300 160 0 0 {name=p5 lab=vcas}
 C {devices/iopin.sym} -300 200 0 0 {name=p6 lab=vpc}
 C {devices/iopin.sym} -300 240 0 0 {name=p7 lab=vss}
+C {devices/iopin.sym} -300 280 0 0 {name=p8 lab=rep_gate}
+C {devices/iopin.sym} -300 320 0 0 {name=p9 lab=rep_drain}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=0.45u w=640u ng=128 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=gate}
@@ -41,3 +43,23 @@ C {sg13g2_pr/rsil.sym} 1260 260 0 0 {name=RG2 w=2e-6 l=7e-6 model=rsil body=vss 
 T {30 ohm between CCAS and the M2 gates damps the drain-to-mid coupling of the fingers, which gave the drain a negative conductance from 2.5 to 10 GHz; costs 0.16 dB of gain} 1300 305 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1260 230 0 1 {name=l17 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 1260 290 0 1 {name=l18 sig_type=std_logic lab=vcas_g}
+T {REPLICA} 0 500 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 620 0 0 {name=M1R l=0.45u w=15u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 590 0 1 {name=l19 sig_type=std_logic lab=rep_mid}
+C {devices/lab_pin.sym} -20 620 0 0 {name=l20 sig_type=std_logic lab=rep_g}
+C {devices/lab_pin.sym} 20 650 0 1 {name=l21 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 620 0 1 {name=l22 sig_type=std_logic lab=vss}
+T {3 fingers of M1 inside its array, 1/42.7 of it, on a vss strap of its own away from the RF on the source bar} 40 665 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 620 0 0 {name=M2R l=0.45u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 590 0 1 {name=l23 sig_type=std_logic lab=rep_drain}
+C {devices/lab_pin.sym} 400 620 0 0 {name=l24 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 440 650 0 1 {name=l25 sig_type=std_logic lab=rep_mid}
+C {devices/lab_pin.sym} 440 620 0 1 {name=l26 sig_type=std_logic lab=vss}
+T {8 fingers of M2, holds M1R at the Vds of M1; gate on vcas before RG2, where the drain swing does not reach} 460 665 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 840 620 0 0 {name=RREP w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 840 590 0 1 {name=l27 sig_type=std_logic lab=rep_gate}
+C {devices/lab_pin.sym} 840 650 0 1 {name=l28 sig_type=std_logic lab=rep_g}
+C {sg13g2_pr/cap_cmim.sym} 1260 620 0 0 {name=CREP model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 590 0 1 {name=l29 sig_type=std_logic lab=rep_g}
+C {devices/lab_pin.sym} 1260 650 0 1 {name=l30 sig_type=std_logic lab=vss}
+T {1 kohm and 1 pF, 160 MHz, keeps the gate feed ripple off the replica} 880 665 0 0 0.2 0.2 {}

@@ -31,3 +31,9 @@ T {source} 125 -6 0 1 0.2 0.2 {}
 L 4 130 40 150 40 {}
 B 5 147.5 37.5 152.5 42.5 {name=vss dir=inout sim_pinnumber=7}
 T {vss} 125 34 0 1 0.2 0.2 {}
+L 4 -150 100 -130 100 {}
+B 5 -152.5 97.5 -147.5 102.5 {name=rep_gate dir=inout sim_pinnumber=8}
+T {rep_gate} -125 94 0 0 0.2 0.2 {}
+L 4 130 80 150 80 {}
+B 5 147.5 77.5 152.5 82.5 {name=rep_drain dir=inout sim_pinnumber=9}
+T {rep_drain} 125 74 0 1 0.2 0.2 {}
