@@ -41,7 +41,7 @@ set trunk_nets {
     iref ref_mid pgate dac_base dac_b0 dac_b1 dac_b2 dac_b3 rep_drain pre_sink vdd
     vcas_pre vcas vbias_pre vpc loop_out vbias_out
 }
-set pitch 0.8
+set pitch 0.7
 set row_start [expr {$pitch * [llength $trunk_nets] + 3.0}]
 proc trunk_x {net} {
     global trunk_nets pitch
@@ -160,7 +160,7 @@ proc close_column {} {
             incr index
         }
         set right_edge [expr {max($right_edge, $xr)}]
-        set next_x [expr {$xr + 2.4}]
+        set next_x [expr {$xr + 1.4}]
     }
     set column {}
     set column_right 0.0
@@ -257,7 +257,7 @@ proc cap {name w nets} {
     lappend risers [list $top $xt [list $y] metal5]
 
     set right_edge [expr {max($right_edge, $xt + 1.0)}]
-    set next_x [expr {$xt + 3.5}]
+    set next_x [expr {$xt + 2.0}]
     reset_column
 }
 
@@ -274,7 +274,7 @@ proc reset_column {} {
 # vss, then each RF net with a vss bus over it. A net that stays within one
 # column gets no bus, its riser joins its terminals alone.
 proc end_row {} {
-    global risers row_y row_top bands trunk_nets right_edge next_x
+    global risers row_y row_top bands trunk_nets right_edge next_x pitch
     close_column
     set bus_y {}
     set columns {}
@@ -301,7 +301,7 @@ proc end_row {} {
 
     set index 0
     foreach net $order {
-        set y [expr {$row_top + 2.0 + 0.8 * $index}]
+        set y [expr {$row_top + 2.0 + $pitch * $index}]
         if {$net eq "vss"} {
             set xs [list $right_edge]
         } else {
@@ -334,7 +334,7 @@ proc end_row {} {
         }
     }
     set risers {}
-    set row_y [expr {$row_top + 2.0 + 0.8 * $index + 2.0}]
+    set row_y [expr {$row_top + 2.0 + $pitch * $index + 2.0}]
     set row_top $row_y
     set next_x 0.0
 }
@@ -384,30 +384,36 @@ end_row
 # cascode-gate legs MCAS (C) and MCASPRE (P) are blocks of nine fingers on
 # both sides. The cascode devices of vcas and vcas_pre stand next to their
 # ports.
-row 9.3
+row 14.8
 res RCAS 2 7.6 {vdd vcas}
 res RCASPRE 1 4.43 {vdd vcas_pre}
-nmos MCAS_CAS_0 2 0.45 23 {vcas iref cas_low vss}
-nmos MCAS_CAS_1 2 0.45 22 {vcas iref cas_low vss}
-nmos MCASPRE_CAS_0 2 0.45 14 {vcas_pre iref caspre_low vss}
-nmos MCASPRE_CAS_1 2 0.45 13 {vcas_pre iref caspre_low vss}
+foreach part {0 1 2} {
+    nmos MCAS_CAS_$part 2 0.45 15 {vcas iref cas_low vss}
+}
+foreach part {0 1 2} {
+    nmos MCASPRE_CAS_$part 2 0.45 9 {vcas_pre iref caspre_low vss}
+}
 nmos MREF_CAS 2 0.45 9 {iref iref ref_mid vss}
 nmos MFEED_CAS 2 0.45 7 {pgate iref feed_low vss}
+nmos MFEED_EN 2 0.45 11 {feed_sw en_d vss vss}
 set legs {C P  P C  R F  F R  R F  F R  R R  F R  R F  F R  C P  C C}
 set names {C MCAS P MCASPRE R MREF F MFEED}
 set drains {C {cas_low cas_sw} P {caspre_low caspre_sw} R {ref_mid vss} F {feed_low feed_sw}}
 set index 0
 foreach leg $legs {
+    if {$index % 2 == 0} column
     lassign [dict get $drains $leg] drain source
     set fingers [expr {$leg in {C P} ? 9 : 1}]
     nmos [dict get $names $leg]_$index 2 1 $fingers [list $drain ref_mid $source vss]
     incr index
 }
-nmos MFEED_EN 2 0.45 11 {feed_sw en_d vss vss}
-nmos MCASPRE_EN_0 2 0.45 21 {caspre_sw en_d vss vss}
-nmos MCASPRE_EN_1 2 0.45 20 {caspre_sw en_d vss vss}
-nmos MCAS_EN_0 2 0.45 34 {cas_sw en_d vss vss}
-nmos MCAS_EN_1 2 0.45 34 {cas_sw en_d vss vss}
+column
+foreach fingers {23 23 22} part {0 1 2} {
+    nmos MCAS_EN_$part 2 0.45 $fingers {cas_sw en_d vss vss}
+}
+foreach fingers {14 14 13} part {0 1 2} {
+    nmos MCASPRE_EN_$part 2 0.45 $fingers {caspre_sw en_d vss vss}
+}
 
 end_row
 
@@ -432,7 +438,7 @@ end_row
 # GATE FEED, LOOP AMPLIFIER AND COMPENSATION WELL FOLLOWER
 # RFEED stands at the row's start, next to the vbias_out port, so the gate
 # feed is a short bus between vss lines.
-row 48
+row 40
 res RFEED 1 5.7 {loop_out vbias_out}
 nmos MGATE 5 0.45 2 {loop_out loop_out vss vss}
 nmos MSINK 2 1 4 {loop_out n vss vss}
@@ -446,8 +452,13 @@ res RVPC 1 38 {loop_out gv}
 nmos MVPC_SINK 2 4 1 {gv ref_mid vss vss}
 nmos MVPC_OFF 2 0.45 1 {vpc en_n vss vss}
 column
-pmos MFIX 4 1 16 {fix_mid pgate vdd vdd}
-pmos MFIX_CAS 4 0.45 16 {loop_out ref_mid fix_mid vdd}
+foreach part {0 1} {
+    pmos MFIX_$part 4 1 8 {fix_mid pgate vdd vdd}
+}
+foreach part {0 1} {
+    pmos MFIX_CAS_$part 4 0.45 8 {loop_out ref_mid fix_mid vdd}
+}
+column
 pmos MVPC_SRC 4 1 9 {vpc_mid pgate vdd vdd}
 pmos MVPC_SRC_CAS 4 0.45 9 {vpc ref_mid vpc_mid vdd}
 column
@@ -457,8 +468,12 @@ foreach part {0 1 2 3} {
 
 # PRE-AMPLIFIER GATE
 column
-pmos MPRE_SRC 4 1 28 {pre_mid_src pgate vdd vdd}
-pmos MPRE_SRC_CAS 4 0.45 28 {vbias_pre ref_mid pre_mid_src vdd}
+foreach part {0 1} {
+    pmos MPRE_SRC_$part 4 1 14 {pre_mid_src pgate vdd vdd}
+}
+foreach part {0 1} {
+    pmos MPRE_SRC_CAS_$part 4 0.45 14 {vbias_pre ref_mid pre_mid_src vdd}
+}
 nmos M0R 5 0.45 1 {vbias_pre vbias_pre vss vss}
 nmos MBP_OFF 2 0.45 1 {vbias_pre en_n vss vss}
 cap CPRE 36.5 {vbias_pre vss}
