@@ -52,11 +52,6 @@ set row_y 0.0
 set row_height 0.0
 set row_top 0.0
 set next_x $row_start
-set column {}
-set column_x $row_start
-set column_y 0.0
-set column_right 0.0
-set last_kind {}
 set risers {}
 set bands {}
 set right_edge 0.0
@@ -68,10 +63,19 @@ proc run_out {net x_from y} {
 }
 
 proc row {height} {
-    global row_y row_top row_height next_x row_start column_y
+    global row_height next_x row_start
     set row_height $height
     set next_x $row_start
     reset_column
+}
+
+proc reset_column {} {
+    global column column_x column_y column_right next_x row_y last_kind
+    set column {}
+    set column_right 0.0
+    set column_x $next_x
+    set column_y $row_y
+    set last_kind {}
 }
 
 proc draw {generator name params x y} {
@@ -98,7 +102,7 @@ proc place {generator name params} {
         delete
         select clear
         if {$moved} {
-            close_column
+            column
             set x $column_x
             set y $row_y
         }
@@ -112,15 +116,11 @@ proc place {generator name params} {
     return [list $x1 $y1 $x2 $y2]
 }
 
-# A new column starts here even where the one before has room.
+# Closes the column with its channel at the right: logic and quiet nets
+# first, then vss, then each RF net with a vss line between it and the next.
+# The next device starts a new column.
 proc column {} {
-    close_column
-}
-
-# Channel at the column's right: logic and quiet nets first, then vss, then
-# each RF net with a vss line between it and the next.
-proc close_column {} {
-    global column column_x column_y column_right next_x risers row_y right_edge last_kind
+    global column column_y column_right next_x risers row_y right_edge
     if {$column_y > $row_y} {
         set quiet {}
         set loud {}
@@ -162,11 +162,7 @@ proc close_column {} {
         set right_edge [expr {max($right_edge, $xr)}]
         set next_x [expr {$xr + 1.4}]
     }
-    set column {}
-    set column_right 0.0
-    set column_x $next_x
-    set column_y $row_y
-    set last_kind {}
+    reset_column
 }
 
 # MOS with one finger width w; nets are drain gate source body
@@ -261,21 +257,12 @@ proc cap {name w nets} {
     reset_column
 }
 
-proc reset_column {} {
-    global column column_x column_y column_right next_x row_y last_kind
-    set column {}
-    set column_right 0.0
-    set column_x $next_x
-    set column_y $row_y
-    set last_kind {}
-}
-
 # Bus band over the row just drawn: logic, then the quiet analog nets, then
 # vss, then each RF net with a vss bus over it. A net that stays within one
 # column gets no bus, its riser joins its terminals alone.
 proc end_row {} {
     global risers row_y row_top bands trunk_nets right_edge next_x pitch
-    close_column
+    column
     set bus_y {}
     set columns {}
     foreach riser $risers {
