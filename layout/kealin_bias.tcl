@@ -26,10 +26,13 @@ set ports {iref en trim3 trim2 trim1 trim0 vbias_out vbias_pre vcas vcas_pre vpc
 
 # Every net with RF on it, or feeding a gate of the RF stages, runs between
 # vss lines in its column channel and in its band, apart from the logic.
-set rf_nets {vcas vcas_pre vbias_pre vpc loop_out vbias_out}
-proc is_rf {net} {
-    global rf_nets
-    return [expr {$net in $rf_nets}]
+# en_pg joins them because it rests on a PMOS diode alone, and the switch
+# gates that swing the full rail when en falls would otherwise lift it over
+# vdd.
+set shielded_nets {vcas vcas_pre vbias_pre vpc loop_out vbias_out en_pg}
+proc is_shielded {net} {
+    global shielded_nets
+    return [expr {$net in $shielded_nets}]
 }
 proc is_logic {net} {
     return [regexp {^(en|trim[0-3])(_|$)|^(foot|pg_mid)$} $net]
@@ -37,7 +40,7 @@ proc is_logic {net} {
 
 # trunk columns, left to right; a port on one row only gets a column for its label
 set trunk_nets {
-    vss en en_d en_n en_sw en_pg trim3 trim2 trim1 trim0 trim3_g trim2_g trim1_g trim0_g
+    vss en en_d en_n en_sw trim3 trim2 trim1 trim0 trim3_g trim2_g trim1_g trim0_g
     iref ref_mid pgate dac_base dac_b0 dac_b1 dac_b2 dac_b3 rep_drain pre_sink vdd
     vcas_pre vcas vbias_pre vpc loop_out vbias_out
 }
@@ -117,7 +120,8 @@ proc place {generator name params} {
 }
 
 # Closes the column with its channel at the right: logic and quiet nets
-# first, then vss, then each RF net with a vss line between it and the next.
+# first, then vss, then each shielded net with a vss line between it and the
+# next.
 # The next device starts a new column.
 proc column {} {
     global column column_y column_right next_x risers row_y right_edge
@@ -127,7 +131,7 @@ proc column {} {
         foreach entry $column {
             set net [lindex $entry 0]
             if {$net in $quiet || $net in $loud || $net eq "vss"} continue
-            if {[is_rf $net]} {lappend loud $net} else {lappend quiet $net}
+            if {[is_shielded $net]} {lappend loud $net} else {lappend quiet $net}
         }
         set order $quiet
         if {[lsearch -exact -index 0 $column vss] >= 0 || $loud ne {}} {lappend order vss}
@@ -151,7 +155,7 @@ proc column {} {
                 }
             }
             if {$ys eq {}} {
-                # vss line beside an RF riser, with no terminal of its own
+                # vss line beside a shielded riser, with no terminal of its own
                 lappend risers [list vss $xr [list $ymin] shield]
             } else {
                 lappend risers [list $net $xr $ys metal3]
@@ -258,7 +262,7 @@ proc cap {name w nets} {
 }
 
 # Bus band over the row just drawn: logic, then the quiet analog nets, then
-# vss, then each RF net with a vss bus over it. A net that stays within one
+# vss, then each shielded net with a vss bus over it. A net that stays within one
 # column gets no bus, its riser joins its terminals alone.
 proc end_row {} {
     global risers row_y row_top bands trunk_nets right_edge next_x pitch
@@ -275,7 +279,7 @@ proc end_row {} {
     dict for {net xs} $columns {
         if {$net eq "vss"} continue
         if {$net ni $trunk_nets && [llength [lsort -unique $xs]] < 2} continue
-        if {[is_rf $net]} {
+        if {[is_shielded $net]} {
             lappend loud $net
         } elseif {[is_logic $net]} {
             lappend logic $net

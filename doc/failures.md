@@ -111,6 +111,9 @@ The locked limits added ss_hot (ss, 3.0 V, 85 C, wcs passives) and ff_cold (ff, 
   - Attempt 1, layout. M2's drain and source vias now cover only the 40% of each finger on the side of its bar (viadrn and viasrc of +40 and -40), and the Metal2 strips stop there, so drain and mid strips no longer run side by side on Metal2. Drain to mid fell from 282 to 124 fF (signoff extract). The Metal1 of the fingers stays, and K stayed below zero at that value (scratch scaling of the capacitor).
   - Attempt 2, circuit. RG2, a 30 ohm rsil (w 2 um, l 7 um), now stands between CCAS and the M2 gates. It damps the loop through Cgs2. With the extracted kealin_out, K was at least 64.6 and mu at least 1.021 at the five corners, for 0.16 dB less gain (scratch decks; 20 and 50 ohm were also tried, and 50 ohm cost 0.45 dB). The sign-off figures with the whole core extracted are in the README.
 - **A rebuilt bias layout came out shorted.** The layout script loads CELL.mag from its folder and draws over it, and Magic reuses a device cell that an earlier run left there. After the bus order changed, LVS found most ports shorted to the substrate, although the same script passed in an empty folder. Fix: make layout builds each cell in its own folder and empties that folder first.
+- **The bias cell ran its RF nets beside logic.** In the extraction of the first bias layout, vbias_out had 19.4 fF to loop_out across RFEED, loop_out 27.4 fF to en_pg and 6.4 fF to en_n, and vbias_pre 24.8 fF to en_pg (signoff extract). The cell took 102,455 um2 with devices on 12% of it.
+  - Cause. A band drew its vss bus only where its row had a vss terminal, so the DAC row's band had none, and above the vss bus the RF nets ran side by side with en_pg. The risers of a device stood in a channel of their own with no shield, the ports' buses ran in from the left edge, and RFEED sat at the far end of its row, so vbias_out ran 226 um beside loop_out.
+  - Fix. The layout was redrawn in four rows filled column by column, with one riser channel a column and no bus for a net that stays in its column. Every band and every channel puts vss between the logic and quiet nets and each RF net (vbias_out, loop_out, vpc, vbias_pre, vcas and vcas_pre), and RFEED stands next to the vbias_out port. vbias_out to loop_out fell to 0.15 fF, every RF net has 1.4 fF or less to any logic net (loop_out to en_n, inside MG_OFF), and the cell takes 44,327 um2 (signoff run signoff/kealin_bias.toml).
 - **Operating points fell back to ngspice's transient search.** In the first clean-clone CI run on the extracted core, source stepping failed in seven operating points (trim and function at ss_cold, im3 at tt under its reltol of 1e-5), which ngspice then found by its transient fallback. The schematic netlists already needed source stepping. Part fix: the eleven floating metal pieces of the extraction, each held only by a 1e15 ohm resistor, are combined away by series capacitance in layout/merge_fingers.py, which took trim at ss_cold from four fallbacks to one and function at ss_cold to none (signoff sim). The figures are read only after each bench's settling window.
 - **Magic's extraction was too slow for the main benches.** It writes one device per finger: 634 in kealin_out and 579 in kealin_bias. Fix: layout/merge_fingers.py (make extract) merges each transistor's fingers into one device with m equal to the finger count, keeping the sums of the junction areas and perimeters. signoff/kealin.toml simulates that netlist, and signoff matches it against the schematic.
 - **One MIM plate of 80 um by 80 um fails DRC.** The kit's deck refuses a plate over 5625 um2 (MIM.g). Fix: CCAS and CPC are each drawn as two 80 um by 40 um plates.
