@@ -189,7 +189,7 @@ kealin_out (315 um by 136 um) and kealin_bias (258 um by 172 um) are drawn by Ma
 - kealin_out places M1 and M2 in two mirrored halves about the source bar, M3 in its own n-well beside the M1 gate feed, and each capacitor as two plates beside the node it decouples. M2's drain and source vias cover opposite ends of its fingers, so its drain and mid strips do not run side by side.
 - kealin_out's RF gates are strapped on upper metal over the whole row on the side facing the source or mid bar and fed from both ends, and CPC sits on a wide vss plate.
 - kealin_bias stacks its devices in columns in four rows: the pin dividers, trim chains, switch-gate logic and DAC switches with CX, then the reference mirror, then the DAC row, and the gate feed, loop amplifier, PMOS sources and pre-amplifier gate at the top. The DAC units and PMOS diode form one row of 4 um by 1 um units, mirrored about the bit-0 unit with dummies at both ends. MREF and MFEED alternate in a two-tier checkerboard between the MCAS and MCASPRE blocks, and every transistor has a guard ring.
-- kealin_bias runs its RF nets (vbias_out, loop_out, vpc, vbias_pre, vcas and vcas_pre) at the top of each bus band, each between two vss buses, and at the right of each riser channel behind a vss riser, so no logic net runs beside them. RFEED stands next to the vbias_out port, so the gate feed is a bus of about 6 um between vss buses. Its rhigh resistors get their nSD layer from layout/rhigh_nsd.py after Magic writes the GDS.
+- kealin_bias runs its RF nets (vbias_out, loop_out, vpc, vbias_pre, vcas and vcas_pre) at the top of each bus band, each between two vss buses, and at the right of each riser channel behind a vss riser, so no logic net runs beside them, and en_pg runs the same way. RFEED stands next to the vbias_out port, so the gate feed is a bus of about 6 um between vss buses. Its rhigh resistors get their nSD layer from layout/rhigh_nsd.py after Magic writes the GDS.
 
 | kealin_out | kealin_bias |
 |---|---|

@@ -113,7 +113,8 @@ The locked limits added ss_hot (ss, 3.0 V, 85 C, wcs passives) and ff_cold (ff, 
 - **A rebuilt bias layout came out shorted.** The layout script loads CELL.mag from its folder and draws over it, and Magic reuses a device cell that an earlier run left there. After the bus order changed, LVS found most ports shorted to the substrate, although the same script passed in an empty folder. Fix: make layout builds each cell in its own folder and empties that folder first.
 - **The bias cell ran its RF nets beside logic.** In the extraction of the first bias layout, vbias_out had 19.4 fF to loop_out across RFEED, loop_out 27.4 fF to en_pg and 6.4 fF to en_n, and vbias_pre 24.8 fF to en_pg (signoff extract). The cell took 102,455 um2 with devices on 12% of it.
   - Cause. A band drew its vss bus only where its row had a vss terminal, so the DAC row's band had none, and above the vss bus the RF nets ran side by side with en_pg. The risers of a device stood in a channel of their own with no shield, the ports' buses ran in from the left edge, and RFEED sat at the far end of its row, so vbias_out ran 226 um beside loop_out.
-  - Fix. The layout was redrawn in four rows filled column by column, with one riser channel a column and no bus for a net that stays in its column. Every band and every channel puts vss between the logic and quiet nets and each RF net (vbias_out, loop_out, vpc, vbias_pre, vcas and vcas_pre), and RFEED stands next to the vbias_out port. vbias_out to loop_out fell to 0.15 fF, every RF net has 1.4 fF or less to any logic net (loop_out to en_n, inside MG_OFF), and the cell takes 44,327 um2 (signoff run signoff/kealin_bias.toml).
+  - Fix. The layout was redrawn in four rows filled column by column, with one riser channel a column and no bus for a net that stays in its column. Every band and every channel puts vss between the logic and quiet nets and each RF net (vbias_out, loop_out, vpc, vbias_pre, vcas and vcas_pre), and RFEED stands next to the vbias_out port. vbias_out to loop_out fell to 0.15 fF, every RF net has 1.4 fF or less to any logic net (loop_out to en_n, inside MG_OFF), and the cell takes 44,387 um2 (signoff run signoff/kealin_bias.toml).
+  - A first pass counted en_pg among the logic nets, and its bus then ran beside iref and the trim buses (24 fF to iref, 3 fF to trim0_g). en_pg went back among the shielded nets, as the fix for en_pg rising above vdd requires, which leaves it 0.13 fF or less to every switch gate.
 - **Operating points fell back to ngspice's transient search.** In the first clean-clone CI run on the extracted core, source stepping failed in seven operating points (trim and function at ss_cold, im3 at tt under its reltol of 1e-5), which ngspice then found by its transient fallback. The schematic netlists already needed source stepping. Part fix: the eleven floating metal pieces of the extraction, each held only by a 1e15 ohm resistor, are combined away by series capacitance in layout/merge_fingers.py, which took trim at ss_cold from four fallbacks to one and function at ss_cold to none (signoff sim). The figures are read only after each bench's settling window.
 - **Magic's extraction was too slow for the main benches.** It writes one device per finger: 634 in kealin_out and 579 in kealin_bias. Fix: layout/merge_fingers.py (make extract) merges each transistor's fingers into one device with m equal to the finger count, keeping the sums of the junction areas and perimeters. signoff/kealin.toml simulates that netlist, and signoff matches it against the schematic.
 - **One MIM plate of 80 um by 80 um fails DRC.** The kit's deck refuses a plate over 5625 um2 (MIM.g). Fix: CCAS and CPC are each drawn as two 80 um by 40 um plates.
