@@ -8,7 +8,9 @@ snap internal
 # Terminals run out on metal3 to a channel of metal4 risers at the column's
 # right, one riser a net, and a net that leaves its column climbs to its bus
 # in the band over the row. Nets used in more than one row join their buses
-# on metal5 trunks at the left edge, where the ports are labelled.
+# on metal5 trunks at the left edge, where the ports are labelled. A wide
+# transistor is drawn as parts stacked in one column, and the extraction
+# merges them back into one device.
 proc grid {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
 }
@@ -358,6 +360,8 @@ nmos MPGC 1 0.45 1 {en_pg iref pg_mid vss}
 pmos MPGDIODE 1 1 1 {en_pg en_pg vdd vdd}
 nmos MPRE_SINK 1 10 1 {pre_sink en_n vss vss}
 cap CKICK 7 {en_sw en_n}
+
+# DAC switches and off devices
 pmos MSW_BASE 2 0.45 9 {rep_drain en_sw dac_base vdd}
 pmos MSW_B0 2 0.45 1 {rep_drain trim0_g dac_b0 vdd}
 pmos MSW_B1 2 0.45 2 {rep_drain trim1_g dac_b1 vdd}
