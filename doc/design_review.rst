@@ -225,7 +225,7 @@ The plan was broken by reviewers who had only the specification and the plan. Th
    * - W6
      - ff corners. Only the last bus band of the bias cell had its vss shield, vcas and vcas_pre were not treated as RF nets, and the cell is 500 by 164 um with devices on 12% of it.
      - Erodes the stress rows and the gate feed
-     - In part. vcas, vcas_pre and en_pg now run with the shielded nets. The cell has not been compacted.
+     - Done. Every bus band and every riser channel puts vss between the logic and each of vbias_out, loop_out, vpc, vbias_pre, vcas, vcas_pre and en_pg, and RFEED stands next to the vbias_out port. vbias_out to loop_out fell from 19.4 to 0.15 fF, and the cell from 102,455 to 44,387 um2.
      - Extraction of kealin_bias through `signoff run signoff/kealin_bias.toml`, and the stress rows.
    * - W7
      - bias_loop_stability held 46.3 degrees at ff_hot against 45, and the code step 7 to 8 swings Iq by three to four times the step.

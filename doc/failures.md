@@ -115,6 +115,7 @@ The locked limits added ss_hot (ss, 3.0 V, 85 C, wcs passives) and ff_cold (ff, 
   - Cause. A band drew its vss bus only where its row had a vss terminal, so the DAC row's band had none, and above the vss bus the RF nets ran side by side with en_pg. The risers of a device stood in a channel of their own with no shield, the ports' buses ran in from the left edge, and RFEED sat at the far end of its row, so vbias_out ran 226 um beside loop_out.
   - Fix. The layout was redrawn in four rows filled column by column, with one riser channel a column and no bus for a net that stays in its column. Every band and every channel puts vss between the logic and quiet nets and each RF net (vbias_out, loop_out, vpc, vbias_pre, vcas and vcas_pre), and RFEED stands next to the vbias_out port. vbias_out to loop_out fell to 0.15 fF, every RF net has 1.4 fF or less to any logic net (loop_out to en_n, inside MG_OFF), and the cell takes 44,387 um2 (signoff run signoff/kealin_bias.toml).
   - A first pass counted en_pg among the logic nets, and its bus then ran beside iref and the trim buses (24 fF to iref, 3 fF to trim0_g). en_pg went back among the shielded nets, as the fix for en_pg rising above vdd requires, which leaves it 0.13 fF or less to every switch gate.
+  - With kealin_out's schematic in place of its layout (scratch configuration), the loop bench at ff_hot read 45.63 degrees of phase margin against 41.76 on the first layout, and the drive bench at ff_cold moved no stress of a bias device by more than 7 mV (signoff sim).
 - **Operating points fell back to ngspice's transient search.** In the first clean-clone CI run on the extracted core, source stepping failed in seven operating points (trim and function at ss_cold, im3 at tt under its reltol of 1e-5), which ngspice then found by its transient fallback. The schematic netlists already needed source stepping. Part fix: the eleven floating metal pieces of the extraction, each held only by a 1e15 ohm resistor, are combined away by series capacitance in layout/merge_fingers.py, which took trim at ss_cold from four fallbacks to one and function at ss_cold to none (signoff sim). The figures are read only after each bench's settling window.
 - **Magic's extraction was too slow for the main benches.** It writes one device per finger: 634 in kealin_out and 579 in kealin_bias. Fix: layout/merge_fingers.py (make extract) merges each transistor's fingers into one device with m equal to the finger count, keeping the sums of the junction areas and perimeters. signoff/kealin.toml simulates that netlist, and signoff matches it against the schematic.
 - **One MIM plate of 80 um by 80 um fails DRC.** The kit's deck refuses a plate over 5625 um2 (MIM.g). Fix: CCAS and CPC are each drawn as two 80 um by 40 um plates.
