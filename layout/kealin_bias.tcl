@@ -359,6 +359,11 @@ nmos MPGX 1 10 1 {pg_mid en_n vss vss}
 nmos MPGC 1 0.45 1 {en_pg iref pg_mid vss}
 pmos MPGDIODE 1 1 1 {en_pg en_pg vdd vdd}
 nmos MPRE_SINK 1 10 1 {pre_sink en_n vss vss}
+pmos MCPH_SRC 2 1 1 {vcas_pre en_pg vdd vdd}
+nmos MCPH1 1 0.45 1 {vcas_pre vcas_pre cph1 vss}
+nmos MCPH2 1 0.45 1 {cph1 cph1 cph2 vss}
+nmos MCPH3 1 0.45 1 {cph2 cph2 cph3 vss}
+nmos MCPH_EN 1 0.45 1 {cph3 en_n vss vss}
 cap CKICK 7 {en_sw en_n}
 
 # DAC switches and off devices
@@ -381,7 +386,10 @@ end_row
 # ports.
 row 14.8
 res RCAS 2 7.6 {vdd vcas}
-res RCASPRE 1 4.43 {vdd vcas_pre}
+res RCASPRE 1 3.8 {caspre_top vcas_pre}
+foreach part {0 1} {
+    pmos MCASPRE_TOP_$part 4 0.45 20 {caspre_top pgate vdd vdd}
+}
 foreach part {0 1 2} {
     nmos MCAS_CAS_$part 2 0.45 15 {vcas iref cas_low vss}
 }
