@@ -294,7 +294,8 @@ end_row
 pmos MAMP 4 1 1 {amp_mid rep_drain vdd vdd}
 pmos MAMP_CAS 4 0.45 1 {n ref_mid amp_mid vdd}
 pmos MX_OFF 4 0.45 4 {rep_drain en_pg vdd vdd}
-cap CX 40 {vdd rep_drain}
+cap CX 40 {vdd rep_zero}
+res RZ 1 12 {rep_drain rep_zero}
 nmos MLOAD 2 1 1 {n n vss vss}
 nmos MSINK 2 1 4 {loop_out n vss vss}
 nmos MGATE 5 0.45 2 {loop_out loop_out vss vss}

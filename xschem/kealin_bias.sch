@@ -359,8 +359,8 @@ C {devices/lab_pin.sym} 1780 4320 0 1 {name=l192 sig_type=std_logic lab=vdd}
 T {MAMP off with en low} 1720 4380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 60 4580 0 0 {name=CX model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 60 4550 0 1 {name=l193 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 60 4610 0 1 {name=l194 sig_type=std_logic lab=rep_drain}
-T {dominant pole, 40 um for 50 degrees or more at ff_hot} 20 4640 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 60 4610 0 1 {name=l194 sig_type=std_logic lab=rep_zero}
+T {dominant pole, 2.5 pF} 20 4640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 4580 0 0 {name=MLOAD l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 4550 0 1 {name=l195 sig_type=std_logic lab=n}
 C {devices/lab_pin.sym} 380 4580 0 0 {name=l196 sig_type=std_logic lab=n}
@@ -394,6 +394,10 @@ C {sg13g2_pr/cap_cmim.sym} 60 4840 0 0 {name=CG model=cap_cmim w=25e-6 l=25e-6 m
 C {devices/lab_pin.sym} 60 4810 0 1 {name=l215 sig_type=std_logic lab=loop_out}
 C {devices/lab_pin.sym} 60 4870 0 1 {name=l216 sig_type=std_logic lab=vss}
 T {RF ground behind RFEED} 20 4900 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 4840 0 0 {name=RZ w=1e-6 l=12e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 400 4810 0 1 {name=l537 sig_type=std_logic lab=rep_drain}
+C {devices/lab_pin.sym} 400 4870 0 1 {name=l538 sig_type=std_logic lab=rep_zero}
+T {3 kohm, zero near 20 MHz against the loop_out pole} 360 4900 0 0 0.2 0.2 {}
 T {OUTPUT STAGE GATE} 0 5300 0 0 0.5 0.5 {}
 C {sg13g2_pr/rppd.sym} 60 5420 0 0 {name=RFEED w=1e-6 l=5.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 60 5390 0 1 {name=l219 sig_type=std_logic lab=loop_out}
