@@ -230,7 +230,7 @@ The plan was broken by reviewers who had only the specification and the plan. Th
    * - W7
      - bias_loop_stability held 46.3 degrees at ff_hot against 45, and the code step 7 to 8 swings Iq by three to four times the step.
      - Thin margin on a locked row
-     - In part. With the replica moved behind its gate filter the margin fell to 41.8 degrees at ff_hot. RZ, 3 kohm in series with CX, now puts a zero near 20 MHz against the pole at loop_out, where the M1 gate's 7 pF behind RFEED loads MGATE. The margin reads 62.8 degrees at ff_hot and 64.1 to 77.4 degrees at the other corners and at the crossings, with the unity-gain frequency still 10 to 21 MHz. The carry still overshoots by 230 to 560% on the extracted cell. Most of it comes from the switch gates' make-before-break edges, and steering the off units would draw 7 more units at code 8, past the bias cell's supply row.
+     - In part. With the replica moved behind its gate filter the margin fell to 41.8 degrees at ff_hot. RZ, 3 kohm in series with CX, now puts a zero near 20 MHz against the pole at loop_out, where the M1 gate's 7 pF behind RFEED loads MGATE. The margin reads 62.8 degrees at ff_hot and 64.1 to 77.4 degrees at the other corners and at the crossings, with the unity-gain frequency still 10 to 21 MHz. The carry still overshoots by 230 to 560% on the extracted cell. Most of it comes from the switch gates' make-before-break edges, and steering the off units would draw 7 more units at code 8, which takes the bias cell's supply row to 1613 uA at ff_cold against 1570.
      - loop row bias_loop_stability at the five corners; the loop bench in make crossings.
    * - W8
      - CI took 37 min 37 s, and drive and gatecap repeated one sweep.
