@@ -374,7 +374,8 @@ pmos MSW_B2 2 0.45 4 {rep_drain trim2_g dac_b2 vdd}
 pmos MSW_B3 2 0.45 8 {rep_drain trim3_g dac_b3 vdd}
 pmos MPGATE_OFF 4 0.45 4 {pgate en_pg vdd vdd}
 pmos MX_OFF 4 0.45 4 {rep_drain en_pg vdd vdd}
-cap CX 40 {vdd rep_drain}
+cap CX 40 {vdd rep_zero}
+res RZ 1 12 {rep_drain rep_zero}
 
 end_row
 
