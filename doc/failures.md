@@ -82,6 +82,7 @@ The locked limits added ss_hot (ss, 3.0 V, 85 C, wcs passives) and ff_cold (ff, 
 - **Loop overshoot of 11 to 20% on code steps** with 56 to 64 degrees of margin, from lag doublets at the gate node (filter and the vpc follower's gate capacitance). Fix: 20 kohm and 1.45 pF filter, 40 kohm to the follower gate, a doubled gate-node diode fed with 88 uA, and a 2 pF dominant pole.
 - **The replica loop's margin fell to 41.8 degrees at ff_hot when the replica moved into the output stage** (signoff sim loop, extracted bias cell with kealin_out's schematic, 46.0 degrees at tt). With the loop broken at loop_in, the stage transfers at the 14 MHz unity-gain frequency lagged 35 degrees at loop_out, 9 degrees at the loop amplifier's load node n and 4 degrees in the replica's own gate filter, so loop_out holds the second pole. MGATE's 0.6 mS there faces the M1 gate's 7 pF behind RFEED, which at 14 MHz loads loop_out with about 0.35 mS and as much susceptance again. Doubling MGATE and MFIX gave 63 degrees (scratch, schematic) but costs about 150 uA, past the bias cell's supply row, and CX at 56 um gave 56 degrees with the unity-gain frequency down from 14 to 9.5 MHz, which would slow the gate bias at the envelope frequencies. Fix: RZ, 3 kohm of rppd in series with CX, puts a zero near 20 MHz. The margin is 62.8 degrees at ff_hot and 64.1 to 77.4 degrees at the other corners and at the eight crossings, with the unity-gain frequency at 10 to 21 MHz (signoff sim loop).
 - **The carry from code 7 to 8 still overshoots by 230 to 560%** (loop bench on the extracted bias cell, 362% at ff_hot and 413% at tt after RZ, against 427% and 478% before). The off units' drains at vdd account for about a fifth of it (an ideal clamp on bit 3 alone gave 289% at ff_hot). The switch gates are pulled down fast and pulled up through 150 kohm, so bit 3 turns on about 10 ns before bits 0 to 2 turn off, and up to 7 units more than code 8 holds feed rep_drain meanwhile, which lifts it by 0.25 V. On the extracted cell the trim gates' coupling to other signal nets slows the rising gates further, chiefly about 35 fF between neighbouring trim gate buses, which swing in opposite directions on a carry, and 28 fF from trim0_g to rep_drain. Without those couplings (the capacitance to vss and vdd kept) the overshoot at ff_hot read 114%, and without the six couplings between trim gates alone 219% (scratch copies of the loop deck). Ideal steering devices on every bit (gate at 2.1 V, dumping into 1 V) took the overshoot at ff_hot from 362 to 188% on the extracted cell and from 31 to 14% on the schematic (scratch copies of the loop deck). Steering was not adopted: every unit's current then flows, which at code 8 adds the 7 off units, and the bias cell's DC bench with the same ideal devices read 1613 uA at ff_cold against 1549 uA without them and the row's 1570. A faster pull-up would cost static current against the same row, so the fix left open is in the layout, where the trim gate buses need spacing or shields.
+- **The carry's make-before-break, second attempt.** The redrawn bias cell took the overshoot at ff_hot from 362 to 242% through its lower coupling between the trim gate buses, and left 272% at tt and 375% at ff_cold. The pull-downs of the switch gates, cascoded on iref by MPC0 to MPC3, still pulled a gate low far faster than its 150 kohm pull-up lifted the next. Fix: MPC0 to MPC3 are 4 um long instead of 0.45 um, so they carry little more than the pull-up's own current. The overshoot now reads 145% at tt, 272% at ss_cold, 82% at ss_hot, 210% at ff_cold and 20% at ff_hot, against 272, 286, 186, 375 and 242% before (loop bench on the extracted bias cell with kealin_out's schematic, scratch configuration). At 8 um the pull-down no longer beat the pull-up with the bcs resistors, and the trim search at ff_cold settled on code 13 with the DAC's current short. At 4 um the DAC steps stay between 0.955 and 1.026 LSB even at ss_hot_bcs (trim bench), and the search holds code 9 at every corner tried. The cold corners are left at two to three times the step, because the rhigh pull-ups are slowest there.
 - **vpc ramp disturbed Iq at start-up by 6%**, through the follower's gate capacitance and M3. Fix: the follower is driven from the gate node through 40 kohm at 44 uA, which leaves 2.4 to 4.2%.
 - **vpc below the plan's 1.2 V floor at ff_hot.** The bias cell's own bench put vpc at 1.18 V at code 0 and 1.29 V at code 8. The 20 mV shift of attempt 10 lowers it further. The window comes from the plan, not the specification, and the gatecap row (8.2% at ff_hot) is met, so the window is left open.
 - **Symbol pins declared in and out** while the schematic's ports are inout, so xschem stopped with error 10. Fix: every symbol pin is inout.
