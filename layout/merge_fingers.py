@@ -3,7 +3,8 @@
 Magic extracts one transistor per finger, about 600 in each drawn cell, and
 ngspice's time grows with the device count. Fingers that share their four
 nets, model, w and l are one transistor in parallel, so they are written as
-one line with m = the number of fingers:
+one line with m = the number of fingers, named after its drain, gate and
+source nets (Xm_rep_mid_rep_g_vss), so a bench can probe it by name:
 
     m   = sum of the fingers' m
     as  = sum of the fingers' m * as / m      (and so ad, ps, pd)
@@ -168,8 +169,13 @@ def merge(text):
             kept, removed = eliminate_floating(others, ports + finger_nets)
             out.extend(kept)
             floating += removed
-            for index, (nets, model, params, count, sums) in enumerate(groups.values()):
-                words = [f"Xm{index}", *nets, model]
+            names = set()
+            for nets, model, params, count, sums in groups.values():
+                name = base = "Xm_" + "_".join(nets[:3])
+                while name.lower() in names:
+                    name = f"{base}_{len(names)}"
+                names.add(name.lower())
+                words = [name, *nets, model]
                 for key, value in params.items():
                     if key in SUMMED or key == "m":
                         continue

@@ -43,6 +43,14 @@ def test_fingers_merge_with_their_sums():
     assert len(narrow) == 1 and float(narrow[0][3]["m"]) == 1
 
 
+def test_merged_devices_are_named_after_their_nets():
+    text, _, _, _ = merge((CASES / "merge_fingers.spice").read_text())
+    names = sorted(name for name in devices(text) if name.startswith("Xm"))
+    assert names[0] == "Xm_a_g_b"
+    # the narrower finger shares the nets, so it gets a suffix
+    assert len(names) == 2 and names[1].startswith("Xm_a_g_b_")
+
+
 def test_other_lines_are_kept():
     text, _, _, _ = merge((CASES / "merge_fingers.spice").read_text())
     assert "X5 a vss cap_cmim l=40u w=80u" in text
