@@ -7,6 +7,9 @@ Kealin single-tone drive at 1950 MHz
 * A last run lets en fall under -1 dBm available, past the P1dB drive at
 * every corner: records of 20 ns tile the 400 ns from the edge, and a pair
 * 100 ns apart at the end of 700 ns proves the off state settled.
+* The replica's drain current is read from M1R's own device, by the name
+* that layout/merge_fingers.py gives it, so the bench needs the drawn
+* kealin_out.
 
 .include spice/kealin.spice
 .include benches/harness.inc
@@ -63,7 +66,7 @@ foreach level $drive_dbm $fall_dbm
   set stop = $&stop_vector
   reset
   save v(src) v(rfout) i(vvdd) i(vvddo) v(iref) v(out_gate) i(vprobe_m1) i(vprobe_comp) v(xdut.pre_gate) v(xdut.pre_source) v(xdut.xpre.mid) v(xdut.pre_drain) v(xdut.vcas_pre) v(xdut.xout.mid) v(xdut.out_source) v(xdut.out_drain) v(xdut.vcas) v(xdut.xout.vcas_g) v(xdut.vpc)
-  save v(vdd) v(xdut.vbias_pre) v(loop)
+  save v(vdd) v(xdut.vbias_pre) v(loop) @n.xdut.xout.xm_rep_mid_rep_g_vss.nsg13_hv_nmos[ids]
   save v(xdut.xbias.en_n) v(xdut.xbias.ref_mid) v(xdut.xbias.feed_low) v(xdut.xbias.feed_sw) v(xdut.xbias.cas_low) v(xdut.xbias.cas_sw) v(xdut.xbias.caspre_low) v(xdut.xbias.caspre_sw) v(xdut.xbias.pgate) v(xdut.xbias.dac_base) v(xdut.xbias.dac_b0) v(xdut.xbias.dac_b1) v(xdut.xbias.dac_b2) v(xdut.xbias.dac_b3) v(xdut.rep_drain) v(xdut.xout.rep_mid) v(xdut.xout.rep_g) v(xdut.xbias.n) v(xdut.xbias.gv) v(xdut.xbias.amp_mid) v(xdut.xbias.en_d) v(xdut.xbias.en_n_mid) v(xdut.xbias.en_pg) v(xdut.xbias.en_sw) v(xdut.xbias.fix_mid) v(xdut.xbias.foot) v(xdut.xbias.pg_mid) v(xdut.xbias.pre_mid_src) v(xdut.xbias.trim0_d) v(xdut.xbias.trim0_g) v(xdut.xbias.trim0_m) v(xdut.xbias.trim1_d) v(xdut.xbias.trim1_g) v(xdut.xbias.trim1_m) v(xdut.xbias.trim2_d) v(xdut.xbias.trim2_g) v(xdut.xbias.trim2_m) v(xdut.xbias.trim3_d) v(xdut.xbias.trim3_g) v(xdut.xbias.trim3_m) v(xdut.xbias.vpc_mid) v(xdut.xbias.trim0_s) v(xdut.xbias.trim1_s) v(xdut.xbias.trim2_s) v(xdut.xbias.trim3_s) v(xdut.pre_sink)
   tran 10p $stop 0 10p
   linearize
@@ -104,6 +107,7 @@ foreach level $drive_dbm $fall_dbm
     let vpc = v(xdut.vpc)[$first,$last]
     let vbias_pre = v(xdut.vbias_pre)[$first,$last]
     let replica = v(loop)[$first,$last]
+    let replica_current = @n.xdut.xout.xm_rep_mid_rep_g_vss.nsg13_hv_nmos[ids][$first,$last]
 
     * pins and bias cell
     let supply = v(vdd)[$first,$last]
@@ -158,10 +162,10 @@ foreach level $drive_dbm $fall_dbm
     setplot new
     let time = {$full_plot}.record_time
     setscale time
-    foreach name source output idd iddo vref gate m1_current comp_current pre_gate pre_source pre_mid pre_drain vcas_pre out_mid out_source out_drain vcas out_vcas_g vpc vbias_pre replica supply bias_en_n bias_ref_mid bias_feed_low bias_feed_sw bias_cas_low bias_cas_sw bias_caspre_low bias_caspre_sw bias_pgate bias_dac_base bias_dac_b0 bias_dac_b1 bias_dac_b2 bias_dac_b3 rep_drain rep_mid rep_gate bias_n bias_gv bias_amp_mid bias_en_d bias_en_n_mid bias_en_pg bias_en_sw bias_fix_mid bias_foot bias_pg_mid bias_pre_mid_src bias_trim0_d bias_trim0_g bias_trim0_m bias_trim1_d bias_trim1_g bias_trim1_m bias_trim2_d bias_trim2_g bias_trim2_m bias_trim3_d bias_trim3_g bias_trim3_m bias_vpc_mid bias_trim0_s bias_trim1_s bias_trim2_s bias_trim3_s pre_sink
+    foreach name source output idd iddo vref gate m1_current comp_current pre_gate pre_source pre_mid pre_drain vcas_pre out_mid out_source out_drain vcas out_vcas_g vpc vbias_pre replica replica_current supply bias_en_n bias_ref_mid bias_feed_low bias_feed_sw bias_cas_low bias_cas_sw bias_caspre_low bias_caspre_sw bias_pgate bias_dac_base bias_dac_b0 bias_dac_b1 bias_dac_b2 bias_dac_b3 rep_drain rep_mid rep_gate bias_n bias_gv bias_amp_mid bias_en_d bias_en_n_mid bias_en_pg bias_en_sw bias_fix_mid bias_foot bias_pg_mid bias_pre_mid_src bias_trim0_d bias_trim0_g bias_trim0_m bias_trim1_d bias_trim1_g bias_trim1_m bias_trim2_d bias_trim2_g bias_trim2_m bias_trim3_d bias_trim3_g bias_trim3_m bias_vpc_mid bias_trim0_s bias_trim1_s bias_trim2_s bias_trim3_s pre_sink
       let $name = {$full_plot}.$name
     end
-    wrdata {$stem}_{$record}.txt source output idd iddo vref gate m1_current comp_current pre_gate pre_source pre_mid pre_drain vcas_pre out_mid out_source out_drain vcas out_vcas_g vpc vbias_pre replica supply bias_en_n bias_ref_mid bias_feed_low bias_feed_sw bias_cas_low bias_cas_sw bias_caspre_low bias_caspre_sw bias_pgate bias_dac_base bias_dac_b0 bias_dac_b1 bias_dac_b2 bias_dac_b3 rep_drain rep_mid rep_gate bias_n bias_gv bias_amp_mid bias_en_d bias_en_n_mid bias_en_pg bias_en_sw bias_fix_mid bias_foot bias_pg_mid bias_pre_mid_src bias_trim0_d bias_trim0_g bias_trim0_m bias_trim1_d bias_trim1_g bias_trim1_m bias_trim2_d bias_trim2_g bias_trim2_m bias_trim3_d bias_trim3_g bias_trim3_m bias_vpc_mid bias_trim0_s bias_trim1_s bias_trim2_s bias_trim3_s pre_sink
+    wrdata {$stem}_{$record}.txt source output idd iddo vref gate m1_current comp_current pre_gate pre_source pre_mid pre_drain vcas_pre out_mid out_source out_drain vcas out_vcas_g vpc vbias_pre replica replica_current supply bias_en_n bias_ref_mid bias_feed_low bias_feed_sw bias_cas_low bias_cas_sw bias_caspre_low bias_caspre_sw bias_pgate bias_dac_base bias_dac_b0 bias_dac_b1 bias_dac_b2 bias_dac_b3 rep_drain rep_mid rep_gate bias_n bias_gv bias_amp_mid bias_en_d bias_en_n_mid bias_en_pg bias_en_sw bias_fix_mid bias_foot bias_pg_mid bias_pre_mid_src bias_trim0_d bias_trim0_g bias_trim0_m bias_trim1_d bias_trim1_g bias_trim1_m bias_trim2_d bias_trim2_g bias_trim2_m bias_trim3_d bias_trim3_g bias_trim3_m bias_vpc_mid bias_trim0_s bias_trim1_s bias_trim2_s bias_trim3_s pre_sink
     let first_vector = $first + 10000
     set first = $&first_vector
   end

@@ -104,7 +104,7 @@ DEVICES = {
     "M0R": ("vbias_pre", "vbias_pre", GROUND),
     "MBP_OFF": ("vbias_pre", "bias_en_n", GROUND),
 }
-MEASURED = ("source", "output", "idd", "iddo", "vref", "m1_current", "comp_current")
+MEASURED = ("source", "output", "idd", "iddo", "vref", "m1_current", "comp_current", "replica_current")
 NODES = (*MEASURED,
          *sorted({node for terminals in DEVICES.values() for node in terminals} - {GROUND, *MEASURED}))
 
@@ -212,6 +212,19 @@ def interpolate(points, x):
     return float(np.interp(x, xs, ys))
 
 
+def replica_drift(points, p1db_input_dbm):
+    # (input dBm, replica drain current) of each step: the current at the
+    # smallest drive, at the P1dB drive, and the change between them in %
+    points = sorted(points)
+    if len(points) < 2:
+        raise MeasurementError(f"{len(points)} replica readings, need at least 2")
+    small = points[0][1]
+    if not small > 0:
+        raise MeasurementError(f"replica drain current {small:g} A at the smallest drive, need a positive one")
+    at_p1db = interpolate(points, p1db_input_dbm)
+    return small, at_p1db, 100 * (at_p1db - small) / small
+
+
 def terminal_peak(peaks):
     # the largest |Vgs|, |Vgd| or |Vds| of any device in one record
     device, values = max(peaks.items(), key=lambda item: max(item[1][name] for name in TERMINAL))
@@ -252,6 +265,7 @@ class DriveStep(NamedTuple):
     ceff: float
     ceff_nmos: float
     peaks: dict
+    replica: float
 
 
 def highest(peaks, name, count=5):
@@ -275,11 +289,13 @@ def main():
         pdc = supply * (np.mean(node["idd"]) + np.mean(node["iddo"])) + np.mean(node["vref"]) * REFERENCE_CURRENT
         total, nmos = gate_capacitance(node)
         run = f"{late_path.stem.removesuffix('_late')} at {step.input_dbm:.2f} dBm"
+        replica = float(np.mean(node["replica_current"]))
         steps.append(DriveStep(step, (run, stress), pdc, supply * np.mean(node["iddo"]), settling, total, nmos,
-                               device_peaks(node)))
+                               device_peaks(node), replica))
         print(f"# step {late_path.stem}: in {step.input_dbm:7.2f} dBm  out {step.output_dbm:7.2f} dBm  "
               f"gain {step.gain_db:6.2f} dB  phase {step.phase_deg:8.2f} deg  pdc {pdc * 1e3:7.2f} mW  "
-              f"ceff {total * 1e15:7.1f} fF  M1 alone {nmos * 1e15:7.1f} fF  settle {settling:.4f} dB")
+              f"ceff {total * 1e15:7.1f} fF  M1 alone {nmos * 1e15:7.1f} fF  settle {settling:.4f} dB  "
+              f"replica {replica * 1e6:7.2f} uA")
 
     late_start = node["time"][0]
     largest = max(drive.settling for drive in steps)
@@ -309,6 +325,11 @@ def main():
                   for drive in steps]
     print(f"eff_10dbm_pct = {interpolate(efficiency, 10.0):.3f}")
     print(f"ampm_9dbm_deg = {am_pm_at([(drive.step.output_dbm, drive.step.phase_deg) for drive in steps], 9.0):.3f}")
+    small, at_p1db, change = replica_drift([(drive.step.input_dbm, drive.replica) for drive in steps],
+                                           compression.input_dbm)
+    print(f"replica_current_ua = {small * 1e6:.3f}")
+    print(f"replica_p1db_ua = {at_p1db * 1e6:.3f}")
+    print(f"replica_change_p1db_pct = {change:.3f}")
 
     # A failed en-fall reading leaves its two rows without a value, which
     # fails them, while the drive rows above keep theirs.

@@ -7,7 +7,8 @@ import numpy as np
 import pytest
 
 from benches.drive_post import (DEVICES, GROUND, NODES, STRESS, Peak, device_stress, enable_fall, fall_drive, gate_capacitance,
-                                highest, interpolate, measure, step_files, stress_maximum, terminal_peak, through_p1db)
+                                highest, interpolate, measure, replica_drift, step_files, stress_maximum, terminal_peak,
+                                through_p1db)
 from kealin.compression import Compression, Step
 from kealin.waveform import MeasurementError, dbm
 
@@ -323,6 +324,49 @@ def test_enable_off_records_with_other_devices():
         enable_fall([(OFF, OFF), (OFF, peaks(MA=(1.0, 2.1, 2.0)))])
 
 
+# REPLICA CURRENT
+
+REPLICA = [(-25.0, 160e-6), (-12.0, 161e-6), (-5.0, 164e-6), (0.0, 170e-6)]
+
+
+@pytest.mark.parametrize("order", [REPLICA, REPLICA[::-1], [REPLICA[2], REPLICA[0], REPLICA[3], REPLICA[1]]])
+def test_replica_drift_at_p1db(order):
+    small, at_p1db, change = replica_drift(order, -2.5)
+    assert small == pytest.approx(160e-6)
+    assert at_p1db == pytest.approx(167e-6)
+    assert change == pytest.approx(4.375)
+
+
+def test_replica_drift_falling_current_reads_negative():
+    small, at_p1db, change = replica_drift([(-25.0, 160e-6), (0.0, 120e-6)], 0.0)
+    assert change == pytest.approx(-25.0)
+
+
+@pytest.mark.parametrize("points, p1db, message", [
+    ([(-25.0, 160e-6)], -2.5, "need at least 2"),
+    ([(-25.0, -160e-6), (0.0, -170e-6)], -2.5, "need a positive one"),
+    ([(-25.0, 0.0), (0.0, 170e-6)], -2.5, "need a positive one"),
+    (REPLICA, 1.0, "outside the drive sweep"),
+    ([(-25.0, 160e-6), (0.0, float("nan"))], -2.5, "finite"),
+])
+def test_replica_drift_garbled(points, p1db, message):
+    with pytest.raises(MeasurementError, match=message):
+        replica_drift(points, p1db)
+
+
+def test_deck_probes_the_merged_replica():
+    # the name layout/merge_fingers.py gives M1R's fingers
+    import sys
+    sys.path.insert(0, str(ROOT / "layout"))
+    from merge_fingers import merge
+    fingers = "".join(f"X{index} rep_mid rep_g vss vss sg13_hv_nmos w=5u l=0.45u as=0.95p ad=0.95p\n"
+                      for index in range(3))
+    text, _, _, _ = merge(f".subckt kealin_out rep_g rep_mid vss\n{fingers}.ends kealin_out\n")
+    name = next(line.split()[0] for line in text.splitlines() if line.startswith("Xm"))
+    probes = re.findall(r"@n\.xdut\.xout\.(\w+)\.nsg13_hv_nmos\[ids\]", (BENCHES / "drive.sp").read_text())
+    assert probes and set(probes) == {name.lower()}
+
+
 # STEP FILES
 
 def write_step(folder, write_wrdata, index, early_amplitude, late_amplitude, late_drain=3.0,
@@ -351,7 +395,7 @@ def test_step_read_from_late_record(tmp_path, write_wrdata):
     assert stress["vdsub"].device == "M2"
 
 
-@pytest.mark.parametrize("column", ["rep_drain", "supply", "replica"])
+@pytest.mark.parametrize("column", ["rep_drain", "supply", "replica", "replica_current"])
 def test_step_record_without_a_device_column(tmp_path, write_wrdata, column):
     early, late = write_step(tmp_path, write_wrdata, 0, 1.0, 1.0)
     for path in (early, late):
@@ -428,7 +472,7 @@ def test_deck_writes_what_the_post_reads():
     assert sorted(written_vectors("drive.sp")) == sorted(NODES)
 
 
-RECORD_LET = re.compile(r"let (\w+) = -?(\w\([\w.]+\))\[\$first,\$last\]")
+RECORD_LET = re.compile(r"let (\w+) = -?(\w\([\w.]+\)|@[\w.]+\[\w+\])\[\$first,\$last\]")
 
 
 def recorded_vectors(deck):
