@@ -144,14 +144,14 @@ k-sweep: netlists extract
 # TopVia2, 15 a contact) and the gate poly of the kit's sg13_hv model cards
 # (rshg 20 ohm/sq NMOS and 40 PMOS, contacted at both ends), which our runs
 # leave off:
-#   m1   1.48  gate port to M1: Metal4 to TopMetal1 feed, two 0.8 um Metal3 straps fed at both ends,
-#              each finger's poly fed from the strapped end
+#   m1   1.47  gate port to M1: Metal4 to TopMetal1 feed, two 0.8 um Metal3 straps fed at both ends
+#              over the two halves of each row, each finger's poly fed from the strapped end
 #   m2   1.07  RG2 to M2: two 0.8 um Metal3 and Metal4 straps on risers stacked up to TopMetal1,
 #              the far end through TopMetal2 below the drain bar, poly fed from the strapped end
 #   m3   0.61  comp port to M3: four 1 um Metal4 bands over the Metal2 and Metal3 rows
 #   vpc  0.35  M3 strips to CPC's top plate through the Metal3 plates and TopMetal1
-#   cpc  0.31  CPC's bottom plate to the vss port through the Metal4 and TopMetal2 plates
-GATE_OHMS := m1=1.48 m2=1.07 m3=0.61 vpc=0.35 cpc=0.31
+#   cpc  0.32  CPC's bottom plate to the vss port through the Metal4 and TopMetal2 plates
+GATE_OHMS := m1=1.47 m2=1.07 m3=0.61 vpc=0.35 cpc=0.32
 
 gate-resistance: netlists extract
 	@rm -rf build/gate_resistance; mkdir -p build/gate_resistance runs

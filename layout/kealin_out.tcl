@@ -307,9 +307,9 @@ rect m4 [expr {-90.0 - $wide}] $yt [expr {$xv + 2.0}] [expr {$yt + 2.0}]
 # beside the Metal4 line joins it to the port.
 rect m4 [expr {$xM3 - 34.0}] 30.0 [expr {$xM3 + 34.0}] [expr {$yt + 2.0}]
 rect via4 [expr {$xM3 - 32.0}] 32.0 [expr {$xM3 + 32.0}] $yt
-stack -73.5 $yt -62.0 [expr {$yt + 5.0}] 4 7
+stack [expr {-73.5 - $wide}] $yt [expr {-62.0 - $wide}] [expr {$yt + 5.0}] 4 7
 stack 64.0 $yt 67.0 [expr {$yt + 5.0}] 4 7
-rect m7 -73.5 [expr {$yt + 2.0}] 67.0 [expr {$yt + 10.0}]
+rect m7 [expr {-73.5 - $wide}] [expr {$yt + 2.0}] 67.0 [expr {$yt + 10.0}]
 
 # REPLICA
 # M1R sits in the island of M1b and M2R in the island of M2b, one above the
