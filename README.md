@@ -7,7 +7,7 @@ Kealin is a 1.95 GHz class-AB driver amplifier for the WCDMA uplink band (1920 t
 rfin --(L)--[Cin]--> M0 (CS, class A) + M0C --Ld--> Cc (cap_cmim) --+--> gate  M1 CS --+-- M2 cascode --+--(Lload to vdd_out)
                      |  Ls                                          |    comp  M3 PMOS |                +--[Cs]--+--> rfout
                     vss                                 vbias_out --+          Ls_out                           [Csh]
-kealin_bias: iref -> NMOS diode -> PMOS DAC (trim[3:0], en) -> replica M1R/M2R -> vbias_out, vbias_pre, vcas, vcas_pre, vpc
+kealin_bias: iref -> NMOS diode -> PMOS DAC (trim[3:0], en) -> replica M1R/M2R (in kealin_out) -> vbias_out, vbias_pre, vcas, vcas_pre, vpc
 ```
 
 ## Results
@@ -92,7 +92,7 @@ The drawn cells were signed off with `signoff run signoff/kealin_out.toml` and `
 | kealin_out | 315 um by 136 um | 0 errors | match | out_current 6.48 mA (tt), 3.74 (ss_hot), 11.88 (ff_cold), limits 2.5 to 18 mA | 1361 fF |
 | kealin_bias | 103,890 um2 | 0 errors | match | supply_current within 1450 to 1570 uA at tt, ss_hot and ff_cold | see the run's report |
 
-kealin_out places M1 and M2 in two mirrored halves about the source bar, with each half's mid node a single bar between them, M3 in its own n-well beside the M1 gate feed, and each capacitor as two plates next to the node it decouples. M2's drain and source vias cover opposite ends of its fingers, so its drain and mid strips do not run side by side, and RG2 sits in the cascode gate's feed next to CCAS. Each row of M1 and M2 is strapped over its whole length on the contact row that faces the source or mid bar, on Metal3 for M1 and on Metal3 and Metal4 for M2, and M3's rows on Metal2, Metal3 and a Metal4 band. The rows on the drain and mid side are left unstrapped, because a strap there couples the drain to the cascode gate and the mid node to the M1 gate. Each strap ends on a riser at both ends of its array, and the risers are joined on a top metal, so every strap is fed from both ends. CPC's bottom plate sits on a Metal4 plate that a TopMetal2 plate joins to the vss port. Extraction is capacitance only, so `make gate-resistance` adds the branch resistances computed from the drawn geometry (listed beside the target, 0.3 to 1.5 ohm) to a scratch copy and keeps gain and P1dB at tt and ss_hot in runs/gate_resistance.txt. With them the extracted core gives 16.42 dB of gain and 12.51 dBm of output P1dB at ss_hot, 1.42 and 0.51 dB above the limits (make gate-resistance, runs/gate_resistance.txt). kealin_bias places its DAC units and PMOS diode in one row of 4 um by 1 um units, mirrored about the bit-0 unit with dummies at both ends. The replica pair and the reference mirror are interdigitated, and every device has a guard ring. In each bus band the nets that carry RF (the output gate's feed, loop_out and vpc) run at the top, over the vss bus, away from the logic. doc/kealin_out_layout.png and doc/kealin_bias_layout.png show both (made by `make layout-png`).
+kealin_out places M1 and M2 in two mirrored halves about the source bar, with each half's mid node a single bar between them, M3 in its own n-well beside the M1 gate feed, and each capacitor as two plates next to the node it decouples. M2's drain and source vias cover opposite ends of its fingers, so its drain and mid strips do not run side by side, and RG2 sits in the cascode gate's feed next to CCAS. Each row of M1 and M2 is strapped over its whole length on the contact row that faces the source or mid bar, on Metal3 for M1 and on Metal3 and Metal4 for M2, and M3's rows on Metal2, Metal3 and a Metal4 band. The rows on the drain and mid side are left unstrapped, because a strap there couples the drain to the cascode gate and the mid node to the M1 gate. Each strap ends on a riser at both ends of its array, and the risers are joined on a top metal, so every strap is fed from both ends. CPC's bottom plate sits on a Metal4 plate that a TopMetal2 plate joins to the vss port. The replica sits in islands at the centre of the lower rows, M1R's three fingers in M1b and M2R's eight in M2b, with the finger size, pitch and orientation of their arrays and a dummy gate at each end of each island, so its junctions are shared as M1's are. The upper rows carry islands of dummies to match. The replica's source reaches the vss port through a strap of its own, apart from M1's source bar and its RF, and its gate filter (RREP and CREP) sits below the array. Extraction is capacitance only, so `make gate-resistance` adds the branch resistances computed from the drawn geometry (listed beside the target, 0.3 to 1.5 ohm) to a scratch copy and keeps gain and P1dB at tt and ss_hot in runs/gate_resistance.txt. With them the extracted core gives 16.42 dB of gain and 12.51 dBm of output P1dB at ss_hot, 1.42 and 0.51 dB above the limits (make gate-resistance, runs/gate_resistance.txt). kealin_bias places its DAC units and PMOS diode in one row of 4 um by 1 um units, mirrored about the bit-0 unit with dummies at both ends. The replica pair and the reference mirror are interdigitated, and every device has a guard ring. In each bus band the nets that carry RF (the output gate's feed, loop_out and vpc) run at the top, over the vss bus, away from the logic. doc/kealin_out_layout.png and doc/kealin_bias_layout.png show both (made by `make layout-png`).
 
 ## Set-up
 

@@ -113,6 +113,8 @@ The locked limits added ss_hot (ss, 3.0 V, 85 C, wcs passives) and ff_cold (ff, 
 - **A rebuilt bias layout came out shorted.** The layout script loads CELL.mag from its folder and draws over it, and Magic reuses a device cell that an earlier run left there. After the bus order changed, LVS found most ports shorted to the substrate, although the same script passed in an empty folder. Fix: make layout builds each cell in its own folder and empties that folder first.
 - **Operating points fell back to ngspice's transient search.** In the first clean-clone CI run on the extracted core, source stepping failed in seven operating points (trim and function at ss_cold, im3 at tt under its reltol of 1e-5), which ngspice then found by its transient fallback. The schematic netlists already needed source stepping. Part fix: the eleven floating metal pieces of the extraction, each held only by a 1e15 ohm resistor, are combined away by series capacitance in layout/merge_fingers.py, which took trim at ss_cold from four fallbacks to one and function at ss_cold to none (signoff sim). The figures are read only after each bench's settling window.
 - **Magic's extraction was too slow for the main benches.** It writes one device per finger: 634 in kealin_out and 579 in kealin_bias. Fix: layout/merge_fingers.py (make extract) merges each transistor's fingers into one device with m equal to the finger count, keeping the sums of the junction areas and perimeters. signoff/kealin.toml simulates that netlist, and signoff matches it against the schematic.
+- **The replica's vss gap opened the source port from half of M1.** Cutting the source bar at the centre for the replica's own vss left the right half on a net of its own, and LVS found 64 of M1's fingers off the source port (signoff extract of kealin_out). Fix: the two halves are joined over the replica's vss strap on Metal2 to Metal4, and the strap rises on Metal5 through that bridge.
+- **The first replica islands failed DRC.** The islands' lone gate contacts fell below the 0.09 um2 Metal1 area rule (M1.d), the rep_g contact bar of M1R reached its dummies' contacts (M1.b), and the vss column on TopMetal1 ran 1.3 um beside CREP's top plate (TM1.b). Fix: the lone contacts are widened to 0.6 um, the bar covers M1R's own fingers only, and CREP moved 0.5 um away.
 - **One MIM plate of 80 um by 80 um fails DRC.** The kit's deck refuses a plate over 5625 um2 (MIM.g). Fix: CCAS and CPC are each drawn as two 80 um by 40 um plates.
 
 ## Crossings
