@@ -312,11 +312,11 @@ stack 64.0 $yt 67.0 [expr {$yt + 5.0}] 4 7
 rect m7 [expr {-73.5 - $wide}] [expr {$yt + 2.0}] 67.0 [expr {$yt + 10.0}]
 
 # REPLICA
-# M1R sits in the island of M1b and M2R in the island of M2b, one above the
-# other, with a dummy gate at each end of each island. Each dummy is tied to
-# the strip outside it and to its neighbour strip: vss at M1R's source end,
-# rep_mid at its drain end and at both ends of M2R. The islands of M1a and
-# M2a are all dummies on vss.
+# M1R sits in the island of M1b and M2R in the island of M2b, one below the
+# other, with a dummy gate at each end of each island. A dummy has its gate
+# and both strips on one net, vss at M1R's source end and rep_mid at its
+# drain end and at both ends of M2R, so LVS drops it. The islands of M1a
+# and M2a are all dummies on vss.
 proc strip {x y1 y2} { rect m2 [expr {$x - 0.18}] $y1 [expr {$x + 0.18}] $y2 }
 proc lift {x y {hi 2}} {
     rect m1 [expr {$x - 0.355}] [expr {$y - 0.105}] [expr {$x + 0.355}] [expr {$y + 0.105}]
