@@ -45,10 +45,12 @@ def run_deck(folder, name, template, settings, options=""):
         lines.append(".param " + " ".join(f"{key}={value}" for key, value in settings.items()))
     lines += [options, ".end"]
     (place / "run.sp").write_text("\n".join(lines) + "\n")
-    with open(place / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT)
+    # ngspice's notes on stderr are unbuffered and landed inside a buffered
+    # value line of stdout, so the two streams go to files of their own.
+    with open(place / "run.log", "w") as log, open(place / "run.err", "w") as err:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=err)
     text = (place / "run.log").read_text(errors="replace")
-    failure = FAILURE.search(text)
+    failure = FAILURE.search(text) or FAILURE.search((place / "run.err").read_text(errors="replace"))
     if done.returncode != 0 or failure:
         cause = failure[0].strip() if failure else f"exit status {done.returncode}"
         raise BenchError(f"ngspice failed in {place}: {cause}")
