@@ -102,6 +102,7 @@ The locked limits added ss_hot (ss, 3.0 V, 85 C, wcs passives) and ff_cold (ff, 
 
   Gear's numerical damping read IM3 1.4 dB high and the tones 0.11 dB low. Fix, first part: every configuration now runs with method=trap reltol=1e-4, which lands within 0.2 dB of the finest runs and is the fastest. Under it the 0 dBm run at tt holds its products to 0.01 dB over five records from 100 to 600 ns.
   - Second part. The next full run failed at ff_cold instead: the corrected 3 dBm run's lower product, 46.5 dB under the tones, moved 0.307 dB between records (signoff run). Five successive records of a 700 ns copy read -46.52, -46.49, -46.64, -46.64 and -46.75 dBc at reltol 1e-4, and -47.10 to -47.12 dBc at 1e-5 (scratch copies of the bench's deck, 180 s and 310 s). Fix: the im3 deck sets reltol 1e-5 for itself; the other benches, whose figures sit on the tones, keep 1e-4.
+- **An ngspice note split a value line of the model bench.** With the m3_well_vcas fault on the output stage with its replica islands, ngspice's "Starting dynamic gmin stepping" on stderr landed inside the buffered stdout line of iq_corner_2_ma, and the bench stopped on a missing value (make model-check, twice, same place). Fix: the model bench writes stderr to a file of its own and looks for failures in both. The check then read the fault's model IM3 at -36.61 dBc against -37.5 dBc at tt, as intended.
 - **The benches outgrew their 100-minute time budget.** The budget was set so that the model bench would fit in CI's 30-minute aim on 8 cores and in 120 minutes on a 2-core machine. On the extracted core the bench wall times added up to 116.4 minutes (clean-clone CI of ea5a812). Merging each transistor's fingers, combining the floating metal away and trapezoidal integration took that to 107.3 minutes (clean-clone CI of ae01c5f), and the model bench then added 21.8 minutes, 261 s a corner, for 134.1 minutes in the full sign-off run of 06e8c3c (drive 2052 s, gatecap 2070 s, im3 2145 s, model 1306 s, the rest 475 s). The two requirements behind the budget are what CI now holds the project to: the wall time of the clean-clone CI run on 8 cores, 34 min 32 s for commit 728cb20, and the wall time on 2 cores, 84 min 31 s for the same commit with the run pinned to two cores of the 8-core machine by taskset (README, Results); no run was made on a machine with only 2 cores. The budget's own pending row was closed on that basis. Sharing one drive sweep between drive and gatecap would save about 35 minutes, but the locked rows name their figures by bench, so both benches must run.
 
 ## Layout
