@@ -66,10 +66,9 @@ DEVICES = {
     "MCASPRE_EN": ("bias_caspre_sw", "bias_en_d", GROUND),
     "MCASPRE_TOP": ("bias_caspre_top", "bias_pgate", "supply"),
     "MCPH_SRC": ("vcas_pre", "bias_en_pg", "supply"),
-    "MCPH1": ("vcas_pre", "vcas_pre", "bias_cph1"),
-    "MCPH2": ("bias_cph1", "bias_cph1", "bias_cph2"),
-    "MCPH3": ("bias_cph2", "bias_cph2", "bias_cph3"),
-    "MCPH_EN": ("bias_cph3", "bias_en_n", GROUND),
+    "MCPH": ("bias_cph", "vref", "vcas_pre"),
+    "MCPH_CAS": ("bias_cph", "vref", "bias_cph_mid"),
+    "MCPH_EN": ("bias_cph_mid", "bias_en_n", GROUND),
 
     # PMOS diode and current DAC
     "MPDIODE": ("bias_pgate", "bias_pgate", "supply"),

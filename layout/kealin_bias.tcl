@@ -360,10 +360,9 @@ nmos MPGC 1 0.45 1 {en_pg iref pg_mid vss}
 pmos MPGDIODE 1 1 1 {en_pg en_pg vdd vdd}
 nmos MPRE_SINK 1 10 1 {pre_sink en_n vss vss}
 pmos MCPH_SRC 2 1 1 {vcas_pre en_pg vdd vdd}
-nmos MCPH1 1 0.45 1 {vcas_pre vcas_pre cph1 vss}
-nmos MCPH2 1 0.45 1 {cph1 cph1 cph2 vss}
-nmos MCPH3 1 0.45 1 {cph2 cph2 cph3 vss}
-nmos MCPH_EN 1 0.45 1 {cph3 en_n vss vss}
+pmos MCPH 4 0.45 1 {cph iref vcas_pre vdd}
+nmos MCPH_CAS 1 0.45 1 {cph iref cph_mid vss}
+nmos MCPH_EN 1 0.45 1 {cph_mid en_n vss vss}
 cap CKICK 7 {en_sw en_n}
 
 # DAC switches and off devices

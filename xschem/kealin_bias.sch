@@ -276,33 +276,29 @@ C {devices/lab_pin.sym} 720 2320 0 0 {name=l602 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 760 2350 0 1 {name=l603 sig_type=std_logic lab=caspre_top}
 C {devices/lab_pin.sym} 760 2320 0 1 {name=l604 sig_type=std_logic lab=vdd}
 T {30 mV at 300 uA, opens RCASPRE when pgate rises with en low} 700 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 2320 0 0 {name=MCPH1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 2320 0 0 {name=MCPH l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1100 2290 0 1 {name=l605 sig_type=std_logic lab=vcas_pre}
-C {devices/lab_pin.sym} 1060 2320 0 0 {name=l606 sig_type=std_logic lab=vcas_pre}
-C {devices/lab_pin.sym} 1100 2350 0 1 {name=l607 sig_type=std_logic lab=cph1}
-C {devices/lab_pin.sym} 1100 2320 0 1 {name=l608 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1420 2320 0 0 {name=MCPH2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1440 2290 0 1 {name=l609 sig_type=std_logic lab=cph1}
-C {devices/lab_pin.sym} 1400 2320 0 0 {name=l610 sig_type=std_logic lab=cph1}
-C {devices/lab_pin.sym} 1440 2350 0 1 {name=l611 sig_type=std_logic lab=cph2}
+C {devices/lab_pin.sym} 1060 2320 0 0 {name=l606 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 1100 2350 0 1 {name=l607 sig_type=std_logic lab=cph}
+C {devices/lab_pin.sym} 1100 2320 0 1 {name=l608 sig_type=std_logic lab=vdd}
+T {with en low, follows iref, so vcas_pre rests one PMOS Vgs above it and M0 and M0C share the supply with RF at the M0 gate} 1040 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1420 2320 0 0 {name=MCPH_CAS l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1440 2290 0 1 {name=l609 sig_type=std_logic lab=cph}
+C {devices/lab_pin.sym} 1400 2320 0 0 {name=l610 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 1440 2350 0 1 {name=l611 sig_type=std_logic lab=cph_mid}
 C {devices/lab_pin.sym} 1440 2320 0 1 {name=l612 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1760 2320 0 0 {name=MCPH3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1780 2290 0 1 {name=l613 sig_type=std_logic lab=cph2}
-C {devices/lab_pin.sym} 1740 2320 0 0 {name=l614 sig_type=std_logic lab=cph2}
-C {devices/lab_pin.sym} 1780 2350 0 1 {name=l615 sig_type=std_logic lab=cph3}
+T {keeps MCPH_EN off the rail with en high} 1380 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 2320 0 0 {name=MCPH_EN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1780 2290 0 1 {name=l613 sig_type=std_logic lab=cph_mid}
+C {devices/lab_pin.sym} 1740 2320 0 0 {name=l614 sig_type=std_logic lab=en_n}
+C {devices/lab_pin.sym} 1780 2350 0 1 {name=l615 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1780 2320 0 1 {name=l616 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 2320 0 0 {name=MCPH_EN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2120 2290 0 1 {name=l617 sig_type=std_logic lab=cph3}
-C {devices/lab_pin.sym} 2080 2320 0 0 {name=l618 sig_type=std_logic lab=en_n}
-C {devices/lab_pin.sym} 2120 2350 0 1 {name=l619 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2120 2320 0 1 {name=l620 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2440 2320 0 0 {name=MCPH_SRC l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2460 2290 0 1 {name=l621 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2420 2320 0 0 {name=l622 sig_type=std_logic lab=en_pg}
 C {devices/lab_pin.sym} 2460 2350 0 1 {name=l623 sig_type=std_logic lab=vcas_pre}
 C {devices/lab_pin.sym} 2460 2320 0 1 {name=l624 sig_type=std_logic lab=vdd}
-T {about 1 uA into the diodes with en low} 2400 2380 0 0 0.2 0.2 {}
-T {with en low three diodes hold vcas_pre at 2.2 to 2.5 V, so M0 and M0C share the supply with RF at the M0 gate} 1040 2380 0 0 0.2 0.2 {}
+T {about 1 uA through MCPH with en low, so vcas_pre settles within the off-state window} 2400 2380 0 0 0.2 0.2 {}
 T {1 kohm, 0.35 V at 300 uA with MCASPRE_TOP, M0 keeps its Vds at ss_hot} 360 2380 0 0 0.2 0.2 {}
 T {PMOS MIRROR} 0 2780 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 60 2900 0 0 {name=MPDIODE l=1u w=32u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
