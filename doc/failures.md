@@ -67,7 +67,9 @@ The locked limits added ss_hot (ss, 3.0 V, 85 C, wcs passives) and ff_cold (ff, 
 - **en_pg rose above vdd when en fell.** The switch gate buses swing the full rail at the edge and lifted en_pg, which rests on a PMOS diode alone, to 4.07 V. MPGATE_OFF and MX_OFF then stayed off and the off state had not settled 500 ns after the edge (0.52 V change between the two off records at ff_cold). Fix: en_pg runs with the shielded nets, its trunk stands between ref_mid and en_d, MPGX mirrors MNDIODE one to one, and the two off switches are 4 um wide.
 - **The off state took longer than the en-fall run.** en_n is charged by MNCS alone, about 1 uA into some 200 fF of gate load, and en_pg, pgate and x follow it, so 500 ns after the edge en_n read 0.84 V at tt and x was still rising (0.9 V change between the off records, drive bench at tt). The loop amplifier's load node and vpc decayed on leakage. Devices of 0.5 um width at the long gates cut the load but failed DRC (M2.d, M2.b and V2.c1 at their contacts). Fix: CKICK (75 fF) lifts en_n from the rising en_sw at the edge, MN_OFF and MVPC_OFF pull the loop amplifier's load and vpc to vss with en low, MX_OFF and MPGATE_OFF are 16 um wide, and the off pair ends 700 ns after the edge.
 - **model_agreement missed at ff_cold after the logic change.** The clean-clone CI run of b373125 read 2.29 dB against 2 dB at ff_cold (1.82 dB before). The transistors' products improved by 0.4 dB, the model by 0.9 dB. Two scratch clones ran the model bench at ff_cold: CX back at 30 um gave 2.02 dB and 43.7 degrees of loop margin at ff_hot, and the output stage without its gate straps gave 2.47 dB. Neither is a fix. The row stands on the pending list until the gate bias is terminated at the envelope frequency (design review W2 and W3).
-- **The settled off state missed 3.3 V at -1 dBm.** With en falling under -1 dBm available, M0's Vgd read 3.36 V at ff_hot and 3.32 V at ff_cold (scratch drive deck with three drive steps and the en-fall run, build/scratch/df1). The row stands on the pending list.
+- **The settled off state missed 3.3 V at -1 dBm.** With en falling under -1 dBm available, M0's Vgd read 3.36 V at ff_hot and 3.32 V at ff_cold (scratch drive deck with three drive steps and the en-fall run, build/scratch/df1). RCASPRE held the pre-amplifier's cascode gate at vdd, so M0C lifted M0's drain to within a threshold of it, and no sink inside the off-current budget could pull the node down through RCASPRE's 1.2 kohm.
+  - Attempt 2. MCASPRE_TOP, a 160 um PMOS on pgate, now opens RCASPRE's top when pgate rises with en low (30 mV of drop at 300 uA with en high, and RCASPRE shortened from 4.43 to 3.8 um to keep vcas_pre where it was). Three NMOS diodes fed about 1 uA from en_pg held vcas_pre at 2.2 to 2.5 V, and M0's Vgd fell to 2.2 V (scratch deck with en low and -1 dBm at the input, schematic, four corners). The drive bench then found the off state unsettled at ff_hot: vcas_pre still fell 64 mV between the off records, because the three diodes' subthreshold slope on 1 uA puts a time constant of about 650 ns on CCAS.
+  - Fix. A PMOS follower, MCPH with its gate on iref, holds vcas_pre one PMOS Vgs above iref, near 2.7 V, through a cascode and a switch on en_n, and MCPH_SRC feeds it about 1 uA. Its single slope settles the node within the run. enable_off reads 3.01 V at ff_hot, now set by M1, with the off records 10.7 mV apart (drive bench, extracted core, scratch run of 2ce8758), and the off current rose by about 1 uA.
 - **The off state at 3.0 V settles later than the run.** At ss_hot the loop amplifier's input x was still rising 700 ns after the edge (0.47 V between the off records), because MX_OFF has little gate drive there. x rising only lowers the stress, and the en-fall rows are held at the 3.6 V corners. `make gate-resistance` runs drive at ss_hot, so it now stops on the two en-fall rows there, and runs/gate_resistance.txt is the record made before the logic change.
 - **The replica loop's phase margin fell to 45.18 degrees at ff_hot** with the cascoded loop amplifier (signoff sim loop). Fix: CX, the dominant pole, from 30 to 40 um square.
 
@@ -137,4 +139,5 @@ The locked limits added ss_hot (ss, 3.0 V, 85 C, wcs passives) and ff_cold (ff, 
 - **Settled single-tone steps were too few to fit.** The drive bench's ten settled steps at tt gave IM3 at 6 dBm between -39.9 and -53.1 dBc for orders 5 to 9 and fit ranges of 0.25 to 0.4 V, against -38.0 dBc. More steps would cost about 40 s each.
 - **The fit drive set the model's reach.** A fit run at 13.9 dBm total output read IM3 at 6 dBm 1 dB lower than one at 8.5 dBm (-40.3 against -39.4 dBc at tt, scratch), and a fixed source level left ss_hot short of the 9 dBm peak that the 6 dBm sweep needs. The uplink signal for ACLR peaks 5.3 dB above its mean, so 6 dBm mean needs about 11.5 dBm of peak envelope inside the fit. Fix: the bench sets the fit drive from the small-signal gain at each corner for 9 dBm total output (12 dBm peak), and a drive past the fit range is an error.
 - **The memoryless model misses the transistors' IM3 asymmetry.** The transistors' upper product at 6 dBm stands 1.5 to 2.6 dB above the lower one at every corner (im3 bench), while the model's products are equal, so model_agreement reads 0.96 to 1.82 dB against the 2 dB limit (model bench, five corners). An envelope-slope term, d|x|^2/dt times x and times |x|^2 x, fitted beside the polynomial on the same records, took the error at tt from 1.62 to 0.53 dB but at ff_cold only from 1.82 to 1.04 dB (scratch fit on the model bench's records). It was not adopted: the specification's model is an AM-AM and AM-PM model, and the gain at ff_cold was small.
+- **model_agreement regressed to 2.29 dB at ff_cold when the bias logic was rebuilt** (clean-clone CI run of ba28e0f, 1.82 dB before). The upper IM3 product there stands 1.7 dB above the lower one, which the memoryless model cannot hold. Two attempts on scratch clones missed: the loop's CX back at 30 um gave 2.02 dB but 43.7 degrees of loop margin at ff_hot, and the output stage without its gate straps gave 2.47 dB. With the replica in the output stage behind its own gate filter, RZ in the loop and the redrawn bias cell, the row reads 1.99 dB at ff_cold and 0.51 to 1.48 dB at the other corners (model bench, scratch runs of 2ce8758). That is met by 0.014 dB only. The envelope termination of the gate bias (design review W2 and W3) is what will give it margin.
 - **The model bench stopped at random in its first deck.** Two clean-clone CI runs of eb4c8da failed in the quiescent-current scan, once at ff_hot and once at ss_hot, with ngspice's "failed to parse .func in: .func" before any analysis, while the same bench ran at all five corners in the full sign-off run of 06e8c3c. Cause: the scan deck takes no settings, and the bench still wrote a `.param` line with nothing on it, the only such line in the deck and its includes. ngspice, with no compatibility mode selected (run log), took it for an empty function definition in some runs and not in others; why it varied from run to run was not found. Fix: the bench writes the `.param` line only when it has settings. The model bench then ran at ff_hot (signoff sim, 286 s, model_agreement 1.23 dB), and both clean-clone CI runs of 728cb20 quoted in the README ran the bench at all five corners.
