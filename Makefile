@@ -80,17 +80,21 @@ trim-population:
 CROSSING_CONFIG := benches/crossings.toml
 CROSSING_BENCHES := trim sparam loop drive im3
 CROSSING_JOBS ?= 4
+CROSSING_GROUP_JOBS ?= 2
 
 crossings: netlists extract
 	@rm -rf build/crossings; mkdir -p build/crossings runs
 	@# every group runs and is recorded, and a missed row still fails the target
+	@# the three groups run side by side; the passive group has twice the corners
+	@# and takes twice the jobs
 	@status=0; \
 	signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner ss_cold,ss_hot --at vdd=3.6 --samples 0 \
-		-j $(CROSSING_JOBS) --out build/crossings/ss_3v6 > build/crossings/ss_3v6.txt 2>&1 || status=1; \
+		-j $(CROSSING_GROUP_JOBS) --out build/crossings/ss_3v6 > build/crossings/ss_3v6.txt 2>&1 & ss=$$!; \
 	signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner ff_cold,ff_hot --at vdd=3.0 --samples 0 \
-		-j $(CROSSING_JOBS) --out build/crossings/ff_3v0 > build/crossings/ff_3v0.txt 2>&1 || status=1; \
+		-j $(CROSSING_GROUP_JOBS) --out build/crossings/ff_3v0 > build/crossings/ff_3v0.txt 2>&1 & ff=$$!; \
 	signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner ss_cold_bcs,ss_hot_bcs,ff_cold_wcs,ff_hot_wcs \
-		--samples 0 -j $(CROSSING_JOBS) --out build/crossings/passives > build/crossings/passives.txt 2>&1 || status=1; \
+		--samples 0 -j $(CROSSING_JOBS) --out build/crossings/passives > build/crossings/passives.txt 2>&1 & passives=$$!; \
+	wait $$ss || status=1; wait $$ff || status=1; wait $$passives || status=1; \
 	cat build/crossings/ss_3v6.txt build/crossings/ff_3v0.txt build/crossings/passives.txt \
 		| grep -v '^Not a sign-off' > runs/crossings.txt; \
 	cat runs/crossings.txt; \

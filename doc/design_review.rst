@@ -106,7 +106,7 @@ The plan was broken by reviewers who had only the specification and the plan. Th
      - ss_hot and ff_cold, the two corners added to the limits. The first build gave 14.43 dB gain and 7.85 dBm P1dB at ss_hot.
      - Blocks gain and p1db
      - Tanks centred, Iq 7 mA, cascode gates raised, M0 at 22 mA (doc/failures.md, attempts 1 to 13).
-     - Every row at five corners. P1dB at ss_hot is now met, 12.53 dBm on the extracted core (clean-clone CI run of ba28e0f).
+     - Every row at five corners. P1dB at ss_hot is now met, 12.57 dBm on the extracted core (clean-clone CI run of 9ab3a9c).
    * - V4
      - tt two-tone. The IM3 dip sat near 10 dBm, so the 6 dBm row sat on the hump before it.
      - Erodes im3_6dbm
@@ -160,8 +160,8 @@ The plan was broken by reviewers who had only the specification and the plan. Th
    * - D1
      - ss_hot at P1dB drive. The reviewer estimated that 12 dBm needs a pre-amplifier drain swing of 1.16 to 1.27 V, which vcas_pre at vdd - 0.35 V leaves little room for, and proposed vdd - 0.65 V.
      - Blocks p1db
-     - Not taken as proposed. Simulation showed the opposite trend: raising vcas_pre together with vcas raised P1dB at ss_hot from 8.39 to 10.84 dBm (attempt 2 of doc/failures.md) and from 9.12 to 10.04 dBm (attempt 8), because M0 entered triode first. The row stays open.
-     - drive row p1db at ss_hot, met at 12.53 dBm (clean-clone CI run of ba28e0f).
+     - Not taken as proposed. Simulation showed the opposite trend: raising vcas_pre together with vcas raised P1dB at ss_hot from 8.39 to 10.84 dBm (attempt 2 of doc/failures.md) and from 9.12 to 10.04 dBm (attempt 8), because M0 entered triode first. The row was met later by the centred tanks and Iq of V3.
+     - drive row p1db at ss_hot, met at 12.57 dBm (clean-clone CI run of 9ab3a9c).
    * - D2
      - Every corner. Ld of 5 nH cannot centre the drain node, which holds about 2.2 pF, so the tank sits near 1.5 GHz.
      - Erodes p1db and gain flatness
@@ -200,7 +200,7 @@ The plan was broken by reviewers who had only the specification and the plan. Th
    * - W1
      - ff_cold and ff_hot at P1dB drive, and every crossing at 3.6 V. Every inverter of the enable and trim logic and every switch gated from en_p_f held exactly vdd, so any ripple read above 3.6 V (3.6009 V).
      - Blocks stress_vgs, stress_vgd and stress_vds
-     - The pins stay CMOS levels. en enters through a 1:3 rhigh divider and each trim pin through a series rhigh and an NMOS pass device on iref. The switch gates have rhigh pull-ups and NMOS pull-downs cascoded on iref, the foot switches take the divided en, and the PMOS sources that hold vdd with en low are cascoded on ref_mid.
+     - The pins stay CMOS levels. en enters through a 1:3 rhigh divider and each trim pin through a series rhigh and an NMOS pass device on iref. The switch gates have rhigh pull-ups and NMOS pull-downs cascoded on iref, the foot switches take the divided en, and the PMOS sources that hold vdd with en low are cascoded on ref_mid. With en low a PMOS on pgate opens RCASPRE and a PMOS follower on iref holds vcas_pre near 2.7 V, so M0 and M0C share the supply with RF still at the M0 gate. The stress rows read 2.74, 3.02 and 2.99 V at worst (ff_hot), enable_edge 3.36 V and enable_off 3.01 V (clean-clone CI run of 9ab3a9c).
      - drive rows stress_vgs, stress_vgd and stress_vds at the five corners, with the binding device printed, and the crossings of `make crossings` (runs/crossings.txt). The drive bench's en-fall run gives the project's rows enable_edge and enable_off, and the function bench the row off_current.
    * - W2
      - Two-tone runs at every corner. The upper IM3 product stands 2 to 5 dB above the lower one at 0 and 3 dBm, a memory effect of the 1.5 kohm gate feed at the envelope frequency.
@@ -215,13 +215,13 @@ The plan was broken by reviewers who had only the specification and the plan. Th
    * - W4
      - Every corner. The M1 gate straps are 0.16 um Metal1 fed from one end, and the M3 and CPC branch reaches vss through a 195 um Metal4 line. Capacitance-only extraction leaves their resistance out of every figure.
      - Erodes gain and p1db
-     - Open. Straps on upper metal fed from both ends and a wide CPC plate, with the branch resistances added in a make target.
-     - Not covered yet.
+     - Done. Each row of M1 and M2 is strapped on Metal3 (and Metal4 for M2) on the side that faces its source or mid bar and fed from both ends, M3's rows on Metal2 to Metal4, and CPC sits on a Metal4 plate joined to vss on TopMetal2. The branch resistances computed from the drawn geometry stand beside `make gate-resistance`.
+     - runs/gate_resistance.txt (sparam and drive at tt and ss_hot with the resistances added), with 16.36 dB of gain and 12.45 dBm of P1dB at ss_hot, 1.36 and 0.45 dB above the limits, so P1dB misses the 0.5 dB held for the run and stands on the pending list (design of 9ab3a9c).
    * - W5
      - M1R sits in kealin_bias as three isolated one-finger devices, far from M1, so the replica is not matched to M1 as the specification asks.
      - Voids the matching claim
-     - Open. M1R and M2R move into the M1 and M2 arrays of kealin_out.
-     - Not covered yet. signoff/pending lists it.
+     - Done. M1R's three fingers form an island at the centre of the lower M1 row and M2R's eight an island below it in the lower M2 row, each with its array's finger size, pitch and orientation, array fingers on both sides and a dummy gate at each end, and the upper rows carry dummy islands to match. The replica's source has a vss strap of its own, and its 1 kohm, 1 pF gate filter sits below the array. Its junctions extract at 0.95 um2 a finger, as M1's shared ones do. Its centroid lies half a row pitch below the array's centre, because three fingers cannot be split over two rows.
+     - LVS of kealin_out, the layout picture and note, trim rows iq_trim and iq_trim_mismatch (iq_trim 0.96 to 2.86% at the five corners and 0.46 to 2.61% over the 20 mismatch samples, clean-clone CI run of 9ab3a9c), and the planted fault replica_one_finger, now on kealin_out.
    * - W6
      - ff corners. Only the last bus band of the bias cell had its vss shield, vcas and vcas_pre were not treated as RF nets, and the cell is 500 by 164 um with devices on 12% of it.
      - Erodes the stress rows and the gate feed
@@ -230,8 +230,8 @@ The plan was broken by reviewers who had only the specification and the plan. Th
    * - W7
      - bias_loop_stability held 46.3 degrees at ff_hot against 45, and the code step 7 to 8 swings Iq by three to four times the step.
      - Thin margin on a locked row
-     - In part. With the replica moved behind its gate filter the margin fell to 41.8 degrees at ff_hot. RZ, 3 kohm in series with CX, now puts a zero near 20 MHz against the pole at loop_out, where the M1 gate's 7 pF behind RFEED loads MGATE. The margin reads 62.8 degrees at ff_hot and 64.1 to 77.4 degrees at the other corners and at the crossings, with the unity-gain frequency still 10 to 21 MHz. The carry still overshoots by 230 to 560% on the extracted cell. Most of it comes from the switch gates' make-before-break edges, and steering the off units would draw 7 more units at code 8, which takes the bias cell's supply row to 1613 uA at ff_cold against 1570.
-     - loop row bias_loop_stability at the five corners; the loop bench in make crossings.
+     - Margin done, code step in part. With the replica moved behind its gate filter the margin fell to 41.8 degrees at ff_hot. RZ, 3 kohm in series with CX, puts a zero near 20 MHz against the second pole at loop_out, where the M1 gate's 7 pF behind RFEED loads MGATE. The margin reads 69.6 degrees at ff_hot and 72.0 to 80.8 degrees at the other corners (clean-clone CI run of 9ab3a9c), with the unity-gain frequency at 10 to 21 MHz. The off units' drains are not held: most of the carry's overshoot came from the switch gates' make-before-break edges, and steering every unit would draw 7 more units at code 8, past the bias cell's supply row (1613 uA at ff_cold against 1570, scratch). The switch gate pull-downs are now cascoded by 2 um long devices, so a gate falls closer to the rate its pull-up lifts the next. The overshoot of the step from code 7 to 8 reads OVERSHOOT_FINAL against 272 to 375% before (4 um gave 18 to 266% but left the bit-3 switch gate above half the supply at ff_hot).
+     - loop row bias_loop_stability at the five corners and the loop bench in `make crossings` (runs/crossings.txt); the loop bench prints code_step_overshoot_pct.
    * - W8
      - CI took 37 min 37 s, and drive and gatecap repeated one sweep.
      - Erodes the CI budget
@@ -240,13 +240,13 @@ The plan was broken by reviewers who had only the specification and the plan. Th
    * - W9
      - Documents. Sizing comments that no longer match the circuit, the datasheet's asymmetry and settling claims, stale review lines on P1dB, and no results table in the README.
      - Misleads a reader
-     - The README opens with its own results table. The remaining comment corrections are open.
-     - Reading.
+     - The README opens with its own results table and block diagram. The sizing comments of the bias cell were corrected where the circuit changed (RCASPRE, the switch gate cascodes, the replica), and the datasheet's asymmetry, settling and P1dB lines were rewritten from the run it names.
+     - Reading of the README, the datasheet and the schematics' comments, done for the lines named here only.
    * - P2
      - Moving the replica into kealin_out leaves bias_dc with nothing to sink the DAC current, puts RF from M1's source bar on the replica, and takes the loop's nets across the cells.
      - Breaks the bias cell's sign-off, AM-AM through the replica
-     - Open, with W5.
-     - Not covered yet.
+     - Done with W5. bias_dc loads the bias cell with the replica from kealin_out's schematic (M1 and M2 held off), and its row is renamed supply_current_with_replica, because the old row measured a cell that no longer holds its own load. The replica sits on its own vss strap behind its gate filter, and the top cell gives the replica's gate and drain nets 45 fF each of estimated wire load. The drive bench prints the replica's current, which moves by 0.02% or less from small signal to P1dB.
+     - bias cell row supply_current_with_replica; drive figures replica_current_ua and replica_change_p1db_pct (161.7 to 166.1 uA, at most 0.016% of change at P1dB, clean-clone CI run of 9ab3a9c).
    * - P4
      - With the logic off the rail the RF devices bind, slow process at 3.6 V is worse for M2, a settled en-low row at 3.6 V could not fail, and the off current missed the pin dividers.
      - Weakens the stress margin, a row that cannot fail
@@ -265,7 +265,7 @@ The plan was broken by reviewers who had only the specification and the plan. Th
    * - L3
      - Stress rows with 0.3 V of margin at ss, 3.6 V, -40 C. M2's Vds is estimated at 3.37 V.
      - Blocks the 0.3 V margin
-     - None before the crossing run. The limits stay the specification's 3.6 V and the margin is printed. At the five corners every device keeps at least 0.58 V (CI run of ba28e0f).
+     - None before the crossing run. The limits stay the specification's 3.6 V and the margin is printed. At the five corners every device keeps at least 0.57 V (clean-clone CI run of 9ab3a9c).
      - `make crossings` (runs/crossings.txt), ss at 3.6 V, not yet rerun on this design.
    * - L4
      - en low. The DAC unit drain node between an off unit and an off switch has no defined level, so a switch could hold more than 3.3 V.

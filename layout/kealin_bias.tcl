@@ -348,7 +348,7 @@ foreach bit {3 2 1 0} {
     res RPU$bit 0.5 50.6 [list vdd trim${bit}_g] rhigh
     res RT$bit 0.5 13.4 [list trim$bit trim${bit}_s] rhigh
     nmos MTP$bit 1 0.45 1 [list trim${bit}_s iref trim${bit}_d vss]
-    nmos MPC$bit 1 4 1 [list trim${bit}_g iref trim${bit}_m vss]
+    nmos MPC$bit 1 2 1 [list trim${bit}_g iref trim${bit}_m vss]
     nmos MPD$bit 4 0.45 1 [list trim${bit}_m trim${bit}_d foot vss]
 }
 column

@@ -83,12 +83,12 @@ T {cascode on iref keeps the foot below vdd} 700 7700 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1080 7640 0 0 {name=RPU3 w=0.5e-6 l=50.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1080 7610 0 1 {name=l439 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1080 7670 0 1 {name=l440 sig_type=std_logic lab=trim3_g}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1420 7640 0 0 {name=MPC3 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1420 7640 0 0 {name=MPC3 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1440 7610 0 1 {name=l441 sig_type=std_logic lab=trim3_g}
 C {devices/lab_pin.sym} 1400 7640 0 0 {name=l442 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 1440 7670 0 1 {name=l443 sig_type=std_logic lab=trim3_m}
 C {devices/lab_pin.sym} 1440 7640 0 1 {name=l444 sig_type=std_logic lab=vss}
-T {4 um long, so a gate falls at about the rate its 150 kohm pull-up lifts the next, which cuts the overshoot of a carry} 1380 7700 0 0 0.2 0.2 {}
+T {2 um long, so a gate falls closer to the rate its 150 kohm pull-up lifts the next, which cuts the overshoot of a carry; at 4 um the gate stays above half the supply at ff_hot} 1380 7700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1760 7640 0 0 {name=MPD3 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1780 7610 0 1 {name=l445 sig_type=std_logic lab=trim3_m}
 C {devices/lab_pin.sym} 1740 7640 0 0 {name=l446 sig_type=std_logic lab=trim3_d}
@@ -98,7 +98,7 @@ T {4 um for the clamped gate drive} 1720 7700 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 60 7900 0 0 {name=RPU2 w=0.5e-6 l=50.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 60 7870 0 1 {name=l449 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 60 7930 0 1 {name=l450 sig_type=std_logic lab=trim2_g}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 7900 0 0 {name=MPC2 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 7900 0 0 {name=MPC2 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 7870 0 1 {name=l451 sig_type=std_logic lab=trim2_g}
 C {devices/lab_pin.sym} 380 7900 0 0 {name=l452 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 420 7930 0 1 {name=l453 sig_type=std_logic lab=trim2_m}
@@ -111,7 +111,7 @@ C {devices/lab_pin.sym} 760 7900 0 1 {name=l458 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 1080 7900 0 0 {name=RPU1 w=0.5e-6 l=50.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1080 7870 0 1 {name=l459 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1080 7930 0 1 {name=l460 sig_type=std_logic lab=trim1_g}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1420 7900 0 0 {name=MPC1 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1420 7900 0 0 {name=MPC1 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1440 7870 0 1 {name=l461 sig_type=std_logic lab=trim1_g}
 C {devices/lab_pin.sym} 1400 7900 0 0 {name=l462 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 1440 7930 0 1 {name=l463 sig_type=std_logic lab=trim1_m}
@@ -124,7 +124,7 @@ C {devices/lab_pin.sym} 1780 7900 0 1 {name=l468 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 60 8160 0 0 {name=RPU0 w=0.5e-6 l=50.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 60 8130 0 1 {name=l469 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 60 8190 0 1 {name=l470 sig_type=std_logic lab=trim0_g}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 8160 0 0 {name=MPC0 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 8160 0 0 {name=MPC0 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 8130 0 1 {name=l471 sig_type=std_logic lab=trim0_g}
 C {devices/lab_pin.sym} 380 8160 0 0 {name=l472 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 420 8190 0 1 {name=l473 sig_type=std_logic lab=trim0_m}

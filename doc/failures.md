@@ -70,7 +70,7 @@ The locked limits added ss_hot (ss, 3.0 V, 85 C, wcs passives) and ff_cold (ff, 
 - **The settled off state missed 3.3 V at -1 dBm.** With en falling under -1 dBm available, M0's Vgd read 3.36 V at ff_hot and 3.32 V at ff_cold (scratch drive deck with three drive steps and the en-fall run, build/scratch/df1). RCASPRE held the pre-amplifier's cascode gate at vdd, so M0C lifted M0's drain to within a threshold of it, and no sink inside the off-current budget could pull the node down through RCASPRE's 1.2 kohm.
   - Attempt 2. MCASPRE_TOP, a 160 um PMOS on pgate, now opens RCASPRE's top when pgate rises with en low (30 mV of drop at 300 uA with en high, and RCASPRE shortened from 4.43 to 3.8 um to keep vcas_pre where it was). Three NMOS diodes fed about 1 uA from en_pg held vcas_pre at 2.2 to 2.5 V, and M0's Vgd fell to 2.2 V (scratch deck with en low and -1 dBm at the input, schematic, four corners). The drive bench then found the off state unsettled at ff_hot: vcas_pre still fell 64 mV between the off records, because the three diodes' subthreshold slope on 1 uA puts a time constant of about 650 ns on CCAS.
   - Fix. A PMOS follower, MCPH with its gate on iref, holds vcas_pre one PMOS Vgs above iref, near 2.7 V, through a cascode and a switch on en_n, and MCPH_SRC feeds it about 1 uA. Its single slope settles the node within the run. enable_off reads 3.01 V at ff_hot, now set by M1, with the off records 10.7 mV apart (drive bench, extracted core, scratch run of 2ce8758), and the off current rose by about 1 uA.
-- **The off state at 3.0 V settles later than the run.** At ss_hot the loop amplifier's input x was still rising 700 ns after the edge (0.47 V between the off records), because MX_OFF has little gate drive there. x rising only lowers the stress, and the en-fall rows are held at the 3.6 V corners. `make gate-resistance` runs drive at ss_hot, so it now stops on the two en-fall rows there, and runs/gate_resistance.txt is the record made before the logic change.
+- **The off state at 3.0 V settles later than the run.** At ss_hot the loop amplifier's input x was still rising 700 ns after the edge (0.47 V between the off records), because MX_OFF has little gate drive there. x rising only lowers the stress, and the en-fall rows were held at the 3.6 V corners, which stopped `make gate-resistance` at ss_hot. With the replica in the output stage and vcas_pre held by its follower, the off records at ss_hot lie 14.9 mV apart against the 20 mV allowed (clean-clone CI run of 9ab3a9c), so both en-fall rows now hold at the five corners.
 - **The replica loop's phase margin fell to 45.18 degrees at ff_hot** with the cascoded loop amplifier (signoff sim loop). Fix: CX, the dominant pole, from 30 to 40 um square.
 
 ## Bias
@@ -84,7 +84,7 @@ The locked limits added ss_hot (ss, 3.0 V, 85 C, wcs passives) and ff_cold (ff, 
 - **Loop overshoot of 11 to 20% on code steps** with 56 to 64 degrees of margin, from lag doublets at the gate node (filter and the vpc follower's gate capacitance). Fix: 20 kohm and 1.45 pF filter, 40 kohm to the follower gate, a doubled gate-node diode fed with 88 uA, and a 2 pF dominant pole.
 - **The replica loop's margin fell to 41.8 degrees at ff_hot when the replica moved into the output stage** (signoff sim loop, extracted bias cell with kealin_out's schematic, 46.0 degrees at tt). With the loop broken at loop_in, the stage transfers at the 14 MHz unity-gain frequency lagged 35 degrees at loop_out, 9 degrees at the loop amplifier's load node n and 4 degrees in the replica's own gate filter, so loop_out holds the second pole. MGATE's 0.6 mS there faces the M1 gate's 7 pF behind RFEED, which at 14 MHz loads loop_out with about 0.35 mS and as much susceptance again. Doubling MGATE and MFIX gave 63 degrees (scratch, schematic) but costs about 150 uA, past the bias cell's supply row, and CX at 56 um gave 56 degrees with the unity-gain frequency down from 14 to 9.5 MHz, which would slow the gate bias at the envelope frequencies. Fix: RZ, 3 kohm of rppd in series with CX, puts a zero near 20 MHz. The margin is 62.8 degrees at ff_hot and 64.1 to 77.4 degrees at the other corners and at the eight crossings, with the unity-gain frequency at 10 to 21 MHz (signoff sim loop).
 - **The carry from code 7 to 8 still overshoots by 230 to 560%** (loop bench on the extracted bias cell, 362% at ff_hot and 413% at tt after RZ, against 427% and 478% before). The off units' drains at vdd account for about a fifth of it (an ideal clamp on bit 3 alone gave 289% at ff_hot). The switch gates are pulled down fast and pulled up through 150 kohm, so bit 3 turns on about 10 ns before bits 0 to 2 turn off, and up to 7 units more than code 8 holds feed rep_drain meanwhile, which lifts it by 0.25 V. On the extracted cell the trim gates' coupling to other signal nets slows the rising gates further, chiefly about 35 fF between neighbouring trim gate buses, which swing in opposite directions on a carry, and 28 fF from trim0_g to rep_drain. Without those couplings (the capacitance to vss and vdd kept) the overshoot at ff_hot read 114%, and without the six couplings between trim gates alone 219% (scratch copies of the loop deck). Ideal steering devices on every bit (gate at 2.1 V, dumping into 1 V) took the overshoot at ff_hot from 362 to 188% on the extracted cell and from 31 to 14% on the schematic (scratch copies of the loop deck). Steering was not adopted: every unit's current then flows, which at code 8 adds the 7 off units, and the bias cell's DC bench with the same ideal devices read 1613 uA at ff_cold against 1549 uA without them and the row's 1570. A faster pull-up would cost static current against the same row, so the fix left open is in the layout, where the trim gate buses need spacing or shields.
-- **The carry's make-before-break, second attempt.** The redrawn bias cell took the overshoot at ff_hot from 362 to 242% through its lower coupling between the trim gate buses, and left 272% at tt and 375% at ff_cold. The pull-downs of the switch gates, cascoded on iref by MPC0 to MPC3, still pulled a gate low far faster than its 150 kohm pull-up lifted the next. Fix: MPC0 to MPC3 are 4 um long instead of 0.45 um, so they carry little more than the pull-up's own current. The overshoot now reads 145% at tt, 272% at ss_cold, 82% at ss_hot, 210% at ff_cold and 20% at ff_hot, against 272, 286, 186, 375 and 242% before (loop bench on the extracted bias cell with kealin_out's schematic, scratch configuration). At 8 um the pull-down no longer beat the pull-up with the bcs resistors, and the trim search at ff_cold settled on code 13 with the DAC's current short. At 4 um the DAC steps stay between 0.955 and 1.026 LSB even at ss_hot_bcs (trim bench), and the search holds code 9 at every corner tried. The cold corners are left at two to three times the step, because the rhigh pull-ups are slowest there.
+- **The carry's make-before-break, second attempt.** The redrawn bias cell took the overshoot at ff_hot from 362 to 242% through its lower coupling between the trim gate buses, and left 272% at tt and 375% at ff_cold. The pull-downs of the switch gates, cascoded on iref by MPC0 to MPC3, still pulled a gate low far faster than its 150 kohm pull-up lifted the next. At 4 um instead of 0.45 um the overshoot read 141% at tt, 266% at ss_cold, 79% at ss_hot, 204% at ff_cold and 18% at ff_hot (clean-clone CI run of 9ab3a9c), but at ff_hot the weaker pull-down no longer took the bit-3 switch gate below half the supply, so `make pins` found no trim threshold there, and at ss_hot Iq reached 90% only at 1.54 V of en on the slow ramp against 1.16 V before. At 8 um the trim search at ff_cold settled on code 13 with the DAC's current short. Fix: 2 um, which keeps every gate's swing (pins bench at the five corners) and gives 240% at tt, 287% at ss_cold, 157% at ss_hot, 340% at ff_cold and 139% at ff_hot (loop bench on the extracted core, scratch clone). The carry still lets extra units through, most at the cold corners, where the rhigh pull-ups are slowest. A pull-up that tracks the pull-down would need static current that the bias cell's supply row does not leave.
 - **vpc ramp disturbed Iq at start-up by 6%**, through the follower's gate capacitance and M3. Fix: the follower is driven from the gate node through 40 kohm at 44 uA, which leaves 2.4 to 4.2%.
 - **vpc below the plan's 1.2 V floor at ff_hot.** The bias cell's own bench put vpc at 1.18 V at code 0 and 1.29 V at code 8. The 20 mV shift of attempt 10 lowers it further. The window comes from the plan, not the specification, and the gatecap row (8.2% at ff_hot) is met, so the window is left open.
 - **Symbol pins declared in and out** while the schematic's ports are inout, so xschem stopped with error 10. Fix: every symbol pin is inout.
@@ -127,6 +127,8 @@ The locked limits added ss_hot (ss, 3.0 V, 85 C, wcs passives) and ff_cold (ff, 
 - **The replica's vss gap opened the source port from half of M1.** Cutting the source bar at the centre for the replica's own vss left the right half on a net of its own, and LVS found 64 of M1's fingers off the source port (signoff extract of kealin_out). Fix: the two halves are joined over the replica's vss strap on Metal2 to Metal4, and the strap rises on Metal5 through that bridge.
 - **The first replica islands failed DRC.** The islands' lone gate contacts fell below the 0.09 um2 Metal1 area rule (M1.d), the rep_g contact bar of M1R reached its dummies' contacts (M1.b), and the vss column on TopMetal1 ran 1.3 um beside CREP's top plate (TM1.b). Fix: the lone contacts are widened to 0.6 um, the bar covers M1R's own fingers only, and CREP moved 0.5 um away.
 - **One MIM plate of 80 um by 80 um fails DRC.** The kit's deck refuses a plate over 5625 um2 (MIM.g). Fix: CCAS and CPC are each drawn as two 80 um by 40 um plates.
+
+- **P1dB at ss_hot with the gate resistances fell below its 0.5 dB of margin.** With the replica islands in the M1 and M2 rows, `make gate-resistance` reads 12.45 dBm at ss_hot, against 12.51 dBm before the islands and 12.57 dBm without the resistances (runs/gate_resistance.txt, clean-clone CI run of 9ab3a9c). The gain keeps 1.36 dB. The recomputed branch resistances barely moved (M1 from 1.48 to 1.47 ohm), so the loss of 0.12 dB against 0.06 dB before is not yet explained. It stands on the pending list.
 
 ## Crossings
 
