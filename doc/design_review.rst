@@ -221,16 +221,16 @@ The plan was broken by reviewers who had only the specification and the plan. Th
      - M1R sits in kealin_bias as three isolated one-finger devices, far from M1, so the replica is not matched to M1 as the specification asks.
      - Voids the matching claim
      - Done. M1R's three fingers form an island at the centre of the lower M1 row and M2R's eight an island below it in the lower M2 row, each with its array's finger size, pitch and orientation, array fingers on both sides and a dummy gate at each end, and the upper rows carry dummy islands to match. The replica's source has a vss strap of its own, and its 1 kohm, 1 pF gate filter sits below the array. Its junctions extract at 0.95 um2 a finger, as M1's shared ones do. Its centroid lies half a row pitch below the array's centre, because three fingers cannot be split over two rows.
-     - LVS of kealin_out, the layout picture and note, trim rows iq_trim and iq_trim_mismatch (iq_trim 0.96 to 2.86% at the five corners and 0.46 to 2.61% over the 20 mismatch samples, clean-clone CI run of 9ab3a9c), and the planted fault replica_one_finger, now on kealin_out.
+     - LVS of kealin_out, the layout picture and note, trim rows iq_trim and iq_trim_mismatch (iq_trim 0.95 to 2.82% at the five corners and 0.27 to 2.74% over the 20 mismatch samples, clean-clone CI run of ad66ffb), and the planted fault replica_one_finger, now on kealin_out.
    * - W6
      - ff corners. Only the last bus band of the bias cell had its vss shield, vcas and vcas_pre were not treated as RF nets, and the cell is 500 by 164 um with devices on 12% of it.
      - Erodes the stress rows and the gate feed
-     - Done. Every bus band and every riser channel puts vss between the logic and each of vbias_out, loop_out, vpc, vbias_pre, vcas, vcas_pre and en_pg, and RFEED stands next to the vbias_out port. vbias_out to loop_out fell from 19.4 to 0.15 fF, and the cell from 102,455 to 44,387 um2.
+     - Done. Every bus band and every riser channel puts vss between the logic and each of vbias_out, loop_out, vpc, vbias_pre, vcas, vcas_pre and en_pg, and RFEED stands next to the vbias_out port. vbias_out to loop_out fell from 19.4 to 0.15 fF, and the cell from 102,455 to 44,387 um2, 52,603 um2 with the devices added since.
      - Extraction of kealin_bias through `signoff run signoff/kealin_bias.toml`, and the stress rows.
    * - W7
      - bias_loop_stability held 46.3 degrees at ff_hot against 45, and the code step 7 to 8 swings Iq by three to four times the step.
      - Thin margin on a locked row
-     - Margin done, code step in part. With the replica moved behind its gate filter the margin fell to 41.8 degrees at ff_hot. RZ, 3 kohm in series with CX, puts a zero near 20 MHz against the second pole at loop_out, where the M1 gate's 7 pF behind RFEED loads MGATE. The margin reads 69.6 degrees at ff_hot and 72.0 to 80.8 degrees at the other corners (clean-clone CI run of 9ab3a9c), with the unity-gain frequency at 10 to 21 MHz. The off units' drains are not held: most of the carry's overshoot came from the switch gates' make-before-break edges, and steering every unit would draw 7 more units at code 8, past the bias cell's supply row (1613 uA at ff_cold against 1570, scratch). The switch gate pull-downs are now cascoded by 2 um long devices, so a gate falls closer to the rate its pull-up lifts the next. The overshoot of the step from code 7 to 8 reads OVERSHOOT_FINAL against 272 to 375% before (4 um gave 18 to 266% but left the bit-3 switch gate above half the supply at ff_hot).
+     - Margin done, code step in part. With the replica moved behind its gate filter the margin fell to 41.8 degrees at ff_hot. RZ, 3 kohm in series with CX, puts a zero near 20 MHz against the second pole at loop_out, where the M1 gate's 7 pF behind RFEED loads MGATE. The margin reads 66.7 degrees at ff_hot and 71.7 to 80.5 degrees at the other corners (clean-clone CI run of ad66ffb) and 70.2 degrees or more at the crossings, with the unity-gain frequency at 10 to 21 MHz. The off units' drains are not held: most of the carry's overshoot came from the switch gates' make-before-break edges, and steering every unit would draw 7 more units at code 8, past the bias cell's supply row (1613 uA at ff_cold against 1570, scratch). The switch gate pull-downs are now cascoded by 2 um long devices, so a gate falls closer to the rate its pull-up lifts the next. The overshoot of the step from code 7 to 8 reads 240% at tt, 287% at ss_cold, 157% at ss_hot, 340% at ff_cold and 139% at ff_hot (clean-clone CI run of ad66ffb) against 272 to 375% before (4 um gave 18 to 266% but left the bit-3 switch gate above half the supply at ff_hot).
      - loop row bias_loop_stability at the five corners and the loop bench in `make crossings` (runs/crossings.txt); the loop bench prints code_step_overshoot_pct.
    * - W8
      - CI took 37 min 37 s, and drive and gatecap repeated one sweep.
@@ -240,13 +240,13 @@ The plan was broken by reviewers who had only the specification and the plan. Th
    * - W9
      - Documents. Sizing comments that no longer match the circuit, the datasheet's asymmetry and settling claims, stale review lines on P1dB, and no results table in the README.
      - Misleads a reader
-     - The README opens with its own results table and block diagram. The sizing comments of the bias cell were corrected where the circuit changed (RCASPRE, the switch gate cascodes, the replica), and the datasheet's asymmetry, settling and P1dB lines were rewritten from the run it names.
+     - The README opens with its own results table and block diagram. The sizing comments of the bias cell were corrected where the circuit changed (RCASPRE, the switch gate cascodes, the replica), and the datasheet's asymmetry and P1dB lines were rewritten from the run it names. Its settling figures still come from the envelope run of an earlier design, and say so; `make envelope` was not rerun.
      - Reading of the README, the datasheet and the schematics' comments, done for the lines named here only.
    * - P2
      - Moving the replica into kealin_out leaves bias_dc with nothing to sink the DAC current, puts RF from M1's source bar on the replica, and takes the loop's nets across the cells.
      - Breaks the bias cell's sign-off, AM-AM through the replica
      - Done with W5. bias_dc loads the bias cell with the replica from kealin_out's schematic (M1 and M2 held off), and its row is renamed supply_current_with_replica, because the old row measured a cell that no longer holds its own load. The replica sits on its own vss strap behind its gate filter, and the top cell gives the replica's gate and drain nets 45 fF each of estimated wire load. The drive bench prints the replica's current, which moves by 0.02% or less from small signal to P1dB.
-     - bias cell row supply_current_with_replica; drive figures replica_current_ua and replica_change_p1db_pct (161.7 to 166.1 uA, at most 0.016% of change at P1dB, clean-clone CI run of 9ab3a9c).
+     - bias cell row supply_current_with_replica; drive figures replica_current_ua and replica_change_p1db_pct (161.8 to 166.1 uA, at most 0.016% of change at P1dB, clean-clone CI run of ad66ffb).
    * - P4
      - With the logic off the rail the RF devices bind, slow process at 3.6 V is worse for M2, a settled en-low row at 3.6 V could not fail, and the off current missed the pin dividers.
      - Weakens the stress margin, a row that cannot fail
@@ -266,7 +266,7 @@ The plan was broken by reviewers who had only the specification and the plan. Th
      - Stress rows with 0.3 V of margin at ss, 3.6 V, -40 C. M2's Vds is estimated at 3.37 V.
      - Blocks the 0.3 V margin
      - None before the crossing run. The limits stay the specification's 3.6 V and the margin is printed. At the five corners every device keeps at least 0.57 V (clean-clone CI run of 9ab3a9c).
-     - `make crossings` (runs/crossings.txt), ss at 3.6 V, not yet rerun on this design.
+     - `make crossings` (runs/crossings.txt, design of 9ab3a9c): at ss_hot and 3.6 V the largest Vds is M0C's 3.07 V, and every device keeps at least 0.52 V at every crossing with vdd at 3.6 V.
    * - L4
      - en low. The DAC unit drain node between an off unit and an off switch has no defined level, so a switch could hold more than 3.3 V.
      - Can block enable_off

@@ -18,49 +18,49 @@ The table gives each row of the specification at the five sign-off corners with 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Worst margin | From |
 |---|---|---|---|---|---|---|---|---|
 | function_tt | at least 15 dB | 19.25 | tt only | tt only | tt only | tt only | +4.25 | transistors |
-| function | at least 15 dB | 19.25 | 20.50 | 16.78 | 21.59 | 17.82 | +1.78 | transistors |
-| gain | at least 15 dB | 18.93 | 20.17 | 16.43 | 21.29 | 17.53 | +1.43 | transistors |
+| function | at least 15 dB | 19.25 | 20.50 | 16.78 | 21.59 | 17.85 | +1.78 | transistors |
+| gain | at least 15 dB | 18.94 | 20.17 | 16.43 | 21.29 | 17.56 | +1.43 | transistors |
 | input_return_loss | at most -10 dB | -22.58 | -30.78 | -24.57 | -18.12 | -18.26 | +8.12 | transistors |
-| stability | at least 1 | 70.95 | 63.50 | 70.72 | 76.09 | 87.82 | +62.50 | transistors |
-| bias_loop_stability | at least 45 deg | 73.79 | 80.75 | 76.05 | 71.97 | 69.55 | +24.55 | transistors |
-| p1db | at least 12 dBm | 15.38 | 15.09 | 12.57 | 16.53 | 15.27 | +0.57 | transistors |
-| gate_capacitance | at most 25 % | 1.61 | 2.91 | 0.78 | 3.16 | 0.74 | +21.84 | transistors |
-| gate_capacitance_uncompensated (stretch) | reported % | 9.76 | 10.59 | 8.90 | 10.36 | 8.92 |  | transistors |
+| stability | at least 1 | 70.95 | 63.50 | 70.72 | 76.08 | 87.58 | +62.50 | transistors |
+| bias_loop_stability | at least 45 deg | 73.39 | 80.46 | 74.99 | 71.65 | 66.65 | +21.65 | transistors |
+| p1db | at least 12 dBm | 15.38 | 15.09 | 12.57 | 16.53 | 15.24 | +0.57 | transistors |
+| gate_capacitance | at most 25 % | 1.61 | 2.91 | 0.78 | 3.16 | 0.73 | +21.84 | transistors |
+| gate_capacitance_uncompensated (stretch) | reported % | 9.77 | 10.59 | 8.90 | 10.34 | 8.90 |  | transistors |
 | stress_vgs | at most 3.6 V | 2.4626 | 2.2432 | 2.2403 | 2.7282 | 2.7392 | +0.8608 | transistors |
-| stress_vgd | at most 3.6 V | 2.5095 | 2.2454 | 2.2417 | 2.7868 | 3.0246 | +0.5754 | transistors |
-| stress_vds | at most 3.6 V | 2.8628 | 2.6858 | 2.6847 | 2.8921 | 2.9923 | +0.6077 | transistors |
-| drain_substrate (stretch) | reported V | 4.8283 | 4.4472 | 4.0907 | 5.3071 | 5.1131 |  | transistors |
-| dc_power | at most 180 mW | 109.56 | tt only | tt only | tt only | tt only | +70.44 | transistors |
-| drain_efficiency (stretch) | at least 10 % | 20.58 | 22.91 | 21.56 | 18.65 | 18.32 |  | transistors |
-| im3_0dbm | at most -33 dBc | -43.78 | -43.64 | -40.88 | -47.35 | -44.07 | +7.88 | transistors |
-| im3_3dbm | at most -33 dBc | -39.97 | -39.14 | -37.32 | -42.70 | -40.24 | +4.32 | transistors |
-| im3_6dbm | at most -33 dBc | -38.17 | -37.94 | -35.84 | -40.33 | -37.76 | +2.84 | transistors |
-| iq_trim | at most 10 % | 1.71 | 2.02 | 2.86 | 0.96 | 1.92 | +7.14 | transistors |
-| iq_untrimmed_corners (stretch) | reported % | -7.05 | -7.34 | -8.14 | -6.32 | -7.17 |  | transistors |
-| model_agreement | at most 2 dB | 1.44 | 1.48 | 0.51 | 1.99 | 1.05 | +0.01 | model |
-| model_aclr_5mhz (stretch) | reported dBc | -47.76 | -47.29 | -44.65 | -50.65 | -47.20 |  | model |
-| model_aclr_10mhz (stretch) | reported dBc | -65.96 | -65.22 | -64.79 | -68.67 | -67.35 |  | model |
-| output_noise (stretch) | at most -150 dBm/Hz | -152.99 | -152.94 | -154.44 | -151.83 | -153.41 |  | transistors |
+| stress_vgd | at most 3.6 V | 2.5095 | 2.2454 | 2.2418 | 2.7868 | 3.0242 | +0.5758 | transistors |
+| stress_vds | at most 3.6 V | 2.8624 | 2.6858 | 2.6847 | 2.8922 | 2.9929 | +0.6071 | transistors |
+| drain_substrate (stretch) | reported V | 4.8282 | 4.4472 | 4.0907 | 5.3071 | 5.1133 |  | transistors |
+| dc_power | at most 180 mW | 109.58 | tt only | tt only | tt only | tt only | +70.42 | transistors |
+| drain_efficiency (stretch) | at least 10 % | 20.58 | 22.91 | 21.56 | 18.65 | 18.31 |  | transistors |
+| im3_0dbm | at most -33 dBc | -43.77 | -43.64 | -40.89 | -47.38 | -44.11 | +7.89 | transistors |
+| im3_3dbm | at most -33 dBc | -39.96 | -39.14 | -37.33 | -42.71 | -40.27 | +4.33 | transistors |
+| im3_6dbm | at most -33 dBc | -38.18 | -37.94 | -35.84 | -40.33 | -37.84 | +2.84 | transistors |
+| iq_trim | at most 10 % | 1.70 | 2.02 | 2.82 | 0.95 | 1.24 | +7.18 | transistors |
+| iq_untrimmed_corners (stretch) | reported % | -7.03 | -7.33 | -8.10 | -6.31 | -6.60 |  | transistors |
+| model_agreement | at most 2 dB | 1.46 | 1.49 | 0.52 | 2.00 | 1.16 | -0.00 | model |
+| model_aclr_5mhz (stretch) | reported dBc | -47.76 | -47.29 | -44.65 | -50.65 | -47.38 |  | model |
+| model_aclr_10mhz (stretch) | reported dBc | -65.97 | -65.21 | -64.75 | -68.67 | -67.39 |  | model |
+| output_noise (stretch) | at most -150 dBm/Hz | -152.99 | -152.94 | -154.44 | -151.83 | -153.38 |  | transistors |
 
 | Row | Limit | Mismatch run | Worst margin | From |
 |---|---|---|---|---|
-| iq_trim_mismatch | at most 10 % | 20 samples at tt: 0.46 to 2.61 | +7.39 | transistors |
-| iq_untrimmed | reported % | 20 samples at tt: -14.58 to -1.89 |  | transistors |
+| iq_trim_mismatch | at most 10 % | 20 samples at tt: 0.27 to 2.74 | +7.26 | transistors |
+| iq_untrimmed | reported % | 20 samples at tt: -16.02 to 1.44 |  | transistors |
 
-Model IM3 at 6 dBm at tt over the 20 mismatch samples' Iq errors after trim (-2.61 to +2.41%): -40.10 to -39.34 dBc, a spread of 0.76 dB.
+Model IM3 at 6 dBm at tt over the 20 mismatch samples' Iq errors after trim (-2.74 to +2.08%): -40.07 to -39.31 dBc, a spread of 0.76 dB.
 <!-- rows: end -->
 
 The project adds three rows of its own, held by the same run:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Worst margin | From |
 |---|---|---|---|---|---|---|---|---|
-| enable_edge | at most 3.6 V | 2.9806 | 3.0451 | 2.9242 | 3.3573 | 3.2442 | +0.2427 | transistors |
-| enable_off | at most 3.3 V | 2.7521 | 2.8389 | 2.7433 | 2.8752 | 3.0126 | +0.2874 | transistors |
+| enable_edge | at most 3.6 V | 2.9806 | 3.0450 | 2.9249 | 3.3554 | 3.2358 | +0.2446 | transistors |
+| enable_off | at most 3.3 V | 2.7520 | 2.8389 | 2.7433 | 2.8751 | 3.0127 | +0.2873 | transistors |
 | off_current | at most 10 uA | 4.78 | 3.18 | 2.50 | 8.75 | 6.45 | +1.25 | transistors |
 
 The top cell `kealin` (spice/kealin.spice) is hand-written SPICE. It joins the four xschem leaves and holds every lumped inductor as an ideal L with a series R for Q = 10 at 1950 MHz, since the kit has no inductor model. The output stage has a supply pin of its own, vdd_out, which feeds Lload alone, so the quiescent current Iq is read there in every bench and in production. Both supply pins must be fed from one rail.
 
-The replica (M1R, three fingers of M1, under M2R, eight fingers of M2) is drawn inside the output stage's arrays and takes its gate from loop_out through a 1 kohm, 1 pF filter of its own. The bias loop drives loop_out directly, its dominant pole CX carries a 3 kohm zero resistor RZ against the second pole at loop_out, and the M1 gate is fed from loop_out through 1.5 kohm, so the gate bias settles in about 30 ns after a drive step and looks like 1.4 to 1.9 kohm at the 10 MHz tone spacing (make envelope, runs/envelope.txt, extracted core). The cascode gates sit 0.5 V (vcas) and 0.35 V (vcas_pre) below the rail, fed with 500 and 300 uA. The pre-amplifier tank is tuned below the band on purpose, because a lower tank resistance in band halves the AM-PM that the gate capacitance causes. kealin_out and kealin_bias are drawn (layout/), each passes DRC, LVS and extraction on its own configuration, and the main benches simulate their extraction.
+The replica (M1R, three fingers of M1, under M2R, eight fingers of M2) is drawn inside the output stage's arrays and takes its gate from loop_out through a 1 kohm, 1 pF filter of its own. The bias loop drives loop_out directly, its dominant pole CX carries a 3 kohm zero resistor RZ against the second pole at loop_out, and the M1 gate is fed from loop_out through 1.5 kohm, so the gate bias settles in about 30 ns after a drive step and looks like 1.4 to 1.9 kohm at the 10 MHz tone spacing (make envelope, runs/envelope.txt, extracted core of the design before the logic and replica changes). The cascode gates sit 0.5 V (vcas) and 0.35 V (vcas_pre) below the rail, fed with 500 and 300 uA. The pre-amplifier tank is tuned below the band on purpose, because a lower tank resistance in band halves the AM-PM that the gate capacitance causes. kealin_out and kealin_bias are drawn (layout/), each passes DRC, LVS and extraction on its own configuration, and the main benches simulate their extraction.
 
 The bias cell keeps every device inside the 3.6 V rule with the pins at any level from vss to vdd. en enters through a 1:3 rhigh divider, whose level (0.75 of the pin) drives the NMOS foot switches of the reference legs and of the switch gate logic. Each trim pin enters through 40 kohm into the drain of an NMOS pass device whose gate is on iref, so the pull-down behind it never sees more than iref less a threshold. The PMOS DAC switch gates have 150 kohm rhigh pull-ups and NMOS pull-downs cascoded on iref, so no single device stands between vdd and ground. With en low the reference still flows, and about 1.5 uA taken from it holds the off levels: en_n near 1.1 V for the NMOS pull-downs of loop_out, vbias_pre, vpc and the loop amplifier's load, and en_pg one PMOS Vgs below vdd for the PMOS off switches of the mirror gate and the loop amplifier's input. The PMOS sources that would otherwise hold vdd across them with en low are cascoded on ref_mid. With en low a PMOS on pgate opens the top of RCASPRE, and a PMOS follower with its gate on iref, fed about 1 uA, holds the pre-amplifier's cascode gate near 2.7 V, so M0 and M0C share the supply while RF is still at the M0 gate after en falls. The switch gate pull-downs are cascoded by 2 um long devices, so a gate falls closer to the rate at which its pull-up lifts the next one, which lets fewer extra units through on a carry of the trim code.
 
@@ -83,7 +83,7 @@ The levels come from `make pins` (runs/pins.txt, extracted bias cell, five corne
 
 ## Runs
 
-The tables above come from one run of .ci/run on a clean clone of commit 9ab3a9c, with an empty HOME and the shared folder beside it, on 2026-12-24 (8 cores). It exited 0 in 52 min 20 s. kealin ended SIGNOFF PASS, with the lock check passed, all 21 items of the specification check passed and both planted faults of the configuration caught, and signoff/pending was empty. kealin_out and kealin_bias ended SIGNOFF PASS. The bench wall times added up to 13951 s, and the longest single run was drive at ff_cold (1377 s, time-out 60 minutes). The specification check took 1837 s and the fault check 1118 s of the run. The commit after 9ab3a9c changes documents, plots and the crossings make target, which no test or CI step runs. No run was made on a machine with 2 cores. doc/datasheet.md holds the same table with the plots, the trim procedure and the model's figures.
+The tables above come from the sign-off run inside one run of .ci/run on a clean clone of commit ad66ffb, with an empty HOME and the shared folder beside it, on 2026-12-24 (8 cores). Its specification check took 1938 s and failed one item: model_agreement at ff_cold read 2.001 dB against 2 dB, so the run was stopped in its fault check. The same design at commit 9ab3a9c, whose switch gate pull-down cascodes were 4 um long instead of 2 um, had read 1.986 dB there and ended SIGNOFF PASS in a full clean-clone run of 52 min 20 s (bench wall times adding up to 13951 s, the longest drive at ff_cold with 1377 s, the specification check 1837 s and the fault check 1118 s). Commit 753e8e2 lists model_agreement at ff_cold on signoff/pending again, and in its clean-clone run of .ci/run the specification check ended OPEN after 1806 s with that row the only item failing. The commit after it changes documents, plots and runs/ only. No run was made on a machine with 2 cores. doc/datasheet.md holds the same table with the plots, the trim procedure and the model's figures.
 
 The drawn cells were signed off with `signoff run signoff/kealin_out.toml` and `signoff run signoff/kealin_bias.toml` in the same CI run (SIGNOFF PASS, extracted layout):
 

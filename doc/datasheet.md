@@ -7,7 +7,7 @@ Every figure below names the run that made it and says where it comes from:
 - **transistors** means the whole circuit in ngspice with kealin_out and kealin_bias simulated from their extracted layouts (Magic's capacitance extraction, fingers merged by `make extract`) and kealin_pre and kealin_interstage from their schematics, which are not drawn. signoff labels such rows "on the schematic", because two leaves are schematic.
 - **model** means the Python behavioural model (kealin/model.py), fitted by the model bench from transistor runs at the same corner in the same sign-off run.
 
-The sign-off run behind the tables and plots is the `signoff run signoff/kealin.toml` inside a clean-clone run of .ci/run on the design of commit 9ab3a9c (8 cores, empty HOME, folder build/signoff/kealin of that clone).
+The sign-off run behind the tables and plots is the `signoff run signoff/kealin.toml` inside a clean-clone run of .ci/run on the design of commit ad66ffb (8 cores, empty HOME, folder build/signoff/kealin of that clone). That run's specification check failed only model_agreement at ff_cold, by 0.001 dB.
 
 ## Block diagram
 
@@ -66,36 +66,36 @@ The rows are the specification's, with their limits, at the five corners. Values
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Worst margin | From |
 |---|---|---|---|---|---|---|---|---|
 | function_tt | at least 15 dB | 19.25 | tt only | tt only | tt only | tt only | +4.25 | transistors |
-| function | at least 15 dB | 19.25 | 20.50 | 16.78 | 21.59 | 17.82 | +1.78 | transistors |
-| gain | at least 15 dB | 18.93 | 20.17 | 16.43 | 21.29 | 17.53 | +1.43 | transistors |
+| function | at least 15 dB | 19.25 | 20.50 | 16.78 | 21.59 | 17.85 | +1.78 | transistors |
+| gain | at least 15 dB | 18.94 | 20.17 | 16.43 | 21.29 | 17.56 | +1.43 | transistors |
 | input_return_loss | at most -10 dB | -22.58 | -30.78 | -24.57 | -18.12 | -18.26 | +8.12 | transistors |
-| stability | at least 1 | 70.95 | 63.50 | 70.72 | 76.09 | 87.82 | +62.50 | transistors |
-| bias_loop_stability | at least 45 deg | 73.79 | 80.75 | 76.05 | 71.97 | 69.55 | +24.55 | transistors |
-| p1db | at least 12 dBm | 15.38 | 15.09 | 12.57 | 16.53 | 15.27 | +0.57 | transistors |
-| gate_capacitance | at most 25 % | 1.61 | 2.91 | 0.78 | 3.16 | 0.74 | +21.84 | transistors |
-| gate_capacitance_uncompensated (stretch) | reported % | 9.76 | 10.59 | 8.90 | 10.36 | 8.92 |  | transistors |
+| stability | at least 1 | 70.95 | 63.50 | 70.72 | 76.08 | 87.58 | +62.50 | transistors |
+| bias_loop_stability | at least 45 deg | 73.39 | 80.46 | 74.99 | 71.65 | 66.65 | +21.65 | transistors |
+| p1db | at least 12 dBm | 15.38 | 15.09 | 12.57 | 16.53 | 15.24 | +0.57 | transistors |
+| gate_capacitance | at most 25 % | 1.61 | 2.91 | 0.78 | 3.16 | 0.73 | +21.84 | transistors |
+| gate_capacitance_uncompensated (stretch) | reported % | 9.77 | 10.59 | 8.90 | 10.34 | 8.90 |  | transistors |
 | stress_vgs | at most 3.6 V | 2.4626 | 2.2432 | 2.2403 | 2.7282 | 2.7392 | +0.8608 | transistors |
-| stress_vgd | at most 3.6 V | 2.5095 | 2.2454 | 2.2417 | 2.7868 | 3.0246 | +0.5754 | transistors |
-| stress_vds | at most 3.6 V | 2.8628 | 2.6858 | 2.6847 | 2.8921 | 2.9923 | +0.6077 | transistors |
-| drain_substrate (stretch) | reported V | 4.8283 | 4.4472 | 4.0907 | 5.3071 | 5.1131 |  | transistors |
-| dc_power | at most 180 mW | 109.56 | tt only | tt only | tt only | tt only | +70.44 | transistors |
-| drain_efficiency (stretch) | at least 10 % | 20.58 | 22.91 | 21.56 | 18.65 | 18.32 |  | transistors |
-| im3_0dbm | at most -33 dBc | -43.78 | -43.64 | -40.88 | -47.35 | -44.07 | +7.88 | transistors |
-| im3_3dbm | at most -33 dBc | -39.97 | -39.14 | -37.32 | -42.70 | -40.24 | +4.32 | transistors |
-| im3_6dbm | at most -33 dBc | -38.17 | -37.94 | -35.84 | -40.33 | -37.76 | +2.84 | transistors |
-| iq_trim | at most 10 % | 1.71 | 2.02 | 2.86 | 0.96 | 1.92 | +7.14 | transistors |
-| iq_untrimmed_corners (stretch) | reported % | -7.05 | -7.34 | -8.14 | -6.32 | -7.17 |  | transistors |
-| model_agreement | at most 2 dB | 1.44 | 1.48 | 0.51 | 1.99 | 1.05 | +0.01 | model |
-| model_aclr_5mhz (stretch) | reported dBc | -47.76 | -47.29 | -44.65 | -50.65 | -47.20 |  | model |
-| model_aclr_10mhz (stretch) | reported dBc | -65.96 | -65.22 | -64.79 | -68.67 | -67.35 |  | model |
-| output_noise (stretch) | at most -150 dBm/Hz | -152.99 | -152.94 | -154.44 | -151.83 | -153.41 |  | transistors |
+| stress_vgd | at most 3.6 V | 2.5095 | 2.2454 | 2.2418 | 2.7868 | 3.0242 | +0.5758 | transistors |
+| stress_vds | at most 3.6 V | 2.8624 | 2.6858 | 2.6847 | 2.8922 | 2.9929 | +0.6071 | transistors |
+| drain_substrate (stretch) | reported V | 4.8282 | 4.4472 | 4.0907 | 5.3071 | 5.1133 |  | transistors |
+| dc_power | at most 180 mW | 109.58 | tt only | tt only | tt only | tt only | +70.42 | transistors |
+| drain_efficiency (stretch) | at least 10 % | 20.58 | 22.91 | 21.56 | 18.65 | 18.31 |  | transistors |
+| im3_0dbm | at most -33 dBc | -43.77 | -43.64 | -40.89 | -47.38 | -44.11 | +7.89 | transistors |
+| im3_3dbm | at most -33 dBc | -39.96 | -39.14 | -37.33 | -42.71 | -40.27 | +4.33 | transistors |
+| im3_6dbm | at most -33 dBc | -38.18 | -37.94 | -35.84 | -40.33 | -37.84 | +2.84 | transistors |
+| iq_trim | at most 10 % | 1.70 | 2.02 | 2.82 | 0.95 | 1.24 | +7.18 | transistors |
+| iq_untrimmed_corners (stretch) | reported % | -7.03 | -7.33 | -8.10 | -6.31 | -6.60 |  | transistors |
+| model_agreement | at most 2 dB | 1.46 | 1.49 | 0.52 | 2.00 | 1.16 | -0.00 | model |
+| model_aclr_5mhz (stretch) | reported dBc | -47.76 | -47.29 | -44.65 | -50.65 | -47.38 |  | model |
+| model_aclr_10mhz (stretch) | reported dBc | -65.97 | -65.21 | -64.75 | -68.67 | -67.39 |  | model |
+| output_noise (stretch) | at most -150 dBm/Hz | -152.99 | -152.94 | -154.44 | -151.83 | -153.38 |  | transistors |
 
 | Row | Limit | Mismatch run | Worst margin | From |
 |---|---|---|---|---|
-| iq_trim_mismatch | at most 10 % | 20 samples at tt: 0.46 to 2.61 | +7.39 | transistors |
-| iq_untrimmed | reported % | 20 samples at tt: -14.58 to -1.89 |  | transistors |
+| iq_trim_mismatch | at most 10 % | 20 samples at tt: 0.27 to 2.74 | +7.26 | transistors |
+| iq_untrimmed | reported % | 20 samples at tt: -16.02 to 1.44 |  | transistors |
 
-Model IM3 at 6 dBm at tt over the 20 mismatch samples' Iq errors after trim (-2.61 to +2.41%): -40.10 to -39.34 dBc, a spread of 0.76 dB.
+Model IM3 at 6 dBm at tt over the 20 mismatch samples' Iq errors after trim (-2.74 to +2.08%): -40.07 to -39.31 dBc, a spread of 0.76 dB.
 <!-- rows: end -->
 
 ## Behavioural model
@@ -113,45 +113,45 @@ From the polynomial the model sweeps IM3 from 0 to 6 dBm and computes ACLR at 5 
 
 | Corner | Code | Iq (mA) | Fit residual (dB) | Transistor IM3 at 6 dBm, lower / upper (dBc) | Model IM3 (dBc) | Error (dB) | Model IM3 at 0 / 3 dBm (dBc) | AM-PM at the 9 dBm peak (deg) | ACLR 5 / 10 MHz (dBc) | Noise at 2140 MHz (dBm/Hz) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 9 | 6.92 | -41.0 | -39.99 / -38.19 | -39.64 | 1.44 | -45.88 / -42.39 | 2.19 | -47.76 / -65.96 | -152.99 |
-| ss_cold | 9 | 6.90 | -40.6 | -39.73 / -37.94 | -39.42 | 1.48 | -44.60 / -41.12 | 1.73 | -47.29 / -65.22 | -152.95 |
-| ss_hot | 9 | 6.83 | -40.4 | -36.48 / -35.90 | -36.41 | 0.51 | -42.63 / -38.70 | 2.96 | -44.65 / -64.79 | -154.44 |
-| ff_cold | 9 | 7.00 | -41.3 | -43.07 / -40.32 | -42.31 | 1.99 | -50.07 / -46.58 | 1.54 | -50.65 / -68.67 | -151.83 |
-| ff_hot | 9 | 6.92 | -41.4 | -38.98 / -37.76 | -38.81 | 1.05 | -46.57 / -42.41 | 2.72 | -47.20 / -67.35 | -153.41 |
+| tt | 9 | 6.93 | -41.0 | -40.01 / -38.18 | -39.63 | 1.46 | -45.88 / -42.37 | 2.20 | -47.76 / -65.97 | -152.99 |
+| ss_cold | 9 | 6.90 | -40.6 | -39.73 / -37.94 | -39.43 | 1.49 | -44.58 / -41.10 | 1.73 | -47.29 / -65.21 | -152.95 |
+| ss_hot | 9 | 6.84 | -40.4 | -36.48 / -35.90 | -36.42 | 0.52 | -42.60 / -38.68 | 2.95 | -44.65 / -64.75 | -154.44 |
+| ff_cold | 9 | 7.00 | -41.3 | -43.10 / -40.31 | -42.31 | 2.00 | -50.09 / -46.60 | 1.54 | -50.65 / -68.67 | -151.83 |
+| ff_hot | 9 | 6.96 | -41.4 | -39.24 / -37.84 | -39.00 | 1.16 | -46.66 / -42.55 | 2.64 | -47.38 / -67.39 | -153.38 |
 
-The fit residual is the error power of the worst of the three fits against the output power. The code is 9 at every corner. At ff_cold the model reads 1.99 dB below the transistors' worse product, inside the 2 dB of model_agreement by 0.01 dB only, which is the corner where the products stand furthest apart.
+The fit residual is the error power of the worst of the three fits against the output power. The code is 9 at every corner. At ff_cold the model reads 2.001 dB below the transistors' worse product, 0.001 dB past the 2 dB of model_agreement, which stands on the pending list. That is the corner where the products stand furthest apart.
 
 The model is memoryless, so its two products are equal, while the transistors' upper product at 6 dBm is above the lower one, by 0.6 to 2.8 dB in this run (the table above). This asymmetry comes from the bias network's response at the 10 MHz tone spacing. The model therefore lies between the transistors' two sides, and its error against the worse side is the figure that model_agreement holds to 2 dB. An envelope-slope term fitted beside the polynomial moved the model's worse side toward the transistors at tt (error 0.5 dB instead of 1.6 dB) but only to 1.0 dB at ff_cold. It was not adopted (doc/failures.md, Model).
 
-The trim error moves the IM3 dip. Over the Iq errors after trim of the 20 mismatch samples, the model at tt gives IM3 at 6 dBm of -40.10 to -39.34 dBc, a spread of 0.76 dB, for Iq errors of -2.61 to +2.41% (the last line of the specification table, printed by `make datasheet`).
+The trim error moves the IM3 dip. Over the Iq errors after trim of the 20 mismatch samples, the model at tt gives IM3 at 6 dBm of -40.07 to -39.31 dBc, a spread of 0.76 dB, for Iq errors of -2.74 to +2.08% (the last line of the specification table, printed by `make datasheet`).
 
 ## Linearity and drive
 
 - P1dB is 12.57 dBm at ss_hot and 15.1 to 16.5 dBm at the other corners (drive bench).
 - IM3 at 6 dBm is worst at ss_hot, where the gain is lowest and the IM3 dip sits furthest from the bias point.
 - The gate capacitance of M1 plus M3 changes by at most 3.16% (ff_cold) from quiescent to P1dB drive, against 8.9 to 10.6% for M1 alone (drive bench, 0 V probes on the M1 and M3 gates).
-- AM-PM at 9 dBm output is 1.3 to 2.5 degrees (drive bench).
-- The replica's drain current (161.7 to 166.1 uA over the corners) moves by 0.016% or less from small signal to P1dB, because its gate sits behind its own filter and its source on its own vss strap (drive bench, replica_change_p1db_pct).
+- AM-PM at 9 dBm output is 1.2 to 2.5 degrees (drive bench).
+- The replica's drain current (161.8 to 166.1 uA over the corners) moves by 0.016% or less from small signal to P1dB, because its gate sits behind its own filter and its source on its own vss strap (drive bench, replica_change_p1db_pct).
 
 ## Stress and drain-to-substrate
 
 At P1dB drive the largest |Vgs|, |Vgd| and |Vds| of any sg13_hv device are 2.74, 3.02 and 2.99 V, all at ff_hot, so every device keeps at least 0.57 V inside the 3.6 V rule at the five corners (drive bench, which prints the device that binds). The RF devices bind: M1's Vgd and Vds, then M0C's Vds. No device of the enable and trim logic passes 2.74 V, because no pin reaches a gate and no single device stands between vdd and ground. The drain-to-substrate voltage peaks at 5.31 V on M2 at ff_cold, against the 12 V junction breakdown.
 
-The drive bench also lets en fall under -1 dBm available, past P1dB at every corner, and reads every device through the 400 ns after the edge and once the off state has settled 700 ns after it. At ff_cold and ff_hot the edge reaches 3.36 and 3.24 V (limit 3.6 V, enable_edge) and the settled off state 2.88 and 3.01 V (limit 3.3 V, enable_off), both set by M1's Vgd, with the off records 5.0 and 10.7 mV apart. With en low a PMOS on pgate opens RCASPRE and a PMOS follower on iref holds the pre-amplifier's cascode gate near 2.7 V, so M0's drain rests near 1.9 V while the RF still at its gate swings below ground.
+The drive bench also lets en fall under -1 dBm available, past P1dB at every corner, and reads every device through the 400 ns after the edge and once the off state has settled 700 ns after it. At ff_cold and ff_hot the edge reaches 3.36 and 3.24 V (limit 3.6 V, enable_edge) and the settled off state 2.88 and 3.01 V (limit 3.3 V, enable_off), both set by M1's Vgd, with the off records 5.0 and 10.9 mV apart. With en low a PMOS on pgate opens RCASPRE and a PMOS follower on iref holds the pre-amplifier's cascode gate near 2.7 V, so M0's drain rests near 1.9 V while the RF still at its gate swings below ground.
 
 ## Crossings and sweeps
 
 These runs are made outside CI and recorded in runs/:
 
-- `make crossings` (runs/crossings.txt, made before the logic change and not rerun on this design): ss at 3.6 V, ff at 3.0 V, and slow transistors with fast passives and the reverse. Every row is met except the stress rows wherever vdd is 3.6 V (up to 3.6006 V). P1dB at ff_hot and 3.0 V is 13.50 dBm, and with bcs passives at ss_hot 13.11 dBm.
-- `make envelope` (runs/envelope.txt, design before the logic change): the M1 gate looks like 1.38 to 1.92 kohm at 10 MHz, and the gate bias settles within three 10.26 ns windows after a drive step.
+- `make crossings` (runs/crossings.txt, design of 9ab3a9c, whose switch gate pull-down cascodes were 4 um long instead of the final 2 um): ss at 3.6 V, ff at 3.0 V, and slow transistors with fast passives and the reverse, with trim, sparam, loop, drive and im3 at each. Every row is met at every crossing. Where vdd is 3.6 V the stress rows read at most 2.74, 3.06 and 3.07 V (Vgs at ff_hot_wcs, M1's Vgd at ff_hot_wcs, M0C's Vds at ss_hot and 3.6 V), so every device keeps at least 0.52 V inside the rule, and the en-fall edge reaches 3.45 V at ff_cold_wcs. The loop margin is 70.2 degrees or more, P1dB is 13.16 dBm or more (ss_hot_bcs) and IM3 at 6 dBm -36.24 dBc or better (ss_hot_bcs).
+- `make envelope` (runs/envelope.txt, design before the logic and replica changes, not rerun): the M1 gate looks like 1.38 to 1.92 kohm at 10 MHz, and the gate bias settles within three 10.26 ns windows after a drive step.
 - `make pins` (runs/pins.txt): the pin levels and currents of the pin table.
 - `make gate-resistance` (runs/gate_resistance.txt, design of 9ab3a9c): with the computed gate branch resistances of kealin_out added, gain is 16.36 dB and P1dB 12.45 dBm at ss_hot, 0.45 dB above the limit against the 0.5 dB of margin held for this run (pending).
 - `make k-sweep` (runs/k_sweep.txt): with Ld or the interstage capacitor moved by 15% either way, K stays at 60.4 or more and mu at 1.021 or more at tt, ss_cold and ff_hot.
 
 ## Mismatch
 
-The trim bench runs 20 fixed-seed mismatch samples at tt. The Iq error after trim stays within 0.46 to 2.61% (limit 10%), the untrimmed spread at code 8 is -14.58 to -1.89%, and the DAC steps lie between 0.91 and 1.09 LSB, so the DAC stays monotonic.
+The trim bench runs 20 fixed-seed mismatch samples at tt. The Iq error after trim stays within 0.27 to 2.74% (limit 10%), the untrimmed spread at code 8 is -16.02 to +1.44%, and the DAC steps lie between 0.90 and 1.11 LSB, so the DAC stays monotonic.
 
 ## Planted faults
 
@@ -163,7 +163,12 @@ The trim bench runs 20 fixed-seed mismatch samples at tt. The Iq error after tri
 
 ## Not met
 
-Every row of the specification and every row of the project's own is met at the five corners in the run named above. signoff/pending holds one figure of a run outside CI: with kealin_out's gate branch resistances added, P1dB at ss_hot keeps 0.45 dB of margin against the 0.5 dB the project holds for that run (runs/gate_resistance.txt). model_agreement at ff_cold is met by 0.01 dB only. The carry from code 7 to 8 still overshoots the step by 18 to 266% (loop bench, code_step_overshoot_pct), which no row holds.
+signoff/pending lists what is open, and every other row of the specification and of the project's own is met at the five corners in the run named above.
+
+- model_agreement at ff_cold reads 2.001 dB against 2 dB. It read 1.986 dB with 4 um switch gate cascodes, and 2.29 dB before the replica moved into the output stage. The transistors' upper product stands 2.8 dB above the lower one there, which a memoryless model cannot hold.
+- With kealin_out's gate branch resistances added, P1dB at ss_hot keeps 0.45 dB of margin against the 0.5 dB the project holds for that run (runs/gate_resistance.txt).
+
+The carry from code 7 to 8 still overshoots the step by 139 to 340% (loop bench, code_step_overshoot_pct), which no row holds.
 
 ## Plots
 
@@ -179,7 +184,7 @@ All plots are generated by `make datasheet` from the bench folders of the sign-o
 
 ## Layout
 
-kealin_out (330 um by 170 um) and kealin_bias (258 um by 172 um) are drawn by Magic scripts in layout/ from the kit's device generators, and each passes DRC, LVS and extraction under its own configuration (signoff/kealin_out.toml, signoff/kealin_bias.toml).
+kealin_out (330 um by 170 um) and kealin_bias (299 um by 176 um) are drawn by Magic scripts in layout/ from the kit's device generators, and each passes DRC, LVS and extraction under its own configuration (signoff/kealin_out.toml, signoff/kealin_bias.toml).
 
 - kealin_out places M1 and M2 in two mirrored halves about the source bar, M3 in its own n-well beside the M1 gate feed, and each capacitor as two plates beside the node it decouples. M2's drain and source vias cover opposite ends of its fingers, so its drain and mid strips do not run side by side.
 - kealin_out's RF gates are strapped on upper metal over the whole row on the side facing the source or mid bar and fed from both ends, and CPC sits on a wide vss plate.

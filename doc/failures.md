@@ -119,7 +119,7 @@ The locked limits added ss_hot (ss, 3.0 V, 85 C, wcs passives) and ff_cold (ff, 
 - **A rebuilt bias layout came out shorted.** The layout script loads CELL.mag from its folder and draws over it, and Magic reuses a device cell that an earlier run left there. After the bus order changed, LVS found most ports shorted to the substrate, although the same script passed in an empty folder. Fix: make layout builds each cell in its own folder and empties that folder first.
 - **The bias cell ran its RF nets beside logic.** In the extraction of the first bias layout, vbias_out had 19.4 fF to loop_out across RFEED, loop_out 27.4 fF to en_pg and 6.4 fF to en_n, and vbias_pre 24.8 fF to en_pg (signoff extract). The cell took 102,455 um2 with devices on 12% of it.
   - Cause. A band drew its vss bus only where its row had a vss terminal, so the DAC row's band had none, and above the vss bus the RF nets ran side by side with en_pg. The risers of a device stood in a channel of their own with no shield, the ports' buses ran in from the left edge, and RFEED sat at the far end of its row, so vbias_out ran 226 um beside loop_out.
-  - Fix. The layout was redrawn in four rows filled column by column, with one riser channel a column and no bus for a net that stays in its column. Every band and every channel puts vss between the logic and quiet nets and each RF net (vbias_out, loop_out, vpc, vbias_pre, vcas and vcas_pre), and RFEED stands next to the vbias_out port. vbias_out to loop_out fell to 0.15 fF, every RF net has 1.4 fF or less to any logic net (loop_out to en_n, inside MG_OFF), and the cell takes 44,387 um2 (signoff run signoff/kealin_bias.toml).
+  - Fix. The layout was redrawn in four rows filled column by column, with one riser channel a column and no bus for a net that stays in its column. Every band and every channel puts vss between the logic and quiet nets and each RF net (vbias_out, loop_out, vpc, vbias_pre, vcas and vcas_pre), and RFEED stands next to the vbias_out port. vbias_out to loop_out fell to 0.15 fF, every RF net has 1.4 fF or less to any logic net (loop_out to en_n, inside MG_OFF), and the cell took 44,387 um2 (signoff run signoff/kealin_bias.toml). The devices added since (the en-low hold of vcas_pre and RZ) bring it to 52,603 um2, 299 by 176 um (clean-clone CI run of 9ab3a9c).
   - A first pass counted en_pg among the logic nets, and its bus then ran beside iref and the trim buses (24 fF to iref, 3 fF to trim0_g). en_pg went back among the shielded nets, as the fix for en_pg rising above vdd requires, which leaves it 0.13 fF or less to every switch gate.
   - With kealin_out's schematic in place of its layout (scratch configuration), the loop bench at ff_hot read 45.63 degrees of phase margin against 41.76 on the first layout, and the drive bench at ff_cold moved no stress of a bias device by more than 7 mV (signoff sim).
 - **Operating points fell back to ngspice's transient search.** In the first clean-clone CI run on the extracted core, source stepping failed in seven operating points (trim and function at ss_cold, im3 at tt under its reltol of 1e-5), which ngspice then found by its transient fallback. The schematic netlists already needed source stepping. Part fix: the eleven floating metal pieces of the extraction, each held only by a 1e15 ohm resistor, are combined away by series capacitance in layout/merge_fingers.py, which took trim at ss_cold from four fallbacks to one and function at ss_cold to none (signoff sim). The figures are read only after each bench's settling window.
@@ -141,5 +141,5 @@ The locked limits added ss_hot (ss, 3.0 V, 85 C, wcs passives) and ff_cold (ff, 
 - **Settled single-tone steps were too few to fit.** The drive bench's ten settled steps at tt gave IM3 at 6 dBm between -39.9 and -53.1 dBc for orders 5 to 9 and fit ranges of 0.25 to 0.4 V, against -38.0 dBc. More steps would cost about 40 s each.
 - **The fit drive set the model's reach.** A fit run at 13.9 dBm total output read IM3 at 6 dBm 1 dB lower than one at 8.5 dBm (-40.3 against -39.4 dBc at tt, scratch), and a fixed source level left ss_hot short of the 9 dBm peak that the 6 dBm sweep needs. The uplink signal for ACLR peaks 5.3 dB above its mean, so 6 dBm mean needs about 11.5 dBm of peak envelope inside the fit. Fix: the bench sets the fit drive from the small-signal gain at each corner for 9 dBm total output (12 dBm peak), and a drive past the fit range is an error.
 - **The memoryless model misses the transistors' IM3 asymmetry.** The transistors' upper product at 6 dBm stands 1.5 to 2.6 dB above the lower one at every corner (im3 bench), while the model's products are equal, so model_agreement reads 0.96 to 1.82 dB against the 2 dB limit (model bench, five corners). An envelope-slope term, d|x|^2/dt times x and times |x|^2 x, fitted beside the polynomial on the same records, took the error at tt from 1.62 to 0.53 dB but at ff_cold only from 1.82 to 1.04 dB (scratch fit on the model bench's records). It was not adopted: the specification's model is an AM-AM and AM-PM model, and the gain at ff_cold was small.
-- **model_agreement regressed to 2.29 dB at ff_cold when the bias logic was rebuilt** (clean-clone CI run of ba28e0f, 1.82 dB before). The upper IM3 product there stands 1.7 dB above the lower one, which the memoryless model cannot hold. Two attempts on scratch clones missed: the loop's CX back at 30 um gave 2.02 dB but 43.7 degrees of loop margin at ff_hot, and the output stage without its gate straps gave 2.47 dB. With the replica in the output stage behind its own gate filter, RZ in the loop and the redrawn bias cell, the row reads 1.99 dB at ff_cold and 0.51 to 1.48 dB at the other corners (model bench, scratch runs of 2ce8758). That is met by 0.014 dB only. The envelope termination of the gate bias (design review W2 and W3) is what will give it margin.
+- **model_agreement regressed to 2.29 dB at ff_cold when the bias logic was rebuilt** (clean-clone CI run of ba28e0f, 1.82 dB before). The upper IM3 product there stands 1.7 dB above the lower one, which the memoryless model cannot hold. Two attempts on scratch clones missed: the loop's CX back at 30 um gave 2.02 dB but 43.7 degrees of loop margin at ff_hot, and the output stage without its gate straps gave 2.47 dB. With the replica in the output stage behind its own gate filter, RZ in the loop and the redrawn bias cell, the row reads 1.99 dB at ff_cold and 0.51 to 1.48 dB at the other corners (model bench, scratch runs of 2ce8758). That was met by 0.014 dB only, and with the switch gate cascodes at 2 um instead of 4 um the clean-clone CI run of ad66ffb read 2.001 dB, so the row stands on the pending list again after three recorded attempts. The envelope termination of the gate bias (design review W2 and W3) is the fix.
 - **The model bench stopped at random in its first deck.** Two clean-clone CI runs of eb4c8da failed in the quiescent-current scan, once at ff_hot and once at ss_hot, with ngspice's "failed to parse .func in: .func" before any analysis, while the same bench ran at all five corners in the full sign-off run of 06e8c3c. Cause: the scan deck takes no settings, and the bench still wrote a `.param` line with nothing on it, the only such line in the deck and its includes. ngspice, with no compatibility mode selected (run log), took it for an empty function definition in some runs and not in others; why it varied from run to run was not found. Fix: the bench writes the `.param` line only when it has settings. The model bench then ran at ff_hot (signoff sim, 286 s, model_agreement 1.23 dB), and both clean-clone CI runs of 728cb20 quoted in the README ran the bench at all five corners.
