@@ -114,7 +114,8 @@ endef
 envelope: netlists extract
 	$(call five_corners,envelope)
 
-# Pin thresholds and input currents, outside CI, for the datasheet's pin table
+# Pin input currents and the levels crossed on slow ramps, outside CI, for the
+# datasheet's pin table
 pins: netlists extract
 	$(call five_corners,pins)
 

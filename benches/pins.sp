@@ -1,4 +1,4 @@
-Kealin pin thresholds and input currents
+Kealin pin input currents and ramp levels
 * Two slow ramps from cold start at code 8. First en rises over 3 us with
 * trim3 high, and its levels at 10% and 90% of the final Iq are read. Then en
 * rises at once and trim3 ramps over 3 us, and its level where the bit-3

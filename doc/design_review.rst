@@ -273,10 +273,10 @@ The plan was broken by reviewers who had only the specification and the plan. Th
      - None needed. Both devices are PMOS in wells at vdd, so their leakage holds the node near vdd (3.4 to 3.9 V in the drive bench's off records).
      - drive row enable_off.
    * - L5
-     - The trimmed current drifts with vdd, because MFEED_EN at the foot degenerates the feed mirror and its gate is 0.75 of vdd.
+     - The trimmed current drifts with vdd and with en below vdd, because MFEED_EN at the foot degenerates the feed mirror and its gate is 0.75 of en.
      - Erodes a margin
-     - None. Iq held after trim moves from 6.89 to 6.95 mA over 3.0 to 3.6 V at tt.
-     - trim bench, iq_held_30dv_ma to iq_held_36dv_ma.
+     - None. Iq held after trim moves from 6.89 to 6.95 mA over 3.0 to 3.6 V at tt. en is specified at vss or vdd: at 1.5 V, Iq after trim misses its 10% at ss_hot.
+     - trim bench, iq_held_30dv_ma to iq_held_36dv_ma. No bench holds en between vss and vdd.
    * - L6
      - The edge records covered only 190 ns after the edge while the off state was read from 400 ns, so the last switching events were not looked at.
      - Minor

@@ -68,18 +68,18 @@ A Python behavioural model (kealin/model.py) holds, per corner, the AM-AM and AM
 
 ## Pins
 
-| Pin | Direction | Function | Range | VIL | VIH | Input current at vdd |
-|---|---|---|---|---|---|---|
-| rfin | in | RF input, 50 ohm, DC blocked inside | | | | |
-| rfout | out | RF output into 50 ohm, DC blocked | | | | |
-| vdd | supply | pre-amplifier, bias and pin logic | 3.0 to 3.6 V | | | |
-| vdd_out | supply | output stage through Lload, same rail as vdd | 3.0 to 3.6 V | | | |
-| vss | ground | | | | | |
-| iref | in | 100 uA sourced into an NMOS diode | | | | |
-| en | in | enable, active high, through a 40 over 120 kohm rhigh divider | vss to vdd | 0.8 V | 1.5 V | 12 to 31 uA, none with en low |
-| trim3 to trim0 | in | bias trim code, trim3 the MSB, each through 40 kohm into an NMOS pass device's drain | vss to vdd | 0.6 V | 1.0 V | below 1 nA |
+| Pin | Direction | Function | Range | Input current at vdd |
+|---|---|---|---|---|
+| rfin | in | RF input, 50 ohm, DC blocked inside | | |
+| rfout | out | RF output into 50 ohm, DC blocked | | |
+| vdd | supply | pre-amplifier, bias and pin logic | 3.0 to 3.6 V | |
+| vdd_out | supply | output stage through Lload, same rail as vdd | 3.0 to 3.6 V | |
+| vss | ground | | | |
+| iref | in | 100 uA sourced into an NMOS diode | | |
+| en | in | enable, active high, through a 40 over 120 kohm rhigh divider | vss for off, vdd for on | 12 to 31 uA, none with en low |
+| trim3 to trim0 | in | bias trim code, trim3 the MSB, each through 40 kohm into an NMOS pass device's drain | vss or vdd | below 1 nA |
 
-The levels come from `make pins` (runs/pins.txt, extracted bias cell, five corners): en switches the part between 0.94 and 1.23 V and a trim pin switches its bit between 0.72 and 0.81 V, each with a band under 0.05 V wide. No sg13_hv device has its gate on a pin, so the pins may sit anywhere from vss to vdd in every state.
+Every figure holds with en and the trim pins at vss or vdd. Iq depends on the level of en below vdd. With en at 1.5 V, Iq after trim misses its 10% at ss_hot, and with en at 0.8 V the part is still partly on at ff_hot. The pin currents come from `make pins` (runs/pins.txt). The levels that run prints are crossed on a 3 us ramp that the bias loop lags, so they are not thresholds. No sg13_hv device has its gate on a pin.
 
 ## Runs
 
@@ -111,7 +111,7 @@ Kealin needs the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice 45
 | `make extract` | extracts both drawn cells through `signoff extract` (one device per finger, in build/extracted/) and merges each transistor's fingers into one device and floating metal into series capacitance (layout/merge_fingers.py), into build/merged/, which signoff/kealin.toml simulates |
 | `make layout-png` | redraws doc/kealin_out_layout.png and doc/kealin_bias_layout.png from those GDS files |
 | `make crossings` | runs trim, sparam, loop, drive and im3 outside CI at the supply and passive crossings, and keeps the figures in runs/crossings.txt |
-| `make pins` | runs benches/pins.sp outside CI at the five corners: the en and trim3 levels at which the part switches and the current each pin draws at vdd, kept in runs/pins.txt |
+| `make pins` | runs benches/pins.sp outside CI at the five corners: the current each pin draws at vdd, and the en and trim3 levels crossed on 3 us ramps that the bias loop lags, kept in runs/pins.txt |
 | `make envelope` | prints the impedance at the M1 gate at 10 and 20 MHz and the gate bias after a drive step, per corner, into runs/envelope.txt |
 | `make gate-resistance` | adds kealin_out's gate branch resistances as lumped resistors to a scratch copy of its merged extraction, runs sparam and drive at tt and ss_hot, and keeps gain and P1dB with their margins in runs/gate_resistance.txt |
 | `make k-sweep` | runs the sparam deck outside CI on scratch copies of the netlists under build/k_sweep, with Ld or the Cc area moved by -15% and +15% at tt, ss_cold and ff_hot, and keeps K, mu, gain and S11 in runs/k_sweep.txt |

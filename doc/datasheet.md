@@ -31,10 +31,10 @@ The coils (Lg, Ls, Ld, Ls_out, Lload) are bond wires and off-core inductors with
 | vdd_out | supply | output stage through Lload | the same rail as vdd |
 | vss | ground | | 0 V |
 | iref | in | 100 uA sourced into an NMOS diode | 100 uA |
-| en | in | enable, high for on, through a 40 over 120 kohm rhigh divider | vss to vdd; VIL 0.8 V, VIH 1.5 V; 12 to 31 uA into the pin at vdd, none with en low |
-| trim3 to trim0 | in | quiescent-current trim code, trim3 the MSB, each through 40 kohm into an NMOS pass device's drain | vss to vdd; VIL 0.6 V, VIH 1.0 V; below 1 nA |
+| en | in | enable, high for on, through a 40 over 120 kohm rhigh divider | vss for off, vdd for on; 12 to 31 uA into the pin at vdd, none with en low |
+| trim3 to trim0 | in | quiescent-current trim code, trim3 the MSB, each through 40 kohm into an NMOS pass device's drain | vss or vdd; below 1 nA |
 
-The logic levels come from `make pins` (runs/pins.txt, transistors with the bias cell extracted, five corners). en switches the part between 0.94 and 1.23 V and a trim pin its bit between 0.72 and 0.82 V, each within 0.05 V. No sg13_hv device has its gate on a pin.
+Every figure holds with en and the trim pins at vss or vdd. Iq depends on the level of en below vdd. With en at 1.5 V, Iq after trim misses its 10% at ss_hot, and with en at 0.8 V the part is still partly on at ff_hot. The pin currents come from `make pins` (runs/pins.txt). The levels that run prints are crossed on a 3 us ramp that the bias loop lags, so they are not thresholds. No sg13_hv device has its gate on a pin.
 
 ## Operating conditions
 
@@ -43,7 +43,7 @@ The logic levels come from `make pins` (runs/pins.txt, transistors with the bias
 | Supply | vdd and vdd_out on one rail, 3.0 to 3.6 V. Both pins must be fed from the same supply, because vcas follows vdd while M2's drain sits on vdd_out (design review C4). |
 | Temperature | -40 to 85 C |
 | Reference | 100 uA sourced into iref, with a source impedance of 1 Mohm and 2 pF in every bench |
-| Logic pins | driven through 1 kohm with 1 ns edges in every bench; the code is static in use. With en low the part draws at most 5.4 uA from the supplies and the pins together, the reference aside (off_current, function bench). |
+| Logic pins | en and the trim pins swing from vss to vdd, driven through 1 kohm with 1 ns edges in every bench; the code is static in use. With en low the part draws at most 8.75 uA (ff_cold) from the supplies and the pins together, the reference aside (off_current, function bench). |
 | Load and source | 50 ohm |
 
 The five sign-off corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C), ff_cold (3.6 V, -40 C) and ff_hot (3.6 V, 85 C), with wcs passives at ss and bcs passives at ff.
@@ -52,11 +52,11 @@ The five sign-off corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (
 
 Iq is read at vdd_out, which feeds the output stage alone, so the pre-amplifier's current does not enter the trim (design review S2). Production trims at 27 C and 3.3 V:
 
-1. Apply the code 8 (trim3 high) and read the current into vdd_out, or read it at two or more codes.
+1. With en at vdd, apply the code 8 (trim3 at vdd, trim2 to trim0 at vss) and read the current into vdd_out, or read it at two or more codes.
 2. Run `python3 -m kealin.trim --measure 8=6.91` (or give a file with the columns `code` and `vdd_out_ma`). With one reading the tool scales the nominal law Iq = 3.662 + 0.3962 * code mA by the part's gain. With two or more it fits the part's own line.
 3. Burn the printed code. The tool prints the expected Iq and its error against 7.0 mA, and says so plainly when the target lies beyond the DAC's reach, in which case it picks the nearer end.
 
-`make trim-population` trims 10,000 parts drawn from the nominal law with the spread of the 20-sample mismatch run (untrimmed -12.78 to +8.33% at code 8, DAC steps 0.87 to 1.17 LSB). From one reading at code 8 every part lands within 5% (worst 4.13%), against 58% within 5% untrimmed. The simulation benches search the code in the same conditions and hold it at the corner. After trim at 27 C and 3.3 V, Iq over the corners lies within 0.39 to 2.60% of the target (iq_trim), and within 0.40 to 2.05% over the 20 mismatch samples (the sign-off run named above; the population figures above come from the earlier design's mismatch run).
+`make trim-population` trims 10,000 parts drawn from the nominal law with the spread of the 20-sample mismatch run (untrimmed -12.78 to +8.33% at code 8, DAC steps 0.87 to 1.17 LSB). From one reading at code 8 every part lands within 5% (worst 4.13%), against 58% within 5% untrimmed. The simulation benches search the code in the same conditions and hold it at the corner. After trim at 27 C and 3.3 V, Iq over the corners lies within 0.95 to 2.82% of the target (iq_trim), and within 0.27 to 2.74% over the 20 mismatch samples (the sign-off run named above; the population figures above come from the earlier design's mismatch run).
 
 ## Specification table
 
@@ -145,7 +145,7 @@ These runs are made outside CI and recorded in runs/:
 
 - `make crossings` (runs/crossings.txt, design of 9ab3a9c, whose switch gate pull-down cascodes were 4 um long instead of the final 2 um): ss at 3.6 V, ff at 3.0 V, and slow transistors with fast passives and the reverse, with trim, sparam, loop, drive and im3 at each. Every row is met at every crossing. Where vdd is 3.6 V the stress rows read at most 2.74, 3.06 and 3.07 V (Vgs at ff_hot_wcs, M1's Vgd at ff_hot_wcs, M0C's Vds at ss_hot and 3.6 V), so every device keeps at least 0.52 V inside the rule, and the en-fall edge reaches 3.45 V at ff_cold_wcs. The loop margin is 70.2 degrees or more, P1dB is 13.16 dBm or more (ss_hot_bcs) and IM3 at 6 dBm -36.24 dBc or better (ss_hot_bcs).
 - `make envelope` (runs/envelope.txt, design before the logic and replica changes, not rerun): the M1 gate looks like 1.38 to 1.92 kohm at 10 MHz, and the gate bias settles within three 10.26 ns windows after a drive step.
-- `make pins` (runs/pins.txt): the pin levels and currents of the pin table.
+- `make pins` (runs/pins.txt): the pin currents of the pin table, and the en and trim3 levels crossed on 3 us ramps that the bias loop lags, so they are not thresholds.
 - `make gate-resistance` (runs/gate_resistance.txt, design of 9ab3a9c): with the computed gate branch resistances of kealin_out added, gain is 16.36 dB and P1dB 12.45 dBm at ss_hot, 0.45 dB above the limit against the 0.5 dB of margin held for this run (pending).
 - `make k-sweep` (runs/k_sweep.txt): with Ld or the interstage capacitor moved by 15% either way, K stays at 60.4 or more and mu at 1.021 or more at tt, ss_cold and ff_hot.
 
