@@ -34,7 +34,7 @@ The coils (Lg, Ls, Ld, Ls_out, Lload) are bond wires and off-core inductors with
 | en | in | enable, high for on, through a 40 over 120 kohm rhigh divider | vss for off, vdd for on; 12 to 31 uA into the pin at vdd, none with en low |
 | trim3 to trim0 | in | quiescent-current trim code, trim3 the MSB, each through 40 kohm into an NMOS pass device's drain | vss or vdd; below 1 nA |
 
-Every figure holds with en and the trim pins at vss or vdd. Iq depends on the level of en below vdd. With en at 1.5 V, Iq after trim misses its 10% at ss_hot, and with en at 0.8 V the part is still partly on at ff_hot. The pin currents come from `make pins` (runs/pins.txt). The levels that run prints are crossed on a 3 us ramp that the bias loop lags, so they are not thresholds. No sg13_hv device has its gate on a pin.
+Every figure holds with en and the trim pins at vss or vdd. Iq depends on the level of en below vdd. With en at 1.5 V, Iq after trim misses its 10% at ss_hot, and with en at 0.8 V the part is still partly on at ff_hot. The pin currents come from `make pins` (runs/pins.txt, transistors with kealin_out and kealin_bias extracted, five corners). The levels that run prints are crossed on a 3 us ramp that the bias loop lags, so they are not thresholds. No sg13_hv device has its gate on a pin.
 
 ## Operating conditions
 
